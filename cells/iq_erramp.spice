@@ -1,0 +1,42 @@
+* iq_erramp
+.subckt iq_erramp VDD VSS INP INN OUT
+
+* tail, a leg of the main mirror
+* gate on OUT, so the main loop biases the amplifier and the start-up serves both
+xmt TAIL OUT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+
+* input pair
+xpair TAIL INP INN DP DN iq_pair
+
+* diode loads, 2 uA each
+xmn1 DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmn2 DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* INP side folded up to VDD
+xmn3 FP DP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmp3 FP FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* first-stage output, pull-up referenced to VDD
+xmp4 X FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xmn4 X DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* bias leg for the second-stage sink
+xmb NB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* PMOS common-source second stage, 3 uA
+* 1.5 times the density of the pull-up, so X rests where the first stage is balanced
+xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xmn6 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+
+* Miller capacitor with nulling resistor
+* Rz above 1/gm of the second stage moves its zero into the left half plane
+xrz1 X RZ1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
+xrz2 RZ1 RZ2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
+xrz3 RZ2 CC VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
+xcc1 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc2 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc3 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc4 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+.ends iq_erramp

@@ -1,0 +1,30 @@
+* iq_vref
+.include iq_startup.spice
+.include iq_core.spice
+.include iq_erramp.spice
+.include iq_pair.spice
+.include iq_mirror.spice
+.include iq_trim.spice
+.include iq_filter.spice
+
+.subckt iq_vref VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0
+
+xstartup VDD VSS VG S1 iq_startup
+xcore V1 V2 S1 S2 VSS iq_core
+xmirror VDD VG V1 V2 D3 iq_mirror
+
+* INP on the R1 side, so VG rises when V2 rises above V1
+xamp VDD VSS S2 S1 VG iq_erramp
+
+xtrim VDD VSS D3 TAP TRIM3 TRIM2 TRIM1 TRIM0 iq_trim
+xfilter TAP VREF VSS iq_filter
+
+* estimated wire loads
+cwvg VG VSS 40f
+cwv1 V1 VSS 15f
+cwv2 V2 VSS 15f
+cwd3 D3 VSS 20f
+cwtap TAP VSS 20f
+cwref VREF VSS 30f
+
+.ends iq_vref

@@ -1,0 +1,506 @@
+"""iridium-quiet bench measurements"""
+
+import math
+import os
+import re
+import sys
+from bisect import bisect_left
+
+# operating point guard
+IDD_BUDGET_A = 30e-6
+IDD_FRACTION = 0.7
+VREF_NOMINAL_V = 0.600
+VREF_WINDOW_V = 0.030
+
+# settled windows, as fractions of the run
+VREF_TAIL = 0.05
+IDD_TAIL = 0.10
+QUIET_TAIL = 0.10
+
+# settling
+SETTLE_BAND = 0.01
+FINAL_TOLERANCE = 0.05
+QUIET_LIMIT = 0.001
+
+# temperature coefficient
+TC_LOW_C = -40.0
+TC_HIGH_C = 105.0
+TC_SPAN_K = 145.0
+TC_REFERENCE_C = 27.0
+TC_COVER_C = 0.5
+
+# line regulation
+LINE_LOW_V = 1.62
+LINE_HIGH_V = 1.98
+LINE_COVER_V = 1e-3
+
+# frequency points
+PSRR_HZ = 10e3
+NOISE_LOW_HZ = 1e3
+NOISE_HIGH_HZ = 1e6
+SPOT_NOISE_HZ = 1e3
+FREQUENCY_SLACK_DECADES = 1e-6
+
+# trim ladder
+LADDER_CODES = 16
+LADDER_MID_CODE = 8
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NOT_FINITE = {"nan", "inf", "infinity"}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Data files
+
+def read_data(path, columns):
+    name = os.path.basename(path)
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{name} is missing from {os.path.dirname(path) or '.'}") from None
+    except (OSError, UnicodeError) as exc:
+        raise MeasureError(f"{name} cannot be read ({exc})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{name} is empty")
+
+    # check the header
+    header = rows[0][1]
+    if len(set(header)) != len(header):
+        repeated = sorted({vector for vector in header if header.count(vector) > 1})
+        raise MeasureError(f"{name} names {', '.join(repeated)} more than once")
+    absent = [column for column in columns if column not in header]
+    if absent:
+        raise MeasureError(f"{name} has no column {', '.join(absent)} (header: {' '.join(header)})")
+
+    # parse the rows
+    table = {vector: [] for vector in header}
+    for number, fields in rows[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{name} line {number} has {len(fields)} fields for {len(header)} names")
+        for vector, field in zip(header, fields):
+            if field.lower().lstrip("+-") in NOT_FINITE:
+                raise MeasureError(f"{name} line {number} gives {vector} = {field}")
+            if not NUMBER.fullmatch(field):
+                raise MeasureError(f"{name} line {number} cannot be parsed at {field!r}")
+            table[vector].append(float(field))
+    if not table[header[0]]:
+        raise MeasureError(f"{name} has a header and no rows")
+    return table
+
+
+# Interpolation helpers
+
+def interpolate(xs, ys, x):
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError(f"{x:g} lies outside {xs[0]:g} to {xs[-1]:g}")
+    index = bisect_left(xs, x)
+    if xs[index] == x:
+        return ys[index]
+    left = index - 1
+    return ys[left] + (ys[index] - ys[left]) * (x - xs[left]) / (xs[index] - xs[left])
+
+
+def sort_by(xs, *columns):
+    order = sorted(range(len(xs)), key=xs.__getitem__)
+    return [[column[index] for index in order] for column in (xs,) + columns]
+
+
+def span_values(xs, ys, low, high):
+    low = max(low, xs[0])
+    high = min(high, xs[-1])
+    inside = [y for x, y in zip(xs, ys) if low < x < high]
+    return [interpolate(xs, ys, low), interpolate(xs, ys, high)] + inside
+
+
+def check_frequency(freq):
+    if any(not f > 0 for f in freq):
+        raise MeasureError("frequency holds a point at or below 0 Hz")
+    if any(not later > earlier for earlier, later in zip(freq, freq[1:])):
+        raise MeasureError("frequency does not rise from point to point")
+
+
+def covered_log(freq, at):
+    # Accept a point a hair outside the data, because ngspice steps frequency by repeated multiplication.
+    position = math.log10(at)
+    first, last = math.log10(freq[0]), math.log10(freq[-1])
+    if position < first - FREQUENCY_SLACK_DECADES or position > last + FREQUENCY_SLACK_DECADES:
+        raise MeasureError(f"{at:g} Hz lies outside the data ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return min(max(position, first), last)
+
+
+def at_log_frequency(freq, values, at):
+    check_frequency(freq)
+    position = covered_log(freq, at)
+    return interpolate([math.log10(f) for f in freq], values, position)
+
+
+def log_levels(values, what):
+    if any(not value > 0 for value in values):
+        raise MeasureError(f"{what} holds a point at or below 0, so it has no level in dB")
+    return [math.log10(value) for value in values]
+
+
+def falling_through(freq, levels, level):
+    # first crossing downward, linear in log f
+    positions = [math.log10(f) for f in freq]
+    for index in range(len(levels) - 1):
+        upper, lower = levels[index], levels[index + 1]
+        if upper >= level > lower:
+            share = (upper - level) / (upper - lower)
+            return index, share, positions[index] + share * (positions[index + 1] - positions[index])
+    return None
+
+
+# Transient windows
+
+def check_time(time):
+    if len(time) < 2 or not time[-1] > time[0]:
+        raise MeasureError("the transient has no length")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError("time runs backward")
+
+
+def tail_start(time, fraction):
+    return time[-1] - fraction * (time[-1] - time[0])
+
+
+def tail_mean(time, values, fraction):
+    check_time(time)
+    begin = tail_start(time, fraction)
+    area = 0.0
+    previous_time, previous_value = begin, interpolate(time, values, begin)
+    for moment, value in zip(time, values):
+        if moment > begin:
+            area += 0.5 * (value + previous_value) * (moment - previous_time)
+            previous_time, previous_value = moment, value
+    return area / (time[-1] - begin)
+
+
+def tail_values(time, values, fraction):
+    check_time(time)
+    begin = tail_start(time, fraction)
+    return [interpolate(time, values, begin)] + [v for t, v in zip(time, values) if t > begin]
+
+
+# Measures
+
+def guard(table, source, transient=True):
+    if transient:
+        vref = tail_mean(table["time"], table["vref"], VREF_TAIL)
+        idd = tail_mean(table["time"], table["idd"], IDD_TAIL)
+    else:
+        if len(table["vref"]) != 1:
+            raise MeasureError(f"{source} holds {len(table['vref'])} rows instead of one operating point")
+        vref, idd = table["vref"][0], table["idd"][0]
+
+    # collect every bound that fails
+    faults = []
+    idd_floor = IDD_FRACTION * IDD_BUDGET_A
+    if not idd > idd_floor:
+        faults.append(f"idd {idd * 1e6:.4g} uA is not above {idd_floor * 1e6:.4g} uA")
+    if not abs(vref - VREF_NOMINAL_V) <= VREF_WINDOW_V:
+        faults.append(f"vref {vref:.4g} V is not within {VREF_WINDOW_V:g} V of {VREF_NOMINAL_V:g} V")
+    if faults:
+        raise MeasureError(f"guard on {source}: {' and '.join(faults)}, so the operating point is not alive")
+    return vref, idd
+
+
+def settle_time(time, vref):
+    final = tail_mean(time, vref, VREF_TAIL)
+    if not abs(final - VREF_NOMINAL_V) <= FINAL_TOLERANCE * VREF_NOMINAL_V:
+        raise MeasureError(f"final vref {final:.4g} V is not within {FINAL_TOLERANCE:.0%} of {VREF_NOMINAL_V:g} V")
+
+    # require a quiet end of run
+    tail = tail_values(time, vref, QUIET_TAIL)
+    movement = max(tail) - min(tail)
+    if not movement < QUIET_LIMIT * final:
+        raise MeasureError(f"vref still moves {movement * 1e3:.4g} mV over the last {QUIET_TAIL:.0%} of the run")
+
+    # find the last sample outside the band
+    band = SETTLE_BAND * final
+    outside = [index for index, value in enumerate(vref) if abs(value - final) > band]
+    if not outside:
+        raise MeasureError("vref is inside the settling band from the first sample, so the supply ramp is missing")
+    last = outside[-1]
+
+    # interpolate the entry into the band
+    edge = final + band if vref[last] > final else final - band
+    share = (edge - vref[last]) / (vref[last + 1] - vref[last])
+    return time[last] + share * (time[last + 1] - time[last])
+
+
+def box_tc(temp, vref):
+    temp, vref = sort_by(temp, vref)
+    if temp[0] > TC_LOW_C + TC_COVER_C or temp[-1] < TC_HIGH_C - TC_COVER_C:
+        raise MeasureError(f"temperature sweep {temp[0]:g} to {temp[-1]:g} C does not cover {TC_LOW_C:g} to {TC_HIGH_C:g} C")
+    values = span_values(temp, vref, TC_LOW_C, TC_HIGH_C)
+    vref_27 = interpolate(temp, vref, TC_REFERENCE_C)
+    if not vref_27 > 0:
+        raise MeasureError(f"vref at {TC_REFERENCE_C:g} C is {vref_27:g} V")
+    return (max(values) - min(values)) / (vref_27 * TC_SPAN_K) * 1e6, vref_27
+
+
+def line_change(supply, vref, tail_vsd):
+    supply, vref, tail_vsd = sort_by(supply, vref, tail_vsd)
+    if supply[0] > LINE_LOW_V + LINE_COVER_V or supply[-1] < LINE_HIGH_V - LINE_COVER_V:
+        raise MeasureError(f"supply sweep {supply[0]:g} to {supply[-1]:g} V does not cover {LINE_LOW_V:g} to {LINE_HIGH_V:g} V")
+    values = span_values(supply, vref, LINE_LOW_V, LINE_HIGH_V)
+    headroom = span_values(supply, tail_vsd, LINE_LOW_V, LINE_HIGH_V)
+    return max(values) - min(values), min(headroom)
+
+
+def psrr(freq, h_mag, at=PSRR_HZ):
+    gain_db = [20 * level for level in log_levels(h_mag, "h_mag")]
+    return -at_log_frequency(freq, gain_db, at)
+
+
+def tracking_error(freq, vg_mag, at=PSRR_HZ):
+    return abs(1 - at_log_frequency(freq, vg_mag, at))
+
+
+def power_law_area(low, density_low, high, density_high):
+    # Integrate S = S_low (f / f_low)^a in closed form. The expm1 form keeps slopes near 1/f (a = -1) accurate.
+    span = math.log(high / low)
+    growth = math.log(density_high * high / (density_low * low))
+    if growth == 0:
+        return density_low * low * span
+    return density_low * low * span * math.expm1(growth) / growth
+
+
+def integrated_noise(freq, onoise, low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ):
+    check_frequency(freq)
+    covered_log(freq, low)
+    covered_log(freq, high)
+
+    # clip the band ends on the power law
+    low, high = max(low, freq[0]), min(high, freq[-1])
+    points = [(low, spot_noise(freq, onoise, low))]
+    points += [(f, density) for f, density in zip(freq, onoise) if low < f < high]
+    points.append((high, spot_noise(freq, onoise, high)))
+
+    # sum the intervals
+    total = 0.0
+    for (f_low, n_low), (f_high, n_high) in zip(points, points[1:]):
+        total += power_law_area(f_low, n_low * n_low, f_high, n_high * n_high)
+    return math.sqrt(total)
+
+
+def spot_noise(freq, onoise, at=SPOT_NOISE_HZ):
+    return 10 ** at_log_frequency(freq, log_levels(onoise, "onoise"), at)
+
+
+def phase_margin(freq, t_re, t_im):
+    check_frequency(freq)
+    if not t_re[0] > 0:
+        raise MeasureError(f"T at {freq[0]:g} Hz has real part {t_re[0]:g}, so the loop sign is wrong")
+    magnitude = [math.hypot(re, im) for re, im in zip(t_re, t_im)]
+    if magnitude[0] < 1:
+        raise MeasureError(f"|T| at {freq[0]:g} Hz is {magnitude[0]:.4g}, below 1, so there is no crossover")
+
+    # unwrap the phase from its low-frequency value
+    phase = [math.atan2(t_im[0], t_re[0])]
+    for index in range(1, len(freq)):
+        step = math.atan2(t_im[index], t_re[index]) - math.atan2(t_im[index - 1], t_re[index - 1])
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        phase.append(phase[-1] + step)
+
+    # locate the crossover
+    crossing = falling_through(freq, log_levels(magnitude, "|T|"), 0.0)
+    if crossing is None:
+        raise MeasureError(f"|T| never falls through 1 up to {freq[-1]:g} Hz")
+    index, share, position = crossing
+    phase_cross = phase[index] + share * (phase[index + 1] - phase[index])
+    return 180 + math.degrees(phase_cross), 20 * math.log10(magnitude[0]), 10 ** position
+
+
+def filter_tau(freq, h_mag):
+    check_frequency(freq)
+    levels = log_levels(h_mag, "h_mag")
+    crossing = falling_through(freq, levels, levels[0] - 0.5 * math.log10(2))
+    if crossing is None:
+        raise MeasureError(f"h_mag never falls 3 dB below its {freq[0]:g} Hz value up to {freq[-1]:g} Hz")
+    return 1 / (2 * math.pi * 10 ** crossing[2])
+
+
+def ladder(code, vtap):
+    rounded = [round(value) for value in code]
+    if any(abs(value - whole) > 1e-6 for value, whole in zip(code, rounded)):
+        raise MeasureError("code holds a value that is not a whole number")
+    if sorted(rounded) != list(range(LADDER_CODES)):
+        raise MeasureError(f"codes {sorted(rounded)} are not exactly 0 to {LADDER_CODES - 1}")
+    taps = dict(zip(rounded, vtap))
+    middle = taps[LADDER_MID_CODE]
+    if not middle > 0:
+        raise MeasureError(f"vtap at code {LADDER_MID_CODE} is {middle:g} V")
+    steps = [100 * (taps[code + 1] - taps[code]) / middle for code in range(LADDER_CODES - 1)]
+    down = 100 * (middle - taps[0]) / middle
+    up = 100 * (taps[LADDER_CODES - 1] - middle) / middle
+    return down, up, max(steps), min(steps)
+
+
+# Benches
+
+def settled(folder):
+    table = read_data(os.path.join(folder, "settle.data"), ["time", "vref", "idd"])
+    vref, idd = guard(table, "settle.data")
+    return table, vref, idd
+
+
+def operating_point(folder):
+    table = read_data(os.path.join(folder, "op.data"), ["vref", "idd"])
+    guard(table, "op.data", transient=False)
+
+
+def bench_vref(folder):
+    _, vref, _ = settled(folder)
+    return [("vref_v", vref)]
+
+
+def bench_iq(folder):
+    _, _, idd = settled(folder)
+    return [("idd_ua", idd * 1e6)]
+
+
+def bench_startup(folder):
+    settle, _, _ = settled(folder)
+    startup = read_data(os.path.join(folder, "startup.data"), ["time", "isu"])
+    settling = settle_time(settle["time"], settle["vref"])
+    release = tail_mean(startup["time"], startup["isu"], IDD_TAIL)
+    return [("t_settle_us", settling * 1e6), ("isu_release_na", abs(release) * 1e9)]
+
+
+def bench_tc(folder):
+    settled(folder)
+    operating_point(folder)
+    sweep = read_data(os.path.join(folder, "tc.data"), ["temp-sweep", "vref"])
+    tc_ppm, vref_27 = box_tc(sweep["temp-sweep"], sweep["vref"])
+    return [("tc_ppm", tc_ppm), ("vref_27_v", vref_27)]
+
+
+def bench_line(folder):
+    settled(folder)
+    sweep = read_data(os.path.join(folder, "line.data"), ["v-sweep", "vref", "tail_vsd"])
+    change, headroom = line_change(sweep["v-sweep"], sweep["vref"], sweep["tail_vsd"])
+    return [("dvref_mv", change * 1e3), ("tail_vsd_min_v", headroom)]
+
+
+def bench_psrr(folder):
+    settled(folder)
+    operating_point(folder)
+    sweep = read_data(os.path.join(folder, "psrr.data"), ["frequency", "h_mag", "vg_mag"])
+    rejection = psrr(sweep["frequency"], sweep["h_mag"])
+    tracking = tracking_error(sweep["frequency"], sweep["vg_mag"])
+    return [("psrr_10k_db", rejection), ("vg_track_10k_pct", 100 * tracking)]
+
+
+def bench_noise(folder):
+    settled(folder)
+    operating_point(folder)
+    sweep = read_data(os.path.join(folder, "noise.data"), ["frequency", "onoise"])
+    total = integrated_noise(sweep["frequency"], sweep["onoise"])
+    spot = spot_noise(sweep["frequency"], sweep["onoise"])
+    return [("vn_uvrms", total * 1e6), ("en_1k_nv", spot * 1e9)]
+
+
+def bench_loop(folder):
+    settled(folder)
+    operating_point(folder)
+    sweep = read_data(os.path.join(folder, "loop.data"), ["frequency", "t_re", "t_im"])
+    margin, gain_db, crossover = phase_margin(sweep["frequency"], sweep["t_re"], sweep["t_im"])
+    return [("pm_deg", margin), ("loop_gain_db", gain_db), ("f_cross_hz", crossover)]
+
+
+def bench_filter(folder):
+    sweep = read_data(os.path.join(folder, "filter.data"), ["frequency", "h_mag"])
+    return [("tau_us", filter_tau(sweep["frequency"], sweep["h_mag"]) * 1e6)]
+
+
+def bench_ladder(folder):
+    settled(folder)
+    sweep = read_data(os.path.join(folder, "ladder.data"), ["code", "vtap"])
+    down, up, step_max, step_min = ladder(sweep["code"], sweep["vtap"])
+    return [("down_pct", down), ("up_pct", up), ("step_max_pct", step_max), ("step_min_pct", step_min)]
+
+
+BENCHES = {
+    "vref": bench_vref,
+    "iq": bench_iq,
+    "startup": bench_startup,
+    "tc": bench_tc,
+    "line": bench_line,
+    "psrr": bench_psrr,
+    "noise": bench_noise,
+    "loop": bench_loop,
+    "filter": bench_filter,
+    "ladder": bench_ladder,
+}
+
+
+# Command line
+
+def parse_arguments(arguments):
+    folder = os.environ.get("SIGNOFF_DIR") or "."
+    names = []
+    position = 0
+    while position < len(arguments):
+        argument = arguments[position]
+        if argument == "--dir":
+            if position + 1 == len(arguments):
+                raise MeasureError("--dir needs a folder")
+            folder = arguments[position + 1]
+            position += 2
+            continue
+        if argument.startswith("--dir="):
+            folder = argument[len("--dir="):]
+        elif argument.startswith("-"):
+            raise MeasureError(f"unknown option {argument}")
+        else:
+            names.append(argument)
+        position += 1
+
+    if len(names) != 1:
+        raise MeasureError(f"usage: iqmeasure.py BENCH [--dir DIR], with BENCH one of {', '.join(BENCHES)}")
+    if names[0] not in BENCHES:
+        raise MeasureError(f"unknown bench {names[0]}, expected one of {', '.join(BENCHES)}")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"run folder {folder} does not exist")
+    return names[0], folder
+
+
+def measure(bench, folder):
+    try:
+        figures = BENCHES[bench](folder)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as exc:
+        raise MeasureError(f"{bench}: {exc}") from None
+    return figures
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    try:
+        bench, folder = parse_arguments(arguments)
+        figures = measure(bench, folder)
+    except MeasureError as exc:
+        reason = str(exc)
+    # Report a crash as an error line as well, because the sign-off tool reads only the printed lines.
+    except Exception as exc:
+        reason = f"measurement crashed ({type(exc).__name__}: {exc})"
+    else:
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        return 0
+    print("error: " + " ".join(reason.split()))
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+"""Measurement test cases writer"""
+
+# This script wrote every .data file in this folder. Run it from anywhere to write them again.
+
+import math
+from pathlib import Path
+
+FOLDER = Path(__file__).resolve().parent
+
+
+def write(name, header, rows):
+    # match the wrdata layout, left-aligned names and signed e-notation
+    lines = [" " + " ".join(f"{vector:<15}" for vector in header)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) + " " for row in rows]
+    (FOLDER / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name} ({len(rows)} rows)")
+
+
+def decade_grid(first, last, per_decade):
+    count = round(math.log10(last / first) * per_decade)
+    return [first * 10 ** (step / per_decade) for step in range(count + 1)]
+
+
+def transient_grid():
+    return [step * 4e-6 for step in range(50)] + [200e-6 + step * 20e-6 for step in range(16)]
+
+
+# settle traces
+def settle_rows(final, tau, idd):
+    return [(t, final * (1 - math.exp(-t / tau)), idd * (1 - math.exp(-t / 5e-6))) for t in transient_grid()]
+
+
+write("settle_good.data", ["time", "vref", "idd"], settle_rows(0.600, 20e-6, 25e-6))
+write("settle_0v2.data", ["time", "vref", "idd"], settle_rows(0.200, 20e-6, 25e-6))
+write("settle_flat0.data", ["time", "vref", "idd"], [(t, 0.0, 0.0) for t in transient_grid()])
+write("settle_dead.data", ["time", "vref", "idd"], settle_rows(2e-3, 20e-6, 2e-9))
+
+# garble one row of the good trace
+rows = settle_rows(0.600, 20e-6, 25e-6)
+write("garbled.data", ["time", "vref", "idd"], rows)
+text = (FOLDER / "garbled.data").read_text().splitlines()
+text[30] = " 1.16000000e-04  5.9x71235e-01  2.49999999e-05 "
+(FOLDER / "garbled.data").write_text("\n".join(text) + "\n")
+
+# start-up current
+write("startup_good.data", ["time", "isu"], [(t, 2e-6 * math.exp(-t / 10e-6) + 3.5e-9) for t in transient_grid()])
+
+# operating points
+write("op_good.data", ["v(vdd)", "vref", "idd"], [(1.8, 0.6004, 25.3e-6)])
+write("op_dead.data", ["v(vdd)", "vref", "idd"], [(1.8, 1.2e-3, 3e-9)])
+
+# box TC ramps, 30 ppm/K about 0.600 V at 27 C
+temps = [-40.0 + 5 * step for step in range(30)]
+write("tc_rising.data", ["temp-sweep", "vref"], [(t, 0.600 + 30e-6 * (t - 27)) for t in temps])
+write("tc_falling.data", ["temp-sweep", "vref"], [(t, 0.600 - 30e-6 * (t - 27)) for t in temps])
+write("tc_no_vref.data", ["temp-sweep", "v(vref)"], [(t, 0.600 + 30e-6 * (t - 27)) for t in temps])
+
+# line sweep with its worst point at 1.8 V
+supplies = [1.60 + 0.02 * step for step in range(21)]
+write("line_mid.data", ["v-sweep", "vref", "tail_vsd"],
+      [(v, 0.600 + 0.5e-3 * (1 - ((v - 1.8) / 0.18) ** 2), v - 1.4) for v in supplies])
+
+# supply rejection rising 20 dB per decade, 10 kHz between points
+freqs = decade_grid(10 ** (1 + 1 / 6), 10 ** (6 + 1 / 6), 3)
+write("psrr_rising.data", ["frequency", "h_mag", "vg_mag"],
+      [(f, 1e-4 * f / 1e3, 0.98 + 0.01 * math.log10(f / 1e4)) for f in freqs])
+
+# white 50 nV/rtHz with a 10 kHz flicker corner
+freqs = decade_grid(100, 1e7, 10)
+write("noise_flicker.data", ["frequency", "onoise"], [(f, 50e-9 * math.sqrt(1 + 1e4 / f)) for f in freqs])
+
+# two-pole loop crossing over at 1 MHz
+LOOP_GAIN = math.sqrt((1 + (1e6 / 100) ** 2) * (1 + (1e6 / 2e6) ** 2))
+
+
+def two_pole(f):
+    return LOOP_GAIN / ((1 + 1j * f / 100) * (1 + 1j * f / 2e6))
+
+
+freqs = decade_grid(1, 1e8, 5)
+write("loop_two_pole.data", ["frequency", "t_re", "t_im"], [(f, two_pole(f).real, two_pole(f).imag) for f in freqs])
+write("loop_flipped.data", ["frequency", "t_re", "t_im"], [(f, -two_pole(f).real, -two_pole(f).imag) for f in freqs])
+
+# one-pole RC, tau 10 us, gain 0.8, with its corner on the grid
+corner = 1 / (2 * math.pi * 10e-6)
+freqs = sorted(decade_grid(10, 1e7, 10) + [corner])
+write("filter_rc.data", ["frequency", "h_mag"], [(f, abs(0.8 / (1 + 1j * f / corner))) for f in freqs])
+
+# trim ladder, 8% down and 7% up from code 8
+steps = [1.1, 0.9, 1.0, 1.2, 0.8, 1.0, 1.05, 0.95, 1.0, 1.0, 1.1, 0.9, 1.0, 1.0, 1.0]
+taps = [0.600]
+for step in reversed(steps[:8]):
+    taps.insert(0, taps[0] - 0.600 * step / 100)
+for step in steps[8:]:
+    taps.append(taps[-1] + 0.600 * step / 100)
+write("ladder_sorted.data", ["code", "vtap"], [(code, taps[code]) for code in range(16)])
+shuffled = [9, 3, 15, 0, 12, 7, 1, 8, 14, 5, 10, 2, 13, 6, 4, 11]
+write("ladder_shuffled.data", ["code", "vtap"], [(code, taps[code]) for code in shuffled])

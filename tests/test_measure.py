@@ -1,0 +1,624 @@
+"""Measurement tests"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+KNOWN_MISSES = ROOT / "tests" / "known_misses.txt"
+SCRIPT = ROOT / "measure" / "iqmeasure.py"
+
+sys.path.insert(0, str(ROOT / "measure"))
+import iqmeasure as iq  # noqa: E402
+
+REGISTERED = []
+
+
+def case(function):
+    REGISTERED.append(function)
+    return function
+
+
+# Helpers
+
+def near(value, expected, relative=1e-6, absolute=0.0):
+    assert math.isclose(value, expected, rel_tol=relative, abs_tol=absolute), f"got {value!r}, expected {expected!r}"
+
+
+def fails(call, *arguments, mentions=None):
+    try:
+        result = call(*arguments)
+    except iq.MeasureError as exc:
+        if mentions is not None:
+            assert mentions in str(exc), f"error {str(exc)!r} does not mention {mentions!r}"
+        return
+    raise AssertionError(f"expected a measurement failure, got {result!r}")
+
+
+def load(name, columns):
+    return iq.read_data(str(CASES / name), columns)
+
+
+def text_file(folder, name, lines):
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def read_text(lines, columns):
+    with tempfile.TemporaryDirectory() as folder:
+        return iq.read_data(text_file(folder, "probe.data", lines), columns)
+
+
+def run_folder(folder, bench, files, env_folder=False):
+    for source, target in files.items():
+        shutil.copy(CASES / source, Path(folder) / target)
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    arguments = [sys.executable, str(SCRIPT), bench]
+    if env_folder:
+        environment["SIGNOFF_DIR"] = folder
+    else:
+        arguments += ["--dir", folder]
+    result = subprocess.run(arguments, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout.splitlines()
+
+
+def figures_of(lines):
+    figures = {}
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        assert equals, f"line {line!r} is not a figure"
+        figures[name] = float(value)
+    return figures
+
+
+def one_error(code, lines):
+    assert code == 1, f"exit status {code}, lines {lines}"
+    assert len(lines) == 1 and lines[0].startswith("error: "), f"printed {lines}"
+
+
+def op_table(vref, idd):
+    return {"v(vdd)": [1.8], "vref": [vref], "idd": [idd]}
+
+
+def transient_table(vref, idd):
+    time = [step * 1e-6 for step in range(101)]
+    return {"time": time, "vref": [vref(t) for t in time], "idd": [idd(t) for t in time]}
+
+
+SETTLE = ["time", "vref", "idd"]
+GOOD_SUPPORT = {"settle_good.data": "settle.data", "op_good.data": "op.data"}
+
+
+# Reading
+
+@case
+def read_by_header_name():
+    table = read_text(["idd time vref", "2.5e-05 0.0 0.6", "2.6e-05 1e-06 0.601"], SETTLE)
+    assert table["time"] == [0.0, 1e-6]
+    assert table["vref"] == [0.6, 0.601]
+    assert list(table)[0] == "idd"
+
+
+@case
+def missing_file_fails():
+    fails(iq.read_data, str(CASES / "no_such.data"), SETTLE, mentions="missing")
+
+
+@case
+def missing_column_fails():
+    fails(load, "tc_no_vref.data", ["temp-sweep", "vref"], mentions="vref")
+
+
+@case
+def garbled_line_fails():
+    fails(load, "garbled.data", SETTLE, mentions="line 31")
+
+
+@case
+def short_row_fails():
+    fails(read_text, ["time vref idd", "0 0.6 2e-05", "1e-06 0.6"], SETTLE, mentions="line 3")
+
+
+@case
+def complex_pair_fails():
+    fails(read_text, ["frequency t", "1e3 0.5 -0.1 0.2"], ["frequency", "t"], mentions="fields")
+
+
+@case
+def nan_value_fails():
+    fails(read_text, ["time vref idd", "0 nan 2e-05"], SETTLE, mentions="nan")
+
+
+@case
+def underscore_number_fails():
+    fails(read_text, ["time vref idd", "0 0.6 2_5e-06"], SETTLE, mentions="parsed")
+
+
+@case
+def repeated_name_fails():
+    fails(read_text, ["time vref vref idd", "0 0.6 0.6 2e-05"], SETTLE, mentions="more than once")
+
+
+@case
+def header_only_fails():
+    fails(read_text, ["time vref idd"], SETTLE, mentions="no rows")
+
+
+@case
+def empty_file_fails():
+    fails(read_text, [""], SETTLE, mentions="empty")
+
+
+# Guard
+
+@case
+def guard_good_settle():
+    vref, idd = iq.guard(load("settle_good.data", SETTLE), "settle.data")
+    near(vref, 0.600, 1e-6)
+    near(idd, 25e-6, 1e-6)
+
+
+@case
+def guard_good_op():
+    vref, idd = iq.guard(load("op_good.data", ["vref", "idd"]), "op.data", transient=False)
+    near(vref, 0.6004)
+    near(idd, 25.3e-6)
+
+
+@case
+def guard_dead_settle_fails():
+    fails(iq.guard, load("settle_dead.data", SETTLE), "settle.data", mentions="not alive")
+
+
+@case
+def guard_dead_op_fails():
+    fails(iq.guard, load("op_dead.data", ["vref", "idd"]), "op.data", False, mentions="not alive")
+
+
+@case
+def guard_idd_just_inside():
+    iq.guard(op_table(0.600, 21.1e-6), "op.data", transient=False)
+
+
+@case
+def guard_idd_just_outside_fails():
+    fails(iq.guard, op_table(0.600, 20.9e-6), "op.data", False, mentions="idd")
+
+
+@case
+def guard_negative_idd_fails():
+    fails(iq.guard, op_table(0.600, -25e-6), "op.data", False, mentions="idd")
+
+
+@case
+def guard_vref_high_just_inside():
+    iq.guard(op_table(0.6299, 25e-6), "op.data", transient=False)
+
+
+@case
+def guard_vref_high_just_outside_fails():
+    fails(iq.guard, op_table(0.6301, 25e-6), "op.data", False, mentions="vref")
+
+
+@case
+def guard_vref_low_just_inside():
+    iq.guard(op_table(0.5701, 25e-6), "op.data", transient=False)
+
+
+@case
+def guard_vref_low_just_outside_fails():
+    fails(iq.guard, op_table(0.5699, 25e-6), "op.data", False, mentions="vref")
+
+
+@case
+def guard_op_with_two_rows_fails():
+    table = {"v(vdd)": [1.8, 1.8], "vref": [0.6, 0.6], "idd": [25e-6, 25e-6]}
+    fails(iq.guard, table, "op.data", False, mentions="rows")
+
+
+@case
+def guard_averages_the_settled_end():
+    table = transient_table(lambda t: 0.6 if t > 92e-6 else 0.0, lambda t: 25e-6 if t > 85e-6 else 0.0)
+    vref, idd = iq.guard(table, "settle.data")
+    near(vref, 0.6)
+    near(idd, 25e-6)
+
+
+@case
+def guard_late_idd_drop_fails():
+    table = transient_table(lambda t: 0.6, lambda t: 10e-6 if t > 85e-6 else 40e-6)
+    fails(iq.guard, table, "settle.data", mentions="idd")
+
+
+# Settling
+
+@case
+def settle_exponential():
+    table = load("settle_good.data", SETTLE)
+    near(iq.settle_time(table["time"], table["vref"]), 20e-6 * math.log(100), 1e-3)
+
+
+@case
+def settle_overshoot_from_above():
+    table = transient_table(lambda t: 0.6 * (1 + 0.5 * math.exp(-t / 10e-6)) if t > 0 else 0.0, lambda t: 25e-6)
+    near(iq.settle_time(table["time"], table["vref"]), 10e-6 * math.log(50), 1e-2)
+
+
+@case
+def settle_parked_at_0v2_fails():
+    table = load("settle_0v2.data", SETTLE)
+    fails(iq.settle_time, table["time"], table["vref"], mentions="final")
+
+
+@case
+def settle_flat_zero_fails():
+    table = load("settle_flat0.data", SETTLE)
+    fails(iq.settle_time, table["time"], table["vref"], mentions="final")
+
+
+@case
+def settle_still_moving_fails():
+    table = transient_table(lambda t: 0.6 + 1e-3 * math.sin(t / 3e-6), lambda t: 25e-6)
+    fails(iq.settle_time, table["time"], table["vref"], mentions="moves")
+
+
+@case
+def settle_without_ramp_fails():
+    table = transient_table(lambda t: 0.6, lambda t: 25e-6)
+    fails(iq.settle_time, table["time"], table["vref"], mentions="ramp")
+
+
+@case
+def startup_release_current():
+    table = load("startup_good.data", ["time", "isu"])
+    near(iq.tail_mean(table["time"], table["isu"], iq.IDD_TAIL), 3.5e-9, 1e-6)
+
+
+# Temperature coefficient
+
+@case
+def tc_rising_ramp():
+    table = load("tc_rising.data", ["temp-sweep", "vref"])
+    tc_ppm, vref_27 = iq.box_tc(table["temp-sweep"], table["vref"])
+    near(tc_ppm, 50.0, 1e-6)
+    near(vref_27, 0.600, 1e-6)
+
+
+@case
+def tc_falling_ramp():
+    table = load("tc_falling.data", ["temp-sweep", "vref"])
+    tc_ppm, vref_27 = iq.box_tc(table["temp-sweep"], table["vref"])
+    near(tc_ppm, 50.0, 1e-6)
+    near(vref_27, 0.600, 1e-6)
+
+
+@case
+def tc_descending_sweep():
+    table = load("tc_rising.data", ["temp-sweep", "vref"])
+    tc_ppm, _ = iq.box_tc(table["temp-sweep"][::-1], table["vref"][::-1])
+    near(tc_ppm, 50.0, 1e-6)
+
+
+@case
+def tc_wider_sweep_is_clipped():
+    temps = [-60.0 + 5 * step for step in range(38)]
+    tc_ppm, _ = iq.box_tc(temps, [0.600 + 30e-6 * (t - 27) for t in temps])
+    near(tc_ppm, 50.0, 1e-9)
+
+
+@case
+def tc_short_sweep_fails():
+    temps = [-30.0 + 5 * step for step in range(28)]
+    fails(iq.box_tc, temps, [0.6] * len(temps), mentions="cover")
+
+
+# Line
+
+@case
+def line_worst_in_middle():
+    table = load("line_mid.data", ["v-sweep", "vref", "tail_vsd"])
+    change, headroom = iq.line_change(table["v-sweep"], table["vref"], table["tail_vsd"])
+    near(change, 0.5e-3, 1e-5)
+    near(headroom, 0.22, 1e-6)
+
+
+@case
+def line_short_sweep_fails():
+    supplies = [1.65 + 0.01 * step for step in range(34)]
+    fails(iq.line_change, supplies, [0.6] * 34, [0.3] * 34, mentions="cover")
+
+
+# Supply rejection
+
+@case
+def psrr_10k_between_points():
+    table = load("psrr_rising.data", ["frequency", "h_mag", "vg_mag"])
+    near(iq.psrr(table["frequency"], table["h_mag"]), 60.0, 1e-6)
+    near(iq.tracking_error(table["frequency"], table["vg_mag"]), 0.02, 1e-6)
+
+
+@case
+def vg_peaking_is_a_magnitude():
+    freqs = [1e3, 1e4, 1e5]
+    near(iq.tracking_error(freqs, [1.0, 1.03, 1.1]), 0.03, 1e-9)
+
+
+@case
+def psrr_10k_outside_fails():
+    freqs = [10 ** (1 + step / 10) for step in range(27)]
+    fails(iq.psrr, freqs, [1e-3] * len(freqs), mentions="outside")
+
+
+# Noise
+
+@case
+def noise_white_and_flicker():
+    table = load("noise_flicker.data", ["frequency", "onoise"])
+    expected = math.sqrt(50e-9 ** 2 * ((1e6 - 1e3) + 1e4 * math.log(1e3)))
+    near(iq.integrated_noise(table["frequency"], table["onoise"]), expected, 1e-3)
+    near(iq.spot_noise(table["frequency"], table["onoise"]), 50e-9 * math.sqrt(11), 1e-6)
+
+
+@case
+def noise_pure_flicker_exact():
+    freqs = [10 ** step for step in range(1, 9)]
+    onoise = [math.sqrt(1e-12 / f) for f in freqs]
+    near(iq.integrated_noise(freqs, onoise), math.sqrt(1e-12 * math.log(1e3)), 1e-9)
+
+
+@case
+def noise_pure_white_exact():
+    freqs = [10 ** (step / 2) for step in range(3, 16)]
+    near(iq.integrated_noise(freqs, [40e-9] * len(freqs)), 40e-9 * math.sqrt(1e6 - 1e3), 1e-9)
+
+
+@case
+def noise_band_not_covered_fails():
+    freqs = [10 ** (3 + step / 10) for step in range(25)]
+    fails(iq.integrated_noise, freqs, [40e-9] * len(freqs), mentions="outside")
+
+
+# Loop
+
+@case
+def loop_two_pole():
+    table = load("loop_two_pole.data", ["frequency", "t_re", "t_im"])
+    margin, gain_db, crossover = iq.phase_margin(table["frequency"], table["t_re"], table["t_im"])
+    gain = math.sqrt((1 + 1e8) * 1.25)
+    near(margin, 180 - math.degrees(math.atan(1e4) + math.atan(0.5)), 1e-6)
+    near(gain_db, 20 * math.log10(gain / math.sqrt((1 + 1e-4) * (1 + 0.25e-12))), 1e-6)
+    near(crossover, 1e6, 1e-6)
+
+
+@case
+def loop_sign_flipped_fails():
+    table = load("loop_flipped.data", ["frequency", "t_re", "t_im"])
+    fails(iq.phase_margin, table["frequency"], table["t_re"], table["t_im"], mentions="sign")
+
+
+@case
+def loop_past_180_unwraps():
+    freqs = [10 ** (step / 10) for step in range(81)] + [2e6]
+    freqs = sorted(freqs)
+    loop = [5 ** 1.5 / (1 + 1j * f / 1e6) ** 3 for f in freqs]
+    margin, _, crossover = iq.phase_margin(freqs, [t.real for t in loop], [t.imag for t in loop])
+    near(margin, 180 - 3 * math.degrees(math.atan(2)), 1e-6)
+    near(crossover, 2e6, 1e-6)
+
+
+@case
+def loop_gain_below_one_fails():
+    freqs = [10 ** (step / 5) for step in range(41)]
+    loop = [0.5 / (1 + 1j * f / 1e3) for f in freqs]
+    fails(iq.phase_margin, freqs, [t.real for t in loop], [t.imag for t in loop], mentions="below 1")
+
+
+@case
+def loop_never_crosses_fails():
+    freqs = [10 ** (step / 5) for step in range(21)]
+    loop = [1e3 / (1 + 1j * f / 1e3) for f in freqs]
+    fails(iq.phase_margin, freqs, [t.real for t in loop], [t.imag for t in loop], mentions="never")
+
+
+# Filter
+
+@case
+def filter_one_pole_rc():
+    table = load("filter_rc.data", ["frequency", "h_mag"])
+    near(iq.filter_tau(table["frequency"], table["h_mag"]), 10e-6, 1e-5)
+
+
+@case
+def filter_corner_between_points():
+    freqs = [10 ** (1 + step / 20) for step in range(121)]
+    corner = 1 / (2 * math.pi * 7e-6)
+    near(iq.filter_tau(freqs, [0.8 / math.sqrt(1 + (f / corner) ** 2) for f in freqs]), 7e-6, 2e-3)
+
+
+@case
+def filter_never_falls_fails():
+    freqs = [10 ** (1 + step / 10) for step in range(31)]
+    fails(iq.filter_tau, freqs, [0.8 / math.sqrt(1 + (f / 1e6) ** 2) for f in freqs], mentions="never")
+
+
+# Trim ladder
+
+@case
+def ladder_sorted():
+    table = load("ladder_sorted.data", ["code", "vtap"])
+    down, up, step_max, step_min = iq.ladder(table["code"], table["vtap"])
+    near(down, 8.0, 1e-6)
+    near(up, 7.0, 1e-6)
+    near(step_max, 1.2, 1e-6)
+    near(step_min, 0.8, 1e-6)
+
+
+@case
+def ladder_shuffled():
+    table = load("ladder_shuffled.data", ["code", "vtap"])
+    down, up, step_max, step_min = iq.ladder(table["code"], table["vtap"])
+    near(down, 8.0, 1e-6)
+    near(up, 7.0, 1e-6)
+    near(step_max, 1.2, 1e-6)
+    near(step_min, 0.8, 1e-6)
+
+
+@case
+def ladder_negative_step_kept():
+    taps = [0.552 + 0.006 * code for code in range(16)]
+    taps[4] = taps[5] + 0.003
+    _, _, _, step_min = iq.ladder(list(range(16)), taps)
+    near(step_min, 100 * -0.003 / taps[8], 1e-6)
+
+
+@case
+def ladder_missing_code_fails():
+    table = load("ladder_sorted.data", ["code", "vtap"])
+    fails(iq.ladder, table["code"][:15], table["vtap"][:15], mentions="exactly")
+
+
+@case
+def ladder_repeated_code_fails():
+    table = load("ladder_sorted.data", ["code", "vtap"])
+    codes = table["code"][:15] + [7.0]
+    fails(iq.ladder, codes, table["vtap"], mentions="exactly")
+
+
+# Command line
+
+@case
+def cli_tc_good_folder():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "tc", {**GOOD_SUPPORT, "tc_rising.data": "tc.data"})
+    assert code == 0, f"exit status {code}, lines {lines}"
+    assert lines == ["tc_ppm = 50", "vref_27_v = 0.6"], f"printed {lines}"
+
+
+@case
+def cli_folder_from_environment():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "vref", {"settle_good.data": "settle.data"}, env_folder=True)
+    assert code == 0 and lines == ["vref_v = 0.6"], f"exit status {code}, printed {lines}"
+
+
+@case
+def cli_dead_op_folder_fails():
+    files = {"settle_good.data": "settle.data", "op_dead.data": "op.data", "tc_rising.data": "tc.data"}
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "tc", files)
+    one_error(code, lines)
+    assert "op.data" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_missing_file_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "tc", GOOD_SUPPORT)
+    one_error(code, lines)
+    assert "tc.data" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_unknown_bench_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "bogus", {})
+    one_error(code, lines)
+
+
+@case
+def cli_every_bench_prints_its_figures():
+    benches = {
+        "vref": ({}, {"vref_v": 0.6}),
+        "iq": ({}, {"idd_ua": 25.0}),
+        "startup": ({"startup_good.data": "startup.data"}, {"t_settle_us": 92.1, "isu_release_na": 3.5}),
+        "tc": ({"tc_falling.data": "tc.data"}, {"tc_ppm": 50.0, "vref_27_v": 0.6}),
+        "line": ({"line_mid.data": "line.data"}, {"dvref_mv": 0.5, "tail_vsd_min_v": 0.22}),
+        "psrr": ({"psrr_rising.data": "psrr.data"}, {"psrr_10k_db": 60.0, "vg_track_10k_pct": 2.0}),
+        "noise": ({"noise_flicker.data": "noise.data"}, {"vn_uvrms": 51.67, "en_1k_nv": 165.8}),
+        "loop": ({"loop_two_pole.data": "loop.data"}, {"pm_deg": 63.44, "loop_gain_db": 80.97, "f_cross_hz": 1e6}),
+        "filter": ({"filter_rc.data": "filter.data"}, {"tau_us": 10.0}),
+        "ladder": ({"ladder_shuffled.data": "ladder.data"},
+                   {"down_pct": 8.0, "up_pct": 7.0, "step_max_pct": 1.2, "step_min_pct": 0.8}),
+    }
+    for bench, (files, expected) in benches.items():
+        support = {} if bench == "filter" else GOOD_SUPPORT
+        with tempfile.TemporaryDirectory() as folder:
+            code, lines = run_folder(folder, bench, {**support, **files})
+        assert code == 0, f"{bench}: exit status {code}, lines {lines}"
+        figures = figures_of(lines)
+        assert list(figures) == list(expected), f"{bench}: printed {lines}"
+        for name, value in expected.items():
+            assert math.isclose(figures[name], value, rel_tol=1e-3), f"{bench}: {name} = {figures[name]}, expected {value}"
+
+
+@case
+def cli_release_current_is_a_magnitude():
+    with tempfile.TemporaryDirectory() as folder:
+        table = load("startup_good.data", ["time", "isu"])
+        rows = [f"{t: .8e} {-i: .8e}" for t, i in zip(table["time"], table["isu"])]
+        text_file(folder, "startup.data", ["time isu"] + rows)
+        code, lines = run_folder(folder, "startup", {"settle_good.data": "settle.data"})
+    assert code == 0, f"exit status {code}, lines {lines}"
+    near(figures_of(lines)["isu_release_na"], 3.5, 1e-4)
+
+
+@case
+def cli_bench_without_guard_file_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "psrr", {"settle_good.data": "settle.data", "psrr_rising.data": "psrr.data"})
+    one_error(code, lines)
+    assert "op.data" in lines[0], f"printed {lines}"
+
+
+# Runner
+
+def listed_misses():
+    if not KNOWN_MISSES.exists():
+        return set()
+    names = set()
+    for line in KNOWN_MISSES.read_text().splitlines():
+        name = line.split("#", 1)[0].strip()
+        if name:
+            names.add(name)
+    return names
+
+
+def main():
+    listed = listed_misses()
+    passed = failed = 0
+    unlisted_failure = False
+    for function in REGISTERED:
+        name = function.__name__
+        try:
+            function()
+        except Exception as exc:
+            failed += 1
+            if name in listed:
+                print(f"miss {name} (listed)", flush=True)
+            else:
+                unlisted_failure = True
+                print(f"FAIL {name}: {type(exc).__name__}: {exc}", flush=True)
+            continue
+        passed += 1
+        if name in listed:
+            print(f"pass {name} (listed in known_misses.txt, so it can come off the list)", flush=True)
+        else:
+            print(f"pass {name}", flush=True)
+
+    # flag stale entries
+    for name in sorted(listed - {function.__name__ for function in REGISTERED}):
+        print(f"note: known_misses.txt lists {name}, which is not a case", flush=True)
+
+    print(f"{passed} passed, {failed} failed")
+    return 1 if unlisted_failure else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
