@@ -1,9 +1,9 @@
 * iq_erramp
-.subckt iq_erramp VDD VSS INP INN OUT
+.subckt iq_erramp VDD VSS INP INN OUT BIAS
 
 * tail, a leg of the main mirror
-* gate on OUT, so the main loop biases the amplifier and the start-up serves both
-xmt TAIL OUT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* BIAS is VG, so the main loop biases the amplifier and the start-up serves both
+xmt TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 
 * input pair
 xpair TAIL INP INN DP DN iq_pair
@@ -21,13 +21,29 @@ xmp4 X FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xmn4 X DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * bias leg for the second-stage sink
-xmb NB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * PMOS common-source second stage, 3 uA
 * 1.5 times the density of the pull-up, so X rests where the first stage is balanced
 xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
-xmn6 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+xmn6 OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+
+* sink bias filter, about 30 kHz
+* The sink current comes from VG, which is OUT, so without the filter a fast path from OUT
+* through the sink bias returns to OUT with a gain near one above the crossover.
+xrf01 NB NF1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf02 NF1 NF2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf03 NF2 NF3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf04 NF3 NF4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf05 NF4 NF5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf06 NF5 NF6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf07 NF6 NF7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf08 NF7 NF8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf09 NF8 NF9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xrf10 NF9 NBF VSS sky130_fd_pr__res_xhigh_po w=1.41 l=141
+xcf1 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf2 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Miller capacitor with nulling resistor
 * Rz above 1/gm of the second stage moves its zero into the left half plane

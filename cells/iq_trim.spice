@@ -25,21 +25,36 @@ xb3_buffer_p b3_buf b3_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 
 * trim steps, tap 15 down to tap 0
 * l = 0.82 gives 1260 Ohm with both heads, 1.07% of the 118 kOhm mid-code value
-xstep15 TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep14 tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep13 tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep12 tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep11 tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep10 tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep9 tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep8 tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep7 tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep6 tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep5 tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep4 tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep3 tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep2 tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
-xstep1 tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=0.82
+xstep15a TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep15b TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep14a tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep14b tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep13a tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep13b tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep12a tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep12b tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep11a tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep11b tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep10a tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep10b tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep9a tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep9b tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep8a tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep8b tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep7a tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep7b tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep6a tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep6b tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep5a tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep5b tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep4a tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep4b tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep3a tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep3b tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep2a tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep2b tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep1a tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+xstep1b tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
 
 * bottom section, tap 0 to VSS
 * eight units of 13.49 kOhm (l = 9.10) make 107.9 kOhm, so tap 8 sits at 118.0 kOhm

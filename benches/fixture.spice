@@ -1,0 +1,22 @@
+* iridium-quiet bench fixture
+.include ../cells/iq_vref.spice
+
+* supply source impedance
+rsup vsrc vsl 10
+lsup vsl vdd 1n
+
+* trim drivers, 1 kOhm output with 5 fF of pin load
+rtrim3 t3 trim3 1k
+rtrim2 t2 trim2 1k
+rtrim1 t1 trim1 1k
+rtrim0 t0 trim0 1k
+ctrim3 trim3 0 5f
+ctrim2 trim2 0 5f
+ctrim1 trim1 0 5f
+ctrim0 trim0 0 5f
+
+xdut vdd 0 vref trim3 trim2 trim1 trim0 iq_vref
+
+* regulator input
+cload vref 0 1p
+iload vref 0 100p
