@@ -33,44 +33,45 @@ xqd14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* R1, two units of 15.73 kOhm
-* R2/R1 = 7.5 sits between the simulated zero-TC ratio (7.77) and the one with the kit's resistor TC (7.42)
-xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
+* R1, two units of 15.37 kOhm
+* Units are 5.73 um wide because the taps turn any ratio error of R2 and R2' into V1 - V2.
+* R2/R1 = 7.68 sits just under the simulated zero-TC ratio (7.75), toward the one with the kit's resistor TC
+xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.5
+xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.5
 
 * R2, fifteen units, tap S1 nine units up
 * tap at 0.6 of the height keeps the pair tail out of triode at 1.62 V and -40 C
-xr2a01 V1 R2A1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a02 R2A1 R2A2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a03 R2A2 R2A3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a04 R2A3 R2A4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a05 R2A4 R2A5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a06 R2A5 S1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a07 S1 R2A7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a08 R2A7 R2A8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a09 R2A8 R2A9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a10 R2A9 R2A10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a11 R2A10 R2A11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a12 R2A11 R2A12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a13 R2A12 R2A13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a14 R2A13 R2A14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2a15 R2A14 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
+xr2a01 V1 R2A1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a02 R2A1 R2A2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a03 R2A2 R2A3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a04 R2A3 R2A4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a05 R2A4 R2A5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a06 R2A5 S1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a07 S1 R2A7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a08 R2A7 R2A8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a09 R2A8 R2A9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a10 R2A9 R2A10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a11 R2A10 R2A11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a12 R2A11 R2A12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a13 R2A12 R2A13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a14 R2A13 R2A14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a15 R2A14 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 
 * R2', the same string on V2
-xr2b01 V2 R2B1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b02 R2B1 R2B2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b03 R2B2 R2B3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b04 R2B3 R2B4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b05 R2B4 R2B5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b06 R2B5 S2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b07 S2 R2B7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b08 R2B7 R2B8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b09 R2B8 R2B9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b10 R2B9 R2B10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b11 R2B10 R2B11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b12 R2B11 R2B12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b13 R2B12 R2B13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b14 R2B13 R2B14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
-xr2b15 R2B14 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.62
+xr2b01 V2 R2B1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b02 R2B1 R2B2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b03 R2B2 R2B3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b04 R2B3 R2B4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b05 R2B4 R2B5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b06 R2B5 S2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b07 S2 R2B7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b08 R2B7 R2B8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b09 R2B8 R2B9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b10 R2B9 R2B10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b11 R2B10 R2B11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b12 R2B11 R2B12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b13 R2B12 R2B13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b14 R2B13 R2B14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b15 R2B14 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 
 .ends iq_core

@@ -1,5 +1,42 @@
 * iq_filter
 .subckt iq_filter IN OUT VSS
-xrf IN OUT VSS sky130_fd_pr__res_xhigh_po w=1.41 l=900
-xcf OUT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Rf, ten 142 kOhm units, 1.42 MOhm
+* 1.4 um wide for matching with the core, noise about 150 nV/rtHz below the pole
+xrf01 IN RF1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf02 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf03 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf04 RF3 RF4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf05 RF4 RF5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf06 RF5 RF6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf07 RF6 RF7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf08 RF7 RF8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf09 RF8 RF9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf10 RF9 OUT VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+
+* Cf, 22 units of 30 x 30 um, 40.8 pF
+* tau about 58 us, 68 us at -40 C with the kit's resistor TC
+xcf01 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf02 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf03 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf04 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf05 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf06 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf07 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf08 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf09 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf10 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf11 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf12 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf13 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf14 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf15 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf16 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf17 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf18 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf19 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf20 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf21 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf22 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 .ends iq_filter

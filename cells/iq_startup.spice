@@ -2,7 +2,7 @@
 .subckt iq_startup VDD VSS VG SENSE INJ
 
 * sense leg, one mirror unit for a quarter of the branch current
-xms SB VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+xms SB VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 
 * sense string in the core's resistor, tapped like the core
 * The tap voltage is I x R while SENSE saturates at the tap share of VEB1, so the crossing

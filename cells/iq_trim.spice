@@ -24,7 +24,9 @@ xb3_buffer_n b3_buf b3_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xb3_buffer_p b3_buf b3_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * trim steps, tap 15 down to tap 0
-* l = 0.82 gives 1260 Ohm with both heads, 1.07% of the 118 kOhm mid-code value
+* Each step is two 2.57 kOhm units in parallel, 1285 Ohm or 1.08% of the mid-code value.
+* A single short unit would do, but the kit's voltage coefficient turns a unit under a few um
+* into a negative resistance once Newton steps put a few volts across it.
 xstep15a TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
 xstep15b TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
 xstep14a tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
@@ -57,15 +59,15 @@ xstep1a tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
 xstep1b tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
 
 * bottom section, tap 0 to VSS
-* eight units of 13.49 kOhm (l = 9.10) make 107.9 kOhm, so tap 8 sits at 118.0 kOhm
-xbottom1 tap0 bottom1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.10
-xbottom2 bottom1 bottom2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.10
-xbottom3 bottom2 bottom3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.10
-xbottom4 bottom3 bottom4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.10
-xbottom5 bottom4 bottom5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.10
-xbottom6 bottom5 bottom6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.10
-xbottom7 bottom6 bottom7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.10
-xbottom8 bottom7 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.10
+* eight units of 13.50 kOhm make 108.0 kOhm, so tap 8 sits at 118.3 kOhm
+xbottom1 tap0 bottom1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
+xbottom2 bottom1 bottom2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
+xbottom3 bottom2 bottom3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
+xbottom4 bottom3 bottom4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
+xbottom5 bottom4 bottom5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
+xbottom6 bottom5 bottom6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
+xbottom7 bottom6 bottom7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
+xbottom8 bottom7 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
 
 * B0 level, taps to pairs
 * Every pass switch is 4/1. The source sits at up to 0.70 V with the body on VSS, so at ss, 1.62 V and -40 C

@@ -1,0 +1,19 @@
+* iridium-quiet supply current bench
+.include fixture.spice
+.include midcode.spice
+
+vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
+
+.options num_threads=1
+.control
+set wr_singlescale
+set wr_vecnames
+
+* settle from the supply ramp
+save v(vref) i(vsup)
+tran 1u 500u
+let vref = v(vref)
+let idd = -i(vsup)
+wrdata settle.data vref idd
+.endc
+.end

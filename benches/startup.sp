@@ -1,0 +1,21 @@
+* iridium-quiet start-up bench
+.include fixture.spice
+.include midcode.spice
+
+vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
+
+.options num_threads=1
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ramp, with the injection current into V1
+save v(vref) i(vsup) @m.xdut.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
+tran 1u 800u
+let vref = v(vref)
+let idd = -i(vsup)
+wrdata settle.data vref idd
+let isu = @m.xdut.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
+wrdata startup.data isu
+.endc
+.end
