@@ -4,29 +4,31 @@
 
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 
+* Each temperature gets its own supply-ramp transient. A DC sweep of temperature jumps between
+* solutions here, because the kit's res_xhigh_po admits false states once gmin stepping starts.
 .options num_threads=1 reltol=1e-5 vntol=1e-8
 .control
 set wr_singlescale
 set wr_vecnames
-
-* settle from the supply ramp
 save v(vref) i(vsup)
-tran 1u 500u
+
+* guard run at 27 C
+option temp=27
+tran 1u 600u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
 
-* operating point for the sweep
-op
-let vref = v(vref)
-let idd = -i(vsup)
-let point = vector(1)
-setscale point
-wrdata op.data vref idd
-
-* sweep
-dc temp -40 105 2.5
-let vref = v(vref)
-wrdata tc.data vref
+* settled Vref and supply current at each temperature
+echo "temp vref idd" > tc.data
+foreach celsius -40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85 95 105
+  option temp=$celsius
+  tran 1u 600u
+  meas tran vref_end avg v(vref) from=570u to=600u
+  meas tran idd_end avg i(vsup) from=540u to=600u
+  let temp_point = $celsius
+  let idd_point = -idd_end
+  echo "$&temp_point $&vref_end $&idd_point" >> tc.data
+end
 .endc
 .end

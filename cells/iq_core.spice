@@ -39,15 +39,16 @@ xqd16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.5
 xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.5
 
-* R2, fifteen units, tap S1 nine units up
-* tap at 0.6 of the height keeps the pair tail out of triode at 1.62 V and -40 C
+* R2, fifteen units, tap S1 eleven units up
+* The tap at 0.73 of the height keeps the pair tail out of triode at 1.62 V and -40 C,
+* and leaves room under the pair for the first-stage loads at 105 C.
 xr2a01 V1 R2A1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a02 R2A1 R2A2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a03 R2A2 R2A3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a04 R2A3 R2A4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a05 R2A4 R2A5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a06 R2A5 S1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a07 S1 R2A7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a04 R2A3 S1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a05 S1 R2A5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a06 R2A5 R2A6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a07 R2A6 R2A7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a08 R2A7 R2A8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a09 R2A8 R2A9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a10 R2A9 R2A10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
@@ -61,10 +62,10 @@ xr2a15 R2A14 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b01 V2 R2B1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b02 R2B1 R2B2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b03 R2B2 R2B3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2b04 R2B3 R2B4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2b05 R2B4 R2B5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2b06 R2B5 S2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2b07 S2 R2B7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b04 R2B3 S2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b05 S2 R2B5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b06 R2B5 R2B6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b07 R2B6 R2B7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b08 R2B7 R2B8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b09 R2B8 R2B9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b10 R2B9 R2B10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54

@@ -9,12 +9,12 @@
 
 .subckt iq_vref VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0
 
-xstartup VDD VSS VG S1 V1 iq_startup
+xstartup VDD VSS VG S1 V1 HOLD iq_startup
 xcore V1 V2 S1 S2 VSS iq_core
 xmirror VDD VG V1 V2 D3 iq_mirror
 
 * INP on the R1 side, so VG rises when V2 rises above V1
-xamp VDD VSS S2 S1 VG VG iq_erramp
+xamp VDD VSS S2 S1 VG VG HOLD iq_erramp
 
 xtrim VDD VSS D3 TAP TRIM3 TRIM2 TRIM1 TRIM0 iq_trim
 xfilter TAP VREF VSS iq_filter

@@ -377,16 +377,19 @@ def bench_startup(folder):
 
 def bench_tc(folder):
     settled(folder)
-    operating_point(folder)
-    sweep = read_data(os.path.join(folder, "tc.data"), ["temp-sweep", "vref"])
-    tc_ppm, vref_27 = box_tc(sweep["temp-sweep"], sweep["vref"])
+    sweep = read_data(os.path.join(folder, "tc.data"), ["temp", "vref", "idd"])
+
+    # every temperature has its own transient, so guard each one
+    for temp, vref, idd in zip(sweep["temp"], sweep["vref"], sweep["idd"]):
+        guard({"vref": [vref], "idd": [idd]}, f"tc.data at {temp:g} C", transient=False)
+    tc_ppm, vref_27 = box_tc(sweep["temp"], sweep["vref"])
     return [("tc_ppm", tc_ppm), ("vref_27_v", vref_27)]
 
 
 def bench_line(folder):
     settled(folder)
-    sweep = read_data(os.path.join(folder, "line.data"), ["v-sweep", "vref", "tail_vsd"])
-    change, headroom = line_change(sweep["v-sweep"], sweep["vref"], sweep["tail_vsd"])
+    sweep = read_data(os.path.join(folder, "line.data"), ["supply", "vref", "tail_vsd"])
+    change, headroom = line_change(sweep["supply"], sweep["vref"], sweep["tail_vsd"])
     return [("dvref_mv", change * 1e3), ("tail_vsd_min_v", headroom)]
 
 

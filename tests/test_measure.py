@@ -113,7 +113,7 @@ def missing_file_fails():
 
 @case
 def missing_column_fails():
-    fails(load, "tc_no_vref.data", ["temp-sweep", "vref"], mentions="vref")
+    fails(load, "tc_no_vref.data", ["temp", "vref"], mentions="vref")
 
 
 @case
@@ -285,24 +285,24 @@ def startup_release_current():
 
 @case
 def tc_rising_ramp():
-    table = load("tc_rising.data", ["temp-sweep", "vref"])
-    tc_ppm, vref_27 = iq.box_tc(table["temp-sweep"], table["vref"])
+    table = load("tc_rising.data", ["temp", "vref"])
+    tc_ppm, vref_27 = iq.box_tc(table["temp"], table["vref"])
     near(tc_ppm, 50.0, 1e-6)
     near(vref_27, 0.600, 1e-6)
 
 
 @case
 def tc_falling_ramp():
-    table = load("tc_falling.data", ["temp-sweep", "vref"])
-    tc_ppm, vref_27 = iq.box_tc(table["temp-sweep"], table["vref"])
+    table = load("tc_falling.data", ["temp", "vref"])
+    tc_ppm, vref_27 = iq.box_tc(table["temp"], table["vref"])
     near(tc_ppm, 50.0, 1e-6)
     near(vref_27, 0.600, 1e-6)
 
 
 @case
 def tc_descending_sweep():
-    table = load("tc_rising.data", ["temp-sweep", "vref"])
-    tc_ppm, _ = iq.box_tc(table["temp-sweep"][::-1], table["vref"][::-1])
+    table = load("tc_rising.data", ["temp", "vref"])
+    tc_ppm, _ = iq.box_tc(table["temp"][::-1], table["vref"][::-1])
     near(tc_ppm, 50.0, 1e-6)
 
 
@@ -323,8 +323,8 @@ def tc_short_sweep_fails():
 
 @case
 def line_worst_in_middle():
-    table = load("line_mid.data", ["v-sweep", "vref", "tail_vsd"])
-    change, headroom = iq.line_change(table["v-sweep"], table["vref"], table["tail_vsd"])
+    table = load("line_mid.data", ["supply", "vref", "tail_vsd"])
+    change, headroom = iq.line_change(table["supply"], table["vref"], table["tail_vsd"])
     near(change, 0.5e-3, 1e-5)
     near(headroom, 0.22, 1e-6)
 
@@ -510,11 +510,20 @@ def cli_folder_from_environment():
 
 @case
 def cli_dead_op_folder_fails():
-    files = {"settle_good.data": "settle.data", "op_dead.data": "op.data", "tc_rising.data": "tc.data"}
+    files = {"settle_good.data": "settle.data", "op_dead.data": "op.data", "psrr_rising.data": "psrr.data"}
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "psrr", files)
+    one_error(code, lines)
+    assert "op.data" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_dead_tc_point_fails():
+    files = {"settle_good.data": "settle.data", "tc_dead_point.data": "tc.data"}
     with tempfile.TemporaryDirectory() as folder:
         code, lines = run_folder(folder, "tc", files)
     one_error(code, lines)
-    assert "op.data" in lines[0], f"printed {lines}"
+    assert "tc.data at 60 C" in lines[0], f"printed {lines}"
 
 
 @case

@@ -51,13 +51,15 @@ write("op_dead.data", ["v(vdd)", "vref", "idd"], [(1.8, 1.2e-3, 3e-9)])
 
 # box TC ramps, 30 ppm/K about 0.600 V at 27 C
 temps = [-40.0 + 5 * step for step in range(30)]
-write("tc_rising.data", ["temp-sweep", "vref"], [(t, 0.600 + 30e-6 * (t - 27)) for t in temps])
-write("tc_falling.data", ["temp-sweep", "vref"], [(t, 0.600 - 30e-6 * (t - 27)) for t in temps])
-write("tc_no_vref.data", ["temp-sweep", "v(vref)"], [(t, 0.600 + 30e-6 * (t - 27)) for t in temps])
+write("tc_rising.data", ["temp", "vref", "idd"], [(t, 0.600 + 30e-6 * (t - 27), 25e-6) for t in temps])
+write("tc_falling.data", ["temp", "vref", "idd"], [(t, 0.600 - 30e-6 * (t - 27), 25e-6) for t in temps])
+write("tc_no_vref.data", ["temp", "v(vref)", "idd"], [(t, 0.600 + 30e-6 * (t - 27), 25e-6) for t in temps])
+write("tc_dead_point.data", ["temp", "vref", "idd"],
+      [(t, 0.600 + 30e-6 * (t - 27), 25e-6) if t != 60 else (t, -1.5e-4, 2e-6) for t in temps])
 
 # line sweep with its worst point at 1.8 V
 supplies = [1.60 + 0.02 * step for step in range(21)]
-write("line_mid.data", ["v-sweep", "vref", "tail_vsd"],
+write("line_mid.data", ["supply", "vref", "tail_vsd"],
       [(v, 0.600 + 0.5e-3 * (1 - ((v - 1.8) / 0.18) ** 2), v - 1.4) for v in supplies])
 
 # supply rejection rising 20 dB per decade, 10 kHz between points

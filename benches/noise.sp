@@ -1,0 +1,37 @@
+* iridium-quiet output noise bench
+.include fixture.spice
+.include midcode.spice
+.include body_noise.spice
+
+vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
+
+* no KLU here, because it breaks .noise
+* rshunt gives the unselected trim multiplexer nodes a DC path, so Newton converges without gmin stepping
+.options num_threads=1 reltol=1e-5 vntol=1e-8 rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+
+* settle from the supply ramp
+save v(vref) i(vsup)
+tran 1u 500u
+let vref = v(vref)
+let idd = -i(vsup)
+wrdata settle.data vref idd
+
+* operating point for the noise run
+op
+let vref = v(vref)
+let idd = -i(vsup)
+let point = vector(1)
+setscale point
+wrdata op.data vref idd
+
+* output noise with the body noise of every res_xhigh_po
+save all
+noise v(vref) vsup dec 20 100 2meg
+setplot noise1
+let onoise = onoise_spectrum
+wrdata noise.data onoise
+.endc
+.end

@@ -1,0 +1,35 @@
+* iridium-quiet supply rejection bench
+.include fixture.spice
+.include midcode.spice
+
+vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
+
+* rshunt gives the unselected trim multiplexer nodes a DC path, so Newton converges without gmin stepping
+.options num_threads=1 reltol=1e-5 vntol=1e-8 rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+
+* settle from the supply ramp
+save v(vref) i(vsup)
+tran 1u 500u
+let vref = v(vref)
+let idd = -i(vsup)
+wrdata settle.data vref idd
+
+* operating point for the small-signal runs
+op
+let vref = v(vref)
+let idd = -i(vsup)
+let point = vector(1)
+setscale point
+wrdata op.data vref idd
+
+* ripple at the supply source
+save v(vref) v(vdd) v(xdut.vg)
+ac dec 20 100 1meg
+let h_mag = mag(v(vref))
+let vg_mag = mag(v(xdut.vg) / v(vdd))
+wrdata psrr.data h_mag vg_mag
+.endc
+.end
