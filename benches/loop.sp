@@ -18,8 +18,8 @@ cload vref 0 1p
 iload vref 0 100p
 
 * the blocks and wire loads of iq_vref, with the amplifier output split from VG
-xstartup vdd 0 vg s1 v1 hold iq_startup
-xcore v1 v2 s1 s2 0 iq_core
+xstartup vdd 0 vg su v1 hold iq_startup
+xcore v1 v2 s1 s2 su 0 iq_core
 xmirror vdd vg v1 v2 d3 iq_mirror
 xamp vdd 0 s2 s1 vga vg hold iq_erramp
 xtrim vdd 0 d3 tap trim3 trim2 trim1 trim0 iq_trim

@@ -34,12 +34,13 @@ xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4
 * sink bias filter, 20 to 60 kHz over the corners
 * The sink current comes from VG, which is OUT, so without the filter a fast path from OUT
 * through the sink bias returns to OUT with a gain near one above the crossover.
-* The resistor is four long NMOS in triode: a poly resistor ending on a gate has no DC current,
+* The resistor is four long NMOS in triode (0.5 um wide, since the kit gives NaN for a 0.42 um wide,
+* 20 um long nfet at zero drain voltage at ss and -40 C). A poly resistor ending on a gate has no DC current,
 * and the kit's res_xhigh_po then admits false solutions of hundreds of volts under gmin stepping.
-xmrf1 NB VDD NF1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmrf2 NF1 VDD NF2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmrf3 NF2 VDD NF3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmrf4 NF3 VDD NBF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmrf1 NB VDD NF1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+xmrf2 NF1 VDD NF2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+xmrf3 NF2 VDD NF3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+xmrf4 NF3 VDD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 xcf1 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 

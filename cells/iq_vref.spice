@@ -9,8 +9,8 @@
 
 .subckt iq_vref VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0
 
-xstartup VDD VSS VG S1 V1 HOLD iq_startup
-xcore V1 V2 S1 S2 VSS iq_core
+xstartup VDD VSS VG SU V1 HOLD iq_startup
+xcore V1 V2 S1 S2 SU VSS iq_core
 xmirror VDD VG V1 V2 D3 iq_mirror
 
 * INP on the R1 side, so VG rises when V2 rises above V1

@@ -368,11 +368,11 @@ def bench_iq(folder):
 
 
 def bench_startup(folder):
-    settle, _, _ = settled(folder)
+    settle, vref, _ = settled(folder)
     startup = read_data(os.path.join(folder, "startup.data"), ["time", "isu"])
     settling = settle_time(settle["time"], settle["vref"])
     release = tail_mean(startup["time"], startup["isu"], IDD_TAIL)
-    return [("t_settle_us", settling * 1e6), ("isu_release_na", abs(release) * 1e9)]
+    return [("t_settle_us", settling * 1e6), ("isu_release_na", abs(release) * 1e9), ("vref_final_v", vref)]
 
 
 def bench_tc(folder):

@@ -546,7 +546,8 @@ def cli_every_bench_prints_its_figures():
     benches = {
         "vref": ({}, {"vref_v": 0.6}),
         "iq": ({}, {"idd_ua": 25.0}),
-        "startup": ({"startup_good.data": "startup.data"}, {"t_settle_us": 92.1, "isu_release_na": 3.5}),
+        "startup": ({"startup_good.data": "startup.data"},
+                    {"t_settle_us": 92.1, "isu_release_na": 3.5, "vref_final_v": 0.6}),
         "tc": ({"tc_falling.data": "tc.data"}, {"tc_ppm": 50.0, "vref_27_v": 0.6}),
         "line": ({"line_mid.data": "line.data"}, {"dvref_mv": 0.5, "tail_vsd_min_v": 0.22}),
         "psrr": ({"psrr_rising.data": "psrr.data"}, {"psrr_10k_db": 60.0, "vg_track_10k_pct": 2.0}),
