@@ -20,7 +20,7 @@ cwref vref 0 30f
 cload vref 0 1p
 iload vref 0 100p
 
-.options num_threads=1
+.options num_threads=1 method=gear
 .control
 set wr_singlescale
 set wr_vecnames

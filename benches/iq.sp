@@ -4,14 +4,14 @@
 
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 
-.options num_threads=1
+.options num_threads=1 method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 
 * settle from the supply ramp
 save v(vref) i(vsup)
-tran 1u 500u
+tran 1u 500u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

@@ -10,14 +10,14 @@ vt2 t2 0 pulse(0 {vdd} 2.6m 100n 100n 1.9999m 4m 2)
 vt1 t1 0 pulse(0 {vdd} 1.6m 100n 100n 0.9999m 2m 4)
 vt0 t0 0 pulse(0 {vdd} 1.1m 100n 100n 0.4999m 1m 8)
 
-.options num_threads=1
+.options num_threads=1 method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 
 * one run through every code
 save v(vref) i(vsup)
-tran 1u 9.6m
+tran 1u 9.6m 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

@@ -6,14 +6,14 @@
 * The ramp takes 2 ms, so the filter lags Vref by well under a microvolt.
 vsup vsrc 0 dc 1.62 pwl(0 0 10u 1.62 550u 1.62 2550u 1.98 2600u 1.98)
 
-.options num_threads=1 reltol=1e-5 vntol=1e-8
+.options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 
 * one transient through the supply range
 save v(vref) i(vsup) v(vsrc) v(vdd) v(xdut.xamp.tail)
-tran 1u 2600u
+tran 1u 2600u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

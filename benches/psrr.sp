@@ -5,14 +5,14 @@
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 
 * rshunt gives the unselected trim multiplexer nodes a DC path, so Newton converges without gmin stepping
-.options num_threads=1 reltol=1e-5 vntol=1e-8 rshunt=1e12
+.options num_threads=1 reltol=1e-5 vntol=1e-8 rshunt=1e12 method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 
 * settle from the supply ramp
 save v(vref) i(vsup)
-tran 1u 500u
+tran 1u 500u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

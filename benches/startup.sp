@@ -4,14 +4,14 @@
 
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 
-.options num_threads=1
+.options num_threads=1 method=gear
 .control
 set wr_singlescale
 set wr_vecnames
 
 * ramp, with the injection current into V1
 save v(vref) i(vsup) @m.xdut.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
-tran 1u 800u
+tran 1u 800u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

@@ -6,7 +6,7 @@ vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * Each temperature gets its own supply-ramp transient. A DC sweep of temperature jumps between
 * solutions here, because the kit's res_xhigh_po admits false states once gmin stepping starts.
-.options num_threads=1 reltol=1e-5 vntol=1e-8
+.options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
 set wr_singlescale
 set wr_vecnames
@@ -14,7 +14,7 @@ save v(vref) i(vsup)
 
 * guard run at 27 C
 option temp=27
-tran 1u 600u
+tran 1u 600u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
@@ -23,7 +23,7 @@ wrdata settle.data vref idd
 echo "temp vref idd" > tc.data
 foreach celsius -40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85 95 105
   option temp=$celsius
-  tran 1u 600u
+  tran 1u 600u 0 0.5u
   meas tran vref_end avg v(vref) from=570u to=600u
   meas tran idd_end avg i(vsup) from=540u to=600u
   let temp_point = $celsius

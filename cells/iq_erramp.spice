@@ -9,17 +9,19 @@ xmt TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 
 xpair TAIL INP INN DP DN iq_pair
 
 * diode loads, 1 uA each
-* long and in strong inversion, so their flicker and offset reach the input divided by a gm ratio near 4
-xmn1 DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xmn2 DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* 160 um2 and long, so their flicker reaches the input well divided; wide enough that the pair
+* keeps its drain-source voltage and the line stays flat
+* lvt, so DP and DN stay low enough for the pair at 105 C
+xmn1 DP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xmn2 DN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * INP side folded up to VDD
-xmn3 FP DP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmn3 FP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 xmp3 FP FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * first-stage output, pull-up referenced to VDD
 xmp4 X FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xmn4 X DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmn4 X DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * start-up keeper, pulls FP down so X goes high and the second stage is off while HOLD is high
 * With VG at VDD the first stage has no current and X no defined level, which would leave a dead
@@ -29,7 +31,7 @@ xmkn FP HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.4
 
 * bias leg for the second-stage sink, 1 uA
 xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * sink bias filter, 20 to 60 kHz over the corners
 * The sink current comes from VG, which is OUT, so without the filter a fast path from OUT
@@ -45,11 +47,12 @@ xcf1 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * PMOS common-source second stage, 3 uA
+* The sink is wide for a low saturation voltage, because VG falls to about 0.3 V at 1.62 V and -40 C.
 * wide, so X rests at least 0.3 V above VSS at slow_cold
 xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-xmn6a OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xmn6c OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmn6a OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xmn6c OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * Miller capacitor with nulling resistor
 * Rz above 1/gm of the second stage moves its zero into the left half plane

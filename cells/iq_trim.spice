@@ -24,39 +24,69 @@ xb3_buffer_n b3_buf b3_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xb3_buffer_p b3_buf b3_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * trim steps, tap 15 down to tap 0
-* Each step is two 2.57 kOhm units in parallel, 1285 Ohm or 1.08% of the mid-code value.
-* A single short unit would do, but the kit's voltage coefficient turns a unit under a few um
-* into a negative resistance once Newton steps put a few volts across it.
-xstep15a TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep15b TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep14a tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep14b tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep13a tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep13b tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep12a tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep12b tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep11a tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep11b tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep10a tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep10b tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep9a tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep9b tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep8a tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep8b tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep7a tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep7b tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep6a tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep6b tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep5a tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep5b tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep4a tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep4b tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep3a tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep3b tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep2a tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep2b tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep1a tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
-xstep1b tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.2
+* Each step is four 5.14 kOhm units in parallel, 1285 Ohm or 1.08% of the mid-code value.
+* A single short unit would do in silicon, but the kit's voltage coefficient turns a short unit
+* into a negative resistance once a Newton step puts tens of volts across it.
+xstep15a TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep15b TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep15c TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep15d TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep14a tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep14b tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep14c tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep14d tap14 tap13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep13a tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep13b tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep13c tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep13d tap13 tap12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep12a tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep12b tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep12c tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep12d tap12 tap11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep11a tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep11b tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep11c tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep11d tap11 tap10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep10a tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep10b tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep10c tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep10d tap10 tap9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep9a tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep9b tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep9c tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep9d tap9 tap8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep8a tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep8b tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep8c tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep8d tap8 tap7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep7a tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep7b tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep7c tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep7d tap7 tap6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep6a tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep6b tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep6c tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep6d tap6 tap5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep5a tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep5b tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep5c tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep5d tap5 tap4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep4a tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep4b tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep4c tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep4d tap4 tap3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep3a tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep3b tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep3c tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep3d tap3 tap2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep2a tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep2b tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep2c tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep2d tap2 tap1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep1a tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep1b tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep1c tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
+xstep1d tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
 
 * bottom section, tap 0 to VSS
 * eight units of 13.50 kOhm make 108.0 kOhm, so tap 8 sits at 118.3 kOhm

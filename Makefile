@@ -1,0 +1,46 @@
+# iridium-quiet
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := vref iq tc line psrr noise startup loop filter ladder
+
+.PHONY: all build tt test signoff ci pending clean
+
+all: build
+
+# generated files
+build: benches/body_noise.spice
+	$(PYTHON) tests/cases/make_cases.py
+
+benches/body_noise.spice: cells/*.spice scripts/body_noise.py
+	$(PYTHON) scripts/body_noise.py
+
+# whole circuit at the typical corner, one bench at a time
+tt: build
+	@for bench in $(BENCHES); do \
+		$(SIGNOFF) sim signoff/iq_vref.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# measurement and generator tests
+test: build
+	$(PYTHON) scripts/body_noise.py --check
+	$(PYTHON) tests/test_measure.py
+	$(PYTHON) tests/test_body_noise.py
+
+# sign-off of every configuration
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+ci: test signoff pending
+
+clean:
+	rm -rf build
