@@ -37,8 +37,9 @@ lbreak vga vg 1p
 cbreak vg vinj 1f
 vinj vinj 0 dc 0 ac 1
 
-* rshunt gives the unselected trim multiplexer nodes a DC path, so Newton converges without gmin stepping
-.options num_threads=1 reltol=1e-5 vntol=1e-8 rshunt=1e12 method=gear
+* start Newton from the released start-up, the state that the guard run ends in
+.nodeset v(hold)=0
+.options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
 set wr_singlescale
 set wr_vecnames

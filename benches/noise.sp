@@ -6,8 +6,9 @@
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 
 * no KLU here, because it breaks .noise
-* rshunt gives the unselected trim multiplexer nodes a DC path, so Newton converges without gmin stepping
-.options num_threads=1 reltol=1e-5 vntol=1e-8 rshunt=1e12 method=gear
+* start Newton from the released start-up, the state that the guard run ends in
+.nodeset v(xdut.hold)=0
+.options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
 set wr_singlescale
 set wr_vecnames

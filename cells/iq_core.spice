@@ -39,7 +39,7 @@ xqd16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.5
 xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.5
 
-* R2, fifteen units, tap S1 eleven units up and start-up tap SU four units up
+* R2, fifteen units, tap S1 eleven units up and start-up tap SU eight units up
 * The tap at 0.73 of the height keeps the pair tail out of triode at 1.62 V and -40 C,
 * and leaves room under the pair for the first-stage loads at 105 C.
 xr2a01 V1 R2A1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
@@ -48,12 +48,12 @@ xr2a03 R2A2 R2A3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a04 R2A3 S1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a05 S1 R2A5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a06 R2A5 R2A6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a07 R2A6 R2A7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a08 R2A7 R2A8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a07 R2A6 SU VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a08 SU R2A8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a09 R2A8 R2A9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a10 R2A9 R2A10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a11 R2A10 SU VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a12 SU R2A12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a11 R2A10 R2A11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a12 R2A11 R2A12 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a13 R2A12 R2A13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a14 R2A13 R2A14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a15 R2A14 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54

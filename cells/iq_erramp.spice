@@ -48,8 +48,9 @@ xcf2 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * PMOS common-source second stage, 3 uA
 * The sink is wide for a low saturation voltage, because VG falls to about 0.3 V at 1.62 V and -40 C.
-* wide, so X rests at least 0.3 V above VSS at slow_cold
-xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+* wide, so X rests at least 0.3 V above VSS at slow_cold, and so it always outruns the sink:
+* the sink bias comes from VG, so at high current the sink grows with it and could latch VG low
+xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
 xmn6a OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 xmn6c OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1

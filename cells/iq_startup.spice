@@ -4,8 +4,9 @@
 * sense leg, one mirror unit for a quarter of the branch current
 xms SB VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 
-* sense string in the core's resistor, tapped like the start-up tap of R2, four fifteenths up
-* The low tap keeps the comparator inputs near 0.25 V, where its tail has room at 1.62 V and -40 C.
+* sense string in the core's resistor, tapped like the start-up tap of R2, eight fifteenths up
+* At that height the comparator inputs sit near 0.45 V at -40 C and 0.34 V at 105 C, which leaves
+* room for its tail at 1.62 V and for its NMOS loads when hot.
 * The tap voltage is I x R while SENSE saturates at the tap share of VEB1, so the crossing
 * sits at a fixed share of the final current whatever the resistor and MOS corners do.
 xrs01 SB RS1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
@@ -14,12 +15,12 @@ xrs03 RS2 RS3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
 xrs04 RS3 RS4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
 xrs05 RS4 RS5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
 xrs06 RS5 RS6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
-xrs07 RS6 RS7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
-xrs08 RS7 RS8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
+xrs07 RS6 ST VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
+xrs08 ST RS8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
 xrs09 RS8 RS9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
 xrs10 RS9 RS10 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
-xrs11 RS10 ST VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
-xrs12 ST RS12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
+xrs11 RS10 RS11 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
+xrs12 RS11 RS12 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
 xrs13 RS12 RS13 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
 xrs14 RS13 RS14 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
 xrs15 RS14 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35.4
@@ -33,7 +34,7 @@ xmct3 CT VSS CT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.
 * comparator pair, SENSE against the sense tap
 * the tap side is twice as wide, so the start-up holds when both inputs sit at 0 V
 xmca CA SENSE CT CT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xmcb CMP RS4 CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xmcb CMP ST CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmna CA CA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xmnb CMP CA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
