@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := vref iq tc line psrr noise startup loop filter ladder
 
-.PHONY: all build tt test signoff ci pending clean
+.PHONY: all build tt test signoff ci pending clean pnp-noise
 
 all: build
 
@@ -44,3 +44,9 @@ ci: test signoff pending
 
 clean:
 	rm -rf build
+
+# core-only noise of the two PNP units, at tt and 27 C, with the kit's own library
+pnp-noise:
+	mkdir -p build/pnp_noise
+	printf '* PNP unit noise comparison\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include ../../benches/pnp_noise.sp\n.end\n' > build/pnp_noise/run.sp
+	cd build/pnp_noise && ngspice -b run.sp 2>&1 | grep -E '^(en|vn)_'

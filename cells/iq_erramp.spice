@@ -29,9 +29,9 @@ xmn4 X DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 
 * load the high-gain node X.
 xmkn FP HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
-* bias leg for the second-stage sink, 1 uA
-xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* bias leg for the second-stage sink, 2 uA
+xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 
 * sink bias filter, 20 to 60 kHz over the corners
 * The sink current comes from VG, which is OUT, so without the filter a fast path from OUT
@@ -46,14 +46,14 @@ xmrf4 NF3 VDD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.
 xcf1 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* PMOS common-source second stage, 3 uA
+* PMOS common-source second stage, 6 uA
 * The sink is wide for a low saturation voltage, because VG falls to about 0.3 V at 1.62 V and -40 C.
 * wide, so X rests at least 0.3 V above VSS at slow_cold, and so it always outruns the sink:
 * the sink bias comes from VG, so at high current the sink grows with it and could latch VG low
 xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
-xmn6a OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xmn6c OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xmn6a OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xmn6c OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 
 * Miller capacitor with nulling resistor
 * Rz above 1/gm of the second stage moves its zero into the left half plane

@@ -1,0 +1,56 @@
+# Design notes
+
+These notes record each design failure met while the first transistor cut was brought up, with its cause and the fix that is now in the cells. Figures come from `signoff sim signoff/iq_vref.toml BENCH --corner CORNER` runs of the named bench on the schematic, unless a note says otherwise.
+
+## PNP unit
+
+The unit was chosen with `make pnp-noise`, which runs `benches/pnp_noise.sp` on the kit's own library at tt. The deck is a core alone with forced 5 uA branch currents and both candidate units in the same 1:8 arrangement, reading the noise of V1 - V2 from `.noise` at tt and 27 C. The kit's resistor body is silent in ngspice, so these figures hold the PNP noise alone.
+
+| Unit | Density at 1 kHz | Integrated, 1 kHz to 1 MHz |
+|---|---|---|
+| `pnp_05v5_W0p68L0p68` | 18.0 nV/rtHz | 15.1 uVrms |
+| `pnp_05v5_W3p40L3p40` | 109.5 nV/rtHz | 16.1 uVrms |
+
+The small unit has about six times less flicker at 1 kHz, so the core uses `pnp_05v5_W0p68L0p68`. Its larger VEB moves the zero-TC ratio, so R2/R1 is 7.68 here and not the 9.72 of the plan, which was worked out for the large unit.
+
+## Start-up that overpowered the amplifier
+
+The first start-up pulled VG down with an NMOS switch until the sense current crossed its threshold. The comparator output only reached one lvt VSG above its inputs (0.61 V), so the switch was too weak to start the core at all. A stronger pull started it, but the core then overshot to three times its final current, the amplifier slewed VG back through the dead zone on release, and the circuit settled into a relaxation oscillation of about 40 us.
+
+The start-up now injects a small current into V1. With V1 above V2 the amplifier itself drives VG down, so the loop stays in control and only moves its balance point above the final current until the comparator lets go. A gain stage and two inverters give the comparator rail levels, and a weak pull on VG (two long NMOS in series) biases the amplifier, whose tail is a leg of the mirror.
+
+## Amplifier bias taken from its own output
+
+With the tail and the second-stage sink biased from the amplifier output, the sink formed a positive loop at the output node. The return ratio measured at VG came out at 60 dB with a phase of 180 degrees at 10 Hz, which is a loop of the wrong sign. The amplifier now has a BIAS input, tied to VG at the top, so a break at VG opens every path at once. The sink bias also passes a 20 to 60 kHz filter, because without it a fast path through the sink held the loop gain near 0 dB from 1 to 10 MHz. After both changes the phase margin at tt is about 80 degrees at a crossover near 290 kHz.
+
+## Sense leg out of ratio
+
+A 1.25 um wide sense transistor against a 20 um wide mirror device gave the wrong ratio in subthreshold, because the two widths fall in different model bins. The sense leg is now one more unit of the mirror (5/10), and the mirror branches are four such units each.
+
+## Short res_xhigh_po units
+
+The kit's `res_xhigh_po` body multiplies its value by a voltage factor that reaches zero near 7 V across a unit 0.8 um long, and turns negative beyond. A Newton step that put a few volts across one trim step found a state in which that step sourced about 5 mA, and the supply was driven above 1.9 V. Each trim step is now four 5.73/14.4 units in parallel, which moves the threshold to about 95 V. The same hazard produced states of 10^8 V at the far end of the Miller resistor, whose node has no DC path, so that resistor is `res_high_po`, whose model is linear, and the sink-bias filter resistor is four long NMOS in triode.
+
+## DC sweeps and operating points
+
+DC sweeps of temperature and supply jumped between solutions, and an operating point at the locked corners could land in a dead state with the amplifier unbiased and X undefined. Two changes removed the dead state. The start-up now holds a keeper on FP while it injects, so X goes high and the second stage is off, and the second stage is wide enough that it always outruns the sink. The temperature and line benches still use one transient for each temperature and a slow supply ramp, because gmin stepping in a DC sweep can reach the false resistor states above. The small-signal benches start Newton from the released start-up (`.nodeset` on HOLD).
+
+## Offset from the taps and the loads
+
+The first mismatch runs gave an untrimmed sigma of about 25 mV against a 10 mV budget. The taps turn any ratio error of R2 and R2' into V1 - V2, and 1.41 um wide units put about 2.3 mV there. The core resistors are now 5.73 um wide, the mirror units 5/10, and the first-stage loads 8/20 lvt devices. The 20 tc samples at tt now give about 14 mV, which is still above the budget and is left to the trim and to the `trimmed` row of the model.
+
+## First-stage loads
+
+Loads in weak inversion (8/10) kept the line flat but gave 82 uVrms of noise at tt, mostly their flicker. Loads in strong inversion (2/20) lowered the noise but left the pair with 40 mV of drain-source voltage at 105 C, where Vref fell by 7 mV. They also made the line 2.3 mV at -40 C. The loads are now 8/20 lvt devices, and the sense taps sit at 0.73 of R2. Both together give 44 uVrms and a line of about 0.6 mV at tt.
+
+## Long narrow NMOS at ss and -40 C
+
+The kit's `nfet_01v8` with w = 0.42 and l = 20 returns NaN at zero drain-source voltage at ss, -40 C and low resistors, which stopped every run at that crossing. Such devices are now 0.5 um wide.
+
+## Start-up comparator headroom
+
+With the comparator inputs on the amplifier taps (0.73 of VEB1), its tail had no room at 1.62 V and -40 C, and the start-up never released at slow_cold. With the inputs at 4/15 of R2, its NMOS loads had no room at 105 C. The comparator now reads a separate tap of R2 at 8/15 (SU), against the same fraction of its sense string, and the core starts at tt, slow_cold and fast_hot at both temperature ends.
+
+## Second stage latched low
+
+At fast_hot the core started and then stayed at about three times its current with Vref near 0.80 V. The sink bias comes from VG, so at high current the sink grows with the mirror, and a 12 um wide second stage could not pull VG back up. The second stage is now 36 um wide.
