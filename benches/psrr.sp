@@ -5,7 +5,7 @@
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 
 * start Newton from the released start-up, the state that the guard run ends in
-.nodeset v(xdut.hold)=0
+.nodeset v(xdut.hold)=0 v(xdut.xstartup.holdn)={vdd} v(xdut.xstartup.holdw)={vdd} v(xdut.xstartup.cmp)=0
 .options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
 set wr_singlescale
