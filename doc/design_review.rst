@@ -50,7 +50,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R8
      - The untrimmed sigma budget is spent by the input pair alone.
      - Costs margin
-     - Resistors are 5.73 um wide in the core and the trim, the pair is 400 um2 a side, the mirror is 200 um2 a branch and the loads 160 um2. The 20 tc samples at tt give about 14 mV, still above the 10 mV budget.
+     - Resistors are 5.73 um wide in the core and the trim, the pair is 400 um2 a side, the mirror is 200 um2 a branch and the loads 160 um2. The 20 tc samples at tt give a sigma of 8.8 mV at 27 C, inside the 10 mV budget.
      - ``tc_mismatch`` stretch row; ``trimmed`` is pending until the model exists.
    * - R9
      - The W3p40L3p40 unit's flicker alone gives about 440 nV/rtHz at VREF at 1 kHz.

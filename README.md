@@ -57,7 +57,7 @@ RESULTS_TABLE
 | `iq_trim` | VDD VSS TOP OUT B3 B2 B1 B0 |
 | `iq_filter` | IN OUT VSS |
 
-Three ports were added to the architecture's list. SENSE and SU carry the start-up's tap of R2, INJ is its injection into V1, and HOLD (high while the start-up holds) drives the amplifier's keeper. BIAS is the amplifier's mirror legs, tied to VG at the top, so that the loop bench can open the loop at VG on every path. TRIM pins are 1.8 V CMOS inputs, TRIM3 is the MSB, and mid code is 1000.
+Six ports were added to the architecture's list. SU on `iq_core` is the start-up's tap of R2 at 8/15, which `iq_startup` reads on SENSE. INJ is the start-up's injection into V1, and HOLD (high while the start-up holds) drives the amplifier's keeper. BIAS is the gate line of the amplifier's mirror legs, tied to VG at the top, so that the loop bench can open the loop at VG on every path. TRIM pins are 1.8 V CMOS inputs, TRIM3 is the MSB, and mid code is 1000.
 
 ## Benches
 

@@ -37,11 +37,11 @@ DC sweeps of temperature and supply jumped between solutions, and an operating p
 
 ## Offset from the taps and the loads
 
-The first mismatch runs gave an untrimmed sigma of about 25 mV against a 10 mV budget. The taps turn any ratio error of R2 and R2' into V1 - V2, and 1.41 um wide units put about 2.3 mV there. The core resistors are now 5.73 um wide, the mirror units 5/10, and the first-stage loads 8/20 lvt devices. The 20 tc samples at tt now give about 14 mV, which is still above the budget and is left to the trim and to the `trimmed` row of the model.
+The first mismatch runs gave an untrimmed sigma of about 25 mV against a 10 mV budget. The taps turn any ratio error of R2 and R2' into V1 - V2, and 1.41 um wide units put about 2.3 mV there. The core resistors are now 5.73 um wide, the mirror units 5/10, and the first-stage loads 8/20 lvt devices. In the whole `signoff run signoff/iq_vref.toml` of the final cells, the 20 tc samples at tt give Vref at 27 C from 0.5884 to 0.6246 V with a sigma of 8.8 mV, inside the 10 mV budget.
 
 ## First-stage loads
 
-Loads in weak inversion (8/10) kept the line flat but gave 82 uVrms of noise at tt, mostly their flicker. Loads in strong inversion (2/20) lowered the noise but left the pair with 40 mV of drain-source voltage at 105 C, where Vref fell by 7 mV. They also made the line 2.3 mV at -40 C. The loads are now 8/20 lvt devices, and the sense taps sit at 0.73 of R2. Both together give 44 uVrms and a line of about 0.6 mV at tt.
+Loads in weak inversion (8/10) kept the line flat but gave 82 uVrms of noise at tt, mostly their flicker. Loads in strong inversion (2/20) lowered the noise but left the pair with 40 mV of drain-source voltage at 105 C, where Vref fell by 7 mV. They also made the line 2.3 mV at -40 C. The loads are now 8/20 lvt devices, and the sense taps sit at 0.73 of R2. Both together give 44 uVrms and a line of 0.75 mV at tt. The line at slow_cold and -40 C is still 1.95 mV, because the amplifier tail has only 0.31 V at 1.62 V there, and it stands in `signoff/pending`.
 
 ## Long narrow NMOS at ss and -40 C
 
@@ -54,3 +54,7 @@ With the comparator inputs on the amplifier taps (0.73 of VEB1), its tail had no
 ## Second stage latched low
 
 At fast_hot the core started and then stayed at about three times its current with Vref near 0.80 V. The sink bias comes from VG, so at high current the sink grows with the mirror, and a 12 um wide second stage could not pull VG back up. The second stage is now 36 um wide.
+
+## Supply current under the guard
+
+In the first whole run, 3 of the 40 start-up samples at slow_cold ended at 20.7 uA, under the 21 uA floor of the operating-point guard, although they were alive. The second-stage sink now runs at 6 uA from a 2 uA bias leg, which raises the supply current at tt to 28.3 uA and also moves the second-stage pole up.
