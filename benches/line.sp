@@ -2,9 +2,9 @@
 .include fixture.spice
 .include midcode.spice
 
-* ramp to 1.62 V, settle, then a slow ramp to 1.98 V
+* ramp to 1.62 V, settle for 1 ms, then a slow ramp to 1.98 V
 * The ramp takes 2 ms, so the filter lags Vref by well under a microvolt.
-vsup vsrc 0 dc 1.62 pwl(0 0 10u 1.62 550u 1.62 2550u 1.98 2600u 1.98)
+vsup vsrc 0 dc 1.62 pwl(0 0 10u 1.62 1000u 1.62 3000u 1.98 3050u 1.98)
 
 .options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
@@ -13,16 +13,16 @@ set wr_vecnames
 
 * one transient through the supply range
 save v(vref) i(vsup) v(vsrc) v(vdd) v(xdut.xamp.tail)
-tran 1u 2600u 0 0.5u
+tran 1u 3050u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
 
 * keep the slow ramp on a 1 us grid
 linearize v(vref) v(vsrc) v(vdd) v(xdut.xamp.tail)
-let supply_ramp = v(vsrc)[540,2560]
-let vref_ramp = v(vref)[540,2560]
-let tail_ramp = v(vdd)[540,2560] - v(xdut.xamp.tail)[540,2560]
+let supply_ramp = v(vsrc)[990,3010]
+let vref_ramp = v(vref)[990,3010]
+let tail_ramp = v(vdd)[990,3010] - v(xdut.xamp.tail)[990,3010]
 set ramp = $curplot
 setplot new
 let supply = {$ramp}.supply_ramp

@@ -11,7 +11,7 @@ set wr_vecnames
 
 * ramp, with the injection current into V1
 save v(vref) i(vsup) @m.xdut.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
-tran 1u 800u 0 0.5u
+tran 1u 1000u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

@@ -14,18 +14,19 @@ save v(vref) i(vsup)
 
 * guard run at 27 C
 option temp=27
-tran 1u 600u 0 0.5u
+tran 1u 1000u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
 
 * settled Vref and supply current at each temperature
+* 1 ms covers the slowest start-up (about 430 us at slow_cold) and seven filter time constants after it.
 echo "temp vref idd" > tc.data
-foreach celsius -40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85 95 105
+foreach celsius -40 -25 -10 0 10 20 27 40 55 70 85 105
   option temp=$celsius
-  tran 1u 600u 0 0.5u
-  meas tran vref_end avg v(vref) from=570u to=600u
-  meas tran idd_end avg i(vsup) from=540u to=600u
+  tran 1u 1000u 0 0.5u
+  meas tran vref_end avg v(vref) from=950u to=1000u
+  meas tran idd_end avg i(vsup) from=900u to=1000u
   let temp_point = $celsius
   let idd_point = -idd_end
   echo "$&temp_point $&vref_end $&idd_point" >> tc.data

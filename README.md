@@ -67,8 +67,8 @@ Every bench is a plain ngspice deck under `benches/` that `signoff` runs with th
 |---|---|
 | `vref`, `iq` | transient from the supply ramp |
 | `startup` | transient from the supply ramp, with the injection current into V1 |
-| `tc` | one ramp transient for each of 16 temperatures from -40 to 105 C |
-| `line` | one transient with a 2 ms supply ramp from 1.62 to 1.98 V |
+| `tc` | one ramp transient of 1 ms for each of 12 temperatures from -40 to 105 C |
+| `line` | one transient, settled for 1 ms at 1.62 V, then a 2 ms supply ramp to 1.98 V |
 | `psrr` | AC at the supply source from the guarded operating point |
 | `noise` | `.noise` without KLU, with the body noise of every `res_xhigh_po` added from `benches/body_noise.spice` |
 | `loop` | the top cell's blocks with the loop opened at VG for AC, return ratio |

@@ -41,7 +41,7 @@ The first mismatch runs gave an untrimmed sigma of about 25 mV against a 10 mV b
 
 ## First-stage loads
 
-Loads in weak inversion (8/10) kept the line flat but gave 82 uVrms of noise at tt, mostly their flicker. Loads in strong inversion (2/20) lowered the noise but left the pair with 40 mV of drain-source voltage at 105 C, where Vref fell by 7 mV. They also made the line 2.3 mV at -40 C. The loads are now 8/20 lvt devices, and the sense taps sit at 0.73 of R2. Both together give 44 uVrms and a line of 0.75 mV at tt. The line at slow_cold and -40 C is still 1.95 mV, because the amplifier tail has only 0.31 V at 1.62 V there, and it stands in `signoff/pending`.
+Loads in weak inversion (8/10) kept the line flat but gave 82 uVrms of noise at tt, mostly their flicker. Loads in strong inversion (2/20) lowered the noise but left the pair with 40 mV of drain-source voltage at 105 C, where Vref fell by 7 mV. They also made the line 2.3 mV at -40 C. The loads are now 8/20 lvt devices, and the sense taps sit at 0.73 of R2. Both together give 44 uVrms and a line of 0.75 mV at tt.
 
 ## Long narrow NMOS at ss and -40 C
 
@@ -58,3 +58,7 @@ At fast_hot the core started and then stayed at about three times its current wi
 ## Supply current under the guard
 
 In the first whole run, 3 of the 40 start-up samples at slow_cold ended at 20.7 uA, under the 21 uA floor of the operating-point guard, although they were alive. The second-stage sink now runs at 6 uA from a 2 uA bias leg, which raises the supply current at tt to 28.3 uA and also moves the second-stage pole up.
+
+## Line bench that began too early
+
+The line bench first began its slow supply ramp 550 us after power-up. At slow_cold the start-up takes about 430 us, so the output filter still carried 1.2 mV of its own settling when the ramp began, and the bench read 1.95 mV of line change at -40 C. The ramp now begins at 1 ms, and the per-temperature transients of the `tc` bench and the `vref` and `startup` runs last 1 ms for the same reason. The multiplexer switches also became lvt devices, because a regular nfet keeps only about 0.1 V of overdrive at 0.6 V, 1.62 V and -40 C. The line at slow_cold and -40 C is then 0.39 mV.
