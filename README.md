@@ -9,22 +9,24 @@ This release is the first transistor cut, simulated as schematic. No block is dr
 ## Block diagram
 
 ```
-              VDD
-               |
-    +----------+------------+-------------+----------------+
-    |          |            |             |                |
- iq_startup  M1           M2            M3          iq_erramp (2-stage Miller,
- (sense leg,  |            |             |           lvt pair, VDD-referenced
-  comparator, V1 ---+      V2 ---+       D3 = TOP     first stage, PMOS second
-  injection)  |     |      |     |       |            stage, output VG)
-    |   |     Q1    R2     R1    R2'   iq_trim (R3 string, 16 taps,
-    |   +-> V1  (x1) S1,SU  |    S2     16:1 NMOS tree, TRIM3..0)
-    |               |      8xQ2   |      |
-    +-- VG <--------+------|------+---- TAP
-        (mirror gates,     |             |
-         amplifier output) VSS        iq_filter (Rf 1.42 MOhm, Cf 40.8 pF)
-                                         |
-                                        VREF
+                         VDD
+      +-----------+-------+-------+---------------+
+      |           |       |       |               |
+ +----------+    M1      M2      M3        +-------------+
+ |iq_startup|     |       |       |        |  iq_erramp  |
+ |  sense,  |--INJ->V1    V2      D3=TOP   | lvt pair,   |
+ | compare, |     |       |       |        | folded 1st  |
+ | inject   |<-SU-+ iq_core       |        | stage, PMOS |
+ +----------+   Q1, R2 | R1, 8xQ2, R2'     | 2nd stage   |
+   |  HOLD        S1 --|-------- S2 ------>| INN   INP   |
+   |              |    |                   |             |
+   +------------->|----|------------------>| HOLD   OUT  |--+ VG
+                                            +-------------+  |
+   VG drives the gates of M1, M2, M3 and the amplifier's     |
+   bias legs  <----------------------------------------------+
+
+   D3 --> iq_trim (R3 string, 16 taps, 16:1 NMOS tree, TRIM3..0)
+            --> TAP --> iq_filter (Rf 1.42 MOhm, Cf 40.8 pF) --> VREF
 ```
 
 The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so that VG rises when V2 rises above V1. The start-up compares SU, a tap of R2 at 8/15, with the same tap of a string carrying a quarter of the mirror current. It injects into V1 and holds the amplifier's second stage off until the current passes about 78% of its final value.
