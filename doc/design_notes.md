@@ -33,7 +33,7 @@ The kit's `res_xhigh_po` body multiplies its value by a voltage factor that reac
 
 ## DC sweeps and operating points
 
-DC sweeps of temperature and supply jumped between solutions, and an operating point at the locked corners could land in a dead state with the amplifier unbiased and X undefined. Two changes removed the dead state. The start-up now holds a keeper on FP while it injects, so X goes high and the second stage is off, and the second stage is wide enough that it always outruns the sink. The temperature and line benches still use one transient for each temperature and a slow supply ramp, because gmin stepping in a DC sweep can reach the false resistor states above. The small-signal benches start Newton from the released start-up (`.nodeset` on HOLD).
+DC sweeps of temperature and supply jumped between solutions, and an operating point at the locked corners could land in a dead state with the amplifier unbiased and X undefined. Two changes removed the dead state. The start-up now holds a keeper on FP while it injects, so X goes high and the second stage is off, and the second stage is wide enough that it always outruns the sink. The temperature and line benches still use one transient for each temperature and a slow supply ramp, because gmin stepping in a DC sweep can reach the false resistor states above. The small-signal benches start Newton with every logic node at its rail (`.nodeset` on the start-up logic, and on the trim decoder for the psrr and noise benches). Without it the operating point at slow_cold passed through false resistor states on its way, and ngspice reported an overflow although it ended in the right state.
 
 ## Offset from the taps and the loads
 
