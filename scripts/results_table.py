@@ -66,7 +66,9 @@ def main():
         cells, seen = [], []
         for corner in CORNERS:
             values = figures.get(row["name"], {}).get(corner)
-            if "corners" in row and corner not in row["corners"]:
+            # sampled rows with no corner list run at tt alone
+            listed = row.get("corners", ["tt"] if "samples" in row else CORNERS)
+            if corner not in listed:
                 cells.append("n/a")
             elif values:
                 figure = worst(values, row)

@@ -33,9 +33,31 @@ The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so tha
 
 ## Results
 
-Each row's limit from the specification, and its figure on the schematic at tt, slow_cold and fast_hot. The figures come from the run named under the table.
+Each row's limit from the specification, and its worst figure on the schematic at tt, slow_cold and fast_hot, over the row's temperature and supply points and its mismatch samples. All figures are from the schematic, none from an extracted layout or the model. The table was written by `scripts/results_table.py` from `build/signoff/iq_vref/spec/values.csv` of `signoff run signoff/iq_vref.toml`, run by `.ci/run` on a clean clone of commit a37dadd, which ended in SIGNOFF OPEN with only the two model rows failing. The start-up crossings of `signoff/iq_crossings.toml` passed in the same run (SIGNOFF PASS).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_tt | at least 0.585 and at most 0.615 V | 0.599 | n/a | n/a | met |
+| vref | at least 0.585 and at most 0.615 V | 0.599 | 0.5985 | 0.5998 | met |
+| tc | at most 60 ppm/C | 24.05 | 36.86 | 12.11 | met |
+| line | at most 1.5 mV | 0.5135 | 0.3914 | 0.7528 | met |
+| psrr | at least 45 dB | 57.91 | 53.13 | 57.49 | met |
+| noise | at most 60 uVrms | 44.26 | 33.42 | 58.99 | met |
+| iq | at most 40 uA | 28.25 | n/a | n/a | met |
+| startup | at most 500 us | 321.8 | 423.2 | 238.3 | met |
+| loop_pm | at least 50 deg | 82.8 | 85.63 | 80.9 | met |
+| filter_tau | at most 100 us | 58.25 | 74.97 | 43.92 | met |
+| trim_down | at least 7 % | 8.637 | 8.618 | 8.635 | met |
+| trim_up | at least 7 % | 7.56 | 7.558 | 7.556 | met |
+| trim_step_max | at most 1.25 % | 1.08 | 1.08 | 1.08 | met |
+| trim_step_min | at least 0.75 % | 1.077 | 1.06 | 1.079 | met |
+| model_agreement | at most 2 mV | no figure | no figure | no figure | pending |
+| trimmed | at most 4 mV | no figure | no figure | no figure | pending |
+| spot_noise | at most 300 nV/rtHz | 883.1 | 758.6 | 1017 | missed, stretch |
+| tc_mismatch | at most 100 ppm/C | 55.58 | n/a | n/a | met, stretch |
+| startup_mismatch | at most 500 us | n/a | 424.3 | 232.8 | met |
+
+`n/a` marks a corner that the row does not list. `pending` rows have no bench yet (see `signoff/pending`), and stretch rows gate nothing.
 
 ## Commands
 
