@@ -15,8 +15,6 @@ ctrim2 trim2 0 5f
 ctrim1 trim1 0 5f
 ctrim0 trim0 0 5f
 
-xdut vdd 0 vref trim3 trim2 trim1 trim0 iq_vref
-
 * regulator input
 cload vref 0 1p
 iload vref 0 100p

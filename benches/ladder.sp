@@ -1,5 +1,6 @@
 * iridium-quiet trim ladder bench
 .include fixture.spice
+xdut vdd 0 vref trim3 trim2 trim1 trim0 iq_vref
 
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 

@@ -1,5 +1,6 @@
 * iridium-quiet line regulation bench
 .include fixture.spice
+xdut vdd 0 vref trim3 trim2 trim1 trim0 iq_vref
 .include midcode.spice
 
 * ramp to 1.62 V, settle for 1 ms, then a slow ramp to 1.98 V
@@ -12,17 +13,17 @@ set wr_singlescale
 set wr_vecnames
 
 * one transient through the supply range
-save v(vref) i(vsup) v(vsrc) v(vdd) v(xdut.xamp.tail)
+save v(vref) i(vsup) v(vsrc) v(vdd) v(xdut.xloop.xamp.tail)
 tran 1u 3050u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
 
 * keep the slow ramp on a 1 us grid
-linearize v(vref) v(vsrc) v(vdd) v(xdut.xamp.tail)
+linearize v(vref) v(vsrc) v(vdd) v(xdut.xloop.xamp.tail)
 let supply_ramp = v(vsrc)[990,3010]
 let vref_ramp = v(vref)[990,3010]
-let tail_ramp = v(vdd)[990,3010] - v(xdut.xamp.tail)[990,3010]
+let tail_ramp = v(vdd)[990,3010] - v(xdut.xloop.xamp.tail)[990,3010]
 set ramp = $curplot
 setplot new
 let supply = {$ramp}.supply_ramp

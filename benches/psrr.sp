@@ -1,13 +1,14 @@
 * iridium-quiet supply rejection bench
 .include fixture.spice
+xdut vdd 0 vref trim3 trim2 trim1 trim0 iq_vref
 .include midcode.spice
 
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 
 * start Newton with every logic node at its rail: the start-up released and the trim at mid code
-.nodeset v(xdut.hold)=0 v(xdut.xstartup.holdn)={vdd} v(xdut.xstartup.holdw)={vdd} v(xdut.xstartup.cmp)=0
-+ v(xdut.xtrim.b3_buf)={vdd} v(xdut.xtrim.b2_buf)=0 v(xdut.xtrim.b1_buf)=0 v(xdut.xtrim.b0_buf)=0
-+ v(xdut.xtrim.b3_n)=0 v(xdut.xtrim.b2_n)={vdd} v(xdut.xtrim.b1_n)={vdd} v(xdut.xtrim.b0_n)={vdd}
+.nodeset v(xdut.xloop.hold)=0 v(xdut.xloop.xstartup.holdn)={vdd} v(xdut.xloop.xstartup.holdw)={vdd} v(xdut.xloop.xstartup.cmp)=0
++ v(xdut.xloop.xtrim.b3_buf)={vdd} v(xdut.xloop.xtrim.b2_buf)=0 v(xdut.xloop.xtrim.b1_buf)=0 v(xdut.xloop.xtrim.b0_buf)=0
++ v(xdut.xloop.xtrim.b3_n)=0 v(xdut.xloop.xtrim.b2_n)={vdd} v(xdut.xloop.xtrim.b1_n)={vdd} v(xdut.xloop.xtrim.b0_n)={vdd}
 .options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
 set wr_singlescale

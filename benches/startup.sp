@@ -1,5 +1,6 @@
 * iridium-quiet start-up bench
 .include fixture.spice
+xdut vdd 0 vref trim3 trim2 trim1 trim0 iq_vref
 .include midcode.spice
 
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -10,12 +11,12 @@ set wr_singlescale
 set wr_vecnames
 
 * ramp, with the injection current into V1
-save v(vref) i(vsup) @m.xdut.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
+save v(vref) i(vsup) @m.xdut.xloop.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
 tran 1u 1000u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
-let isu = @m.xdut.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
+let isu = @m.xdut.xloop.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
 wrdata startup.data isu
 .endc
 .end

@@ -16,6 +16,7 @@ xmn1 DP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58
 xmn2 DN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * INP side folded up to VDD
+* the PMOS mirror is 40 um2, so its share of the offset stays near 0.2 mV
 xmn3 FP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 xmp3 FP FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
@@ -23,7 +24,7 @@ xmp3 FP FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp4 X FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmn4 X DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
-* start-up keeper, pulls FP down so X goes high and the second stage is off while HOLD is high
+* start-up keeper, a small switch that pulls FP down so X goes high and the second stage is off while HOLD is high
 * With VG at VDD the first stage has no current and X no defined level, which would leave a dead
 * DC solution with the second stage holding VG high. FP is a diode node, so the keeper does not
 * load the high-gain node X.
@@ -47,10 +48,11 @@ xcf1 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * PMOS common-source second stage, 6 uA
-* The sink is wide for a low saturation voltage, because VG falls to about 0.3 V at 1.62 V and -40 C.
 * wide, so X rests at least 0.3 V above VSS at slow_cold, and so it always outruns the sink:
 * the sink bias comes from VG, so at high current the sink grows with it and could latch VG low
 xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
+* sink, three units of the bias diode, wide for a low saturation voltage
+* because VG falls to about 0.3 V at 1.62 V and -40 C
 xmn6a OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 xmn6c OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1

@@ -2,7 +2,7 @@
 .subckt iq_filter IN OUT VSS
 
 * Rf, ten 142 kOhm units, 1.42 MOhm
-* 1.4 um wide for matching with the core, noise about 150 nV/rtHz below the pole
+* 1.4 um wide for matching with the core, 4kTR noise of about 150 nV/rtHz below the pole
 xrf01 IN RF1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 xrf02 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 xrf03 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
@@ -15,7 +15,7 @@ xrf09 RF8 RF9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 xrf10 RF9 OUT VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 
 * Cf, 22 units of 30 x 30 um, 40.8 pF
-* tau about 58 us, 68 us at -40 C with the kit's resistor TC
+* tau about 58 us, and by hand estimate 68 us at -40 C with the kit's resistor TC
 xcf01 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf02 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf03 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -33,6 +33,7 @@ xmct3 CT VSS CT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.
 
 * comparator pair, SENSE against the sense tap
 * the tap side is twice as wide, so the start-up holds when both inputs sit at 0 V
+* small devices, because the comparator only needs to decide within a few mV of 60 mV of swing
 xmca CA SENSE CT CT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xmcb CMP ST CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmna CA CA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -44,6 +45,7 @@ xmgn HOLDW CMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmgp1 HL1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xmgp2 HOLDW VSS HL1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
+* minimum-length logic, static once the start-up has released
 * inverter to HOLD, high while holding, for the bias pull and the amplifier's keeper
 xmin HOLD HOLDW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xmip HOLD HOLDW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
@@ -58,7 +60,7 @@ xmip2 HOLDN HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd
 xmpd1 VG HOLD PD1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 xmpd2 PD1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 
-* injection into V1
+* injection into V1, about 1 uA from a 0.42/10 PMOS, which lifts S1 some 0.2 V above S2 at zero current
 * V1 above V2 makes the amplifier itself pull VG down, so the loop stays in control and only moves
 * its balance point above the final current until the comparator lets go
 xmj INJ HOLDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1

@@ -2,7 +2,7 @@
 
 .subckt iq_trim VDD VSS TOP OUT B3 B2 B1 B0
 
-* code inverters
+* code inverters, minimum size, since they only hold the switch gates
 xb0_invert_n b0_n B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xb0_invert_p b0_n B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xb0_buffer_n b0_buf b0_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -101,8 +101,7 @@ xbottom8 bottom7 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
 
 * B0 level, taps to pairs
 * Every pass switch is a 4/1 lvt device. The source sits at up to 0.70 V with the body on VSS, and a
-* regular nfet keeps only about 0.1 V of overdrive there at ss, 1.62 V and -40 C, where the 100 pA
-* regulator input then drops over a millivolt across the switches.
+* regular nfet keeps only about 0.1 V of overdrive there at ss, 1.62 V and -40 C.
 xtap0 tap0 b0_n pair0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xtap1 tap1 b0_buf pair0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xtap2 tap2 b0_n pair1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

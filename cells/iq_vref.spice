@@ -8,13 +8,19 @@
 .include iq_filter.spice
 
 .subckt iq_vref VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0
+xloop VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0 VG VG iq_loop
+.ends iq_vref
+
+* the reference with the amplifier output (OUT) apart from the mirror gate line (VG)
+* The top joins the two, and the loop bench opens the loop between them.
+.subckt iq_loop VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0 OUT VG
 
 xstartup VDD VSS VG SU V1 HOLD iq_startup
 xcore V1 V2 S1 S2 SU VSS iq_core
 xmirror VDD VG V1 V2 D3 iq_mirror
 
 * INP on the R1 side, so VG rises when V2 rises above V1
-xamp VDD VSS S2 S1 VG VG HOLD iq_erramp
+xamp VDD VSS S2 S1 OUT VG HOLD iq_erramp
 
 xtrim VDD VSS D3 TAP TRIM3 TRIM2 TRIM1 TRIM0 iq_trim
 xfilter TAP VREF VSS iq_filter
@@ -27,4 +33,4 @@ cwd3 D3 VSS 20f
 cwtap TAP VSS 20f
 cwref VREF VSS 30f
 
-.ends iq_vref
+.ends iq_loop

@@ -25,7 +25,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R3
      - Below about 60% of the final current the PNPs are off and mismatch can steer the loop to zero, so a start-up that releases early leaves a dead core.
      - Blocks the startup row with mismatch
-     - The start-up compares a tap of R2 with the same tap of a string of the same resistor carrying a quarter of the mirror current, so it releases near 78% of the final current at every corner, and it injects into V1 only while it holds.
+     - The start-up compares a tap of R2 with the same tap of a string of the same resistor carrying a quarter of the mirror current, so it releases at a fixed share of the final current (about 78% by hand calculation) at every corner, and it injects into V1 only while it holds.
      - Project row ``startup_mismatch`` (20 samples at slow_cold and fast_hot); the ``startup`` bench prints ``isu_release_na``.
    * - R4
      - A settling measure against the run's own final value passes a core parked at 0.2 V or a flat 0 V trace.

@@ -29,7 +29,7 @@ This release is the first transistor cut, simulated as schematic. No block is dr
             --> TAP --> iq_filter (Rf 1.42 MOhm, Cf 40.8 pF) --> VREF
 ```
 
-The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so that VG rises when V2 rises above V1. The start-up compares SU, a tap of R2 at 8/15, with the same tap of a string carrying a quarter of the mirror current. It injects into V1 and holds the amplifier's second stage off until the current passes about 78% of its final value.
+The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so that VG rises when V2 rises above V1. The start-up compares SU, a tap of R2 at 8/15, with the same tap of a string carrying a quarter of the mirror current. It injects into V1 and holds the amplifier's second stage off until the current passes a fixed share of its final value, about 78% by hand calculation.
 
 ## Results
 
@@ -73,6 +73,7 @@ Each row's limit from the specification, and its worst figure on the schematic a
 | Cell | Ports, in order |
 |---|---|
 | `iq_vref` | VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0 |
+| `iq_loop` (parent, inside `iq_vref`) | VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0 OUT VG |
 | `iq_startup` | VDD VSS VG SENSE INJ HOLD |
 | `iq_core` | V1 V2 S1 S2 SU VSS |
 | `iq_erramp` | VDD VSS INP INN OUT BIAS HOLD |
@@ -95,7 +96,7 @@ Every bench is a plain ngspice deck under `benches/` that `signoff` runs with th
 | `line` | one transient, settled for 1 ms at 1.62 V, then a 2 ms supply ramp to 1.98 V |
 | `psrr` | AC at the supply source from the guarded operating point |
 | `noise` | `.noise` without KLU, with the body noise of every `res_xhigh_po` added from `benches/body_noise.spice` |
-| `loop` | the top cell's blocks with the loop opened at VG for AC, return ratio |
+| `loop` | `iq_loop` with the amplifier output apart from VG, the loop opened there for AC, return ratio |
 | `filter` | AC of `iq_filter` fed by `iq_trim` at mid code |
 | `ladder` | one transient through all 16 codes, 500 us each |
 

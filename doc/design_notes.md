@@ -33,7 +33,7 @@ The kit's `res_xhigh_po` body multiplies its value by a voltage factor that reac
 
 ## DC sweeps and operating points
 
-DC sweeps of temperature and supply jumped between solutions, and an operating point at the locked corners could land in a dead state with the amplifier unbiased and X undefined. Two changes removed the dead state. The start-up now holds a keeper on FP while it injects, so X goes high and the second stage is off, and the second stage is wide enough that it always outruns the sink. The temperature and line benches still use one transient for each temperature and a slow supply ramp, because gmin stepping in a DC sweep can reach the false resistor states above. The small-signal benches start Newton with every logic node at its rail (`.nodeset` on the start-up logic, and on the trim decoder for the psrr and noise benches). Without it the operating point at slow_cold passed through false resistor states on its way, and ngspice reported an overflow although it ended in the right state.
+DC sweeps of temperature and supply jumped between solutions, and an operating point at the locked corners could land in a dead state with the amplifier unbiased and X undefined. Two changes removed the dead state. The start-up now holds a keeper on FP while it injects, so X goes high and the second stage is off, and the second stage is wide enough that it always outruns the sink. The temperature and line benches still use one transient for each temperature and a slow supply ramp, because gmin stepping in a DC sweep can reach the false resistor states above. The small-signal benches start Newton with every logic node at its rail (`.nodeset` on the start-up logic, and on the trim decoder for the psrr and noise benches). The loop bench builds `iq_loop`, the top cell's blocks with the amplifier output apart from VG, so it shares the wiring of `iq_vref`. Without it the operating point at slow_cold passed through false resistor states on its way, and ngspice reported an overflow although it ended in the right state.
 
 ## Offset from the taps and the loads
 
@@ -42,6 +42,18 @@ The first mismatch runs gave an untrimmed sigma of about 25 mV against a 10 mV b
 ## First-stage loads
 
 Loads in weak inversion (8/10) kept the line flat but gave 82 uVrms of noise at tt, mostly their flicker. Loads in strong inversion (2/20) lowered the noise but left the pair with 40 mV of drain-source voltage at 105 C, where Vref fell by 7 mV. They also made the line 2.3 mV at -40 C. The loads are now 8/20 lvt devices, and the sense taps sit at 0.73 of R2. Both together give 44 uVrms and a line of 0.75 mV at tt.
+
+## Stacked lvt loads
+
+Loads of two 4/20 lvt devices in series for each side cut the flicker further, but the gate area they put on DP and DN slowed the folded path so much that the loop oscillated and Vref ended near 0.49 V at tt. They were replaced by one 8/20 lvt device a side.
+
+## A keeper on X and a tail trickle
+
+To remove the dead DC state, a tail trickle current and then a keeper on X were tried first. Both made Newton fail at most steps of a DC sweep, and a later sweep found X at -1.1 V with the far end of the Miller resistor at 5 x 10^8 V. The keeper now acts on FP, a diode node, and the Miller resistor is res_high_po. A 1 TOhm rshunt on every node was also tried for the DC sweeps, and dropped, because operating points with it landed in false states more often.
+
+## Renamed tap
+
+When the start-up tap was moved, a rename left the comparator gate on the sense string's 11/15 node instead of ST, so the start-up let go early and stayed on at 105 C. The gate is on ST again.
 
 ## Long narrow NMOS at ss and -40 C
 
