@@ -33,7 +33,7 @@ The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so tha
 
 ## Results
 
-Each row's limit from the specification, and its worst figure on the schematic at tt, slow_cold and fast_hot, over the row's temperature and supply points and its mismatch samples. All figures are from the schematic, none from an extracted layout or the model. The table was written by `scripts/results_table.py` from `build/signoff/iq_vref/spec/values.csv` of `signoff run signoff/iq_vref.toml`, run by `.ci/run` on a clean clone of commit a37dadd, which ended in SIGNOFF OPEN with only the two model rows failing. The start-up crossings of `signoff/iq_crossings.toml` passed in the same run (SIGNOFF PASS).
+Each row's limit from the specification, and its worst figure on the schematic at tt, slow_cold and fast_hot, over the row's temperature and supply points and its mismatch samples. All figures are from the schematic, none from an extracted layout or the model. The table was written by `scripts/results_table.py` from `build/signoff/iq_vref/spec/values.csv` of `signoff run signoff/iq_vref.toml`, run by `.ci/run` on a clean clone of commit a37dadd, which ended in SIGNOFF OPEN with only the two model rows failing. The later clean-clone run of commit 7cf8f88, after the loop bench moved onto `iq_loop`, gave the same spec result (15 of 17 items, the two model rows open). The start-up crossings of `signoff/iq_crossings.toml` passed in the same run (SIGNOFF PASS).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
