@@ -15,6 +15,7 @@ ctrim2 trim2 0 5f
 ctrim1 trim1 0 5f
 ctrim0 trim0 0 5f
 
-* regulator input
+* regulator input, the gate of its 10/1 input device and 1 pF of wiring
+* A gate and not a current sink, because a sink pulls VREF below ground before the supply is up.
+xmreg 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 cload vref 0 1p
-iload vref 0 100p

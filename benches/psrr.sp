@@ -1,4 +1,4 @@
-* iridium-quiet supply rejection bench
+* iridium-quiet supply ripple bench
 .include fixture.spice
 xdut vdd 0 vref trim3 trim2 trim1 trim0 iq_vref
 .include midcode.spice
@@ -30,10 +30,14 @@ setscale point
 wrdata op.data vref idd
 
 * ripple at the supply source
-save v(vref) v(vdd) v(xdut.vg)
+save v(vref) v(vdd) v(xdut.vg) v(xdut.xloop.tap)
 ac dec 20 100 1meg
 let h_mag = mag(v(vref))
 let vg_mag = mag(v(xdut.vg) / v(vdd))
 wrdata psrr.data h_mag vg_mag
+
+* output filter as loaded, VREF over the trim tap
+let h_mag = mag(v(vref) / v(xdut.xloop.tap))
+wrdata filter.data h_mag
 .endc
 .end

@@ -1,11 +1,5 @@
 * iq_vref
-.include iq_startup.spice
-.include iq_core.spice
 .include iq_erramp.spice
-.include iq_pair.spice
-.include iq_mirror.spice
-.include iq_trim.spice
-.include iq_filter.spice
 
 .subckt iq_vref VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0
 xloop VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0 VG VG iq_loop

@@ -420,6 +420,8 @@ def bench_loop(folder):
 
 
 def bench_filter(folder):
+    settled(folder)
+    operating_point(folder)
     sweep = read_data(os.path.join(folder, "filter.data"), ["frequency", "h_mag"])
     return [("tau_us", filter_tau(sweep["frequency"], sweep["h_mag"]) * 1e6)]
 

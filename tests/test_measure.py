@@ -558,9 +558,8 @@ def cli_every_bench_prints_its_figures():
                    {"down_pct": 8.0, "up_pct": 7.0, "step_max_pct": 1.2, "step_min_pct": 0.8}),
     }
     for bench, (files, expected) in benches.items():
-        support = {} if bench == "filter" else GOOD_SUPPORT
         with tempfile.TemporaryDirectory() as folder:
-            code, lines = run_folder(folder, bench, {**support, **files})
+            code, lines = run_folder(folder, bench, {**GOOD_SUPPORT, **files})
         assert code == 0, f"{bench}: exit status {code}, lines {lines}"
         figures = figures_of(lines)
         assert list(figures) == list(expected), f"{bench}: printed {lines}"
