@@ -10,13 +10,15 @@ vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 set wr_singlescale
 set wr_vecnames
 
-* ramp, with the injection current into V1
-save v(vref) i(vsup) @m.xdut.xloop.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
+* ramp, with the injection current into V1 and the start-up's HOLD
+save v(vref) i(vsup) v(vdd) v(xdut.xloop.hold) @m.xdut.xloop.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
 tran 1u 1000u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
 let isu = @m.xdut.xloop.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
-wrdata startup.data isu
+let hold = v(xdut.xloop.hold)
+let supply = v(vdd)
+wrdata startup.data isu hold supply
 .endc
 .end

@@ -24,11 +24,18 @@ xmp3 FP FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp4 X FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmn4 X DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
-* start-up keeper, a small switch that pulls FP down so X goes high and the second stage is off while HOLD is high
+* start-up keeper, about 0.1 uA into DP while HOLD is high
 * With VG at VDD the first stage has no current and X no defined level, which would leave a dead
-* DC solution with the second stage holding VG high. FP is a diode node, so the keeper does not
-* load the high-gain node X.
-xmkn FP HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* DC solution with the second stage holding VG high. The keeper current lifts FP's mirror, so an
+* unbiased first stage drives X high, while a biased one keeps the loop and only sees an offset.
+* A keeper that pulled FP to ground took the second stage off, and on release the Miller
+* capacitor carried the fall of X into VG and the supply current rose to 80 uA or more.
+xmkhn HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmkhp HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmk1 K1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmk2 K2 VSS K1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmk3 K3 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmks DP HOLDB K3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * bias leg for the second-stage sink, 2 uA
 xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1

@@ -22,6 +22,11 @@ SETTLE_BAND = 0.01
 FINAL_TOLERANCE = 0.05
 QUIET_LIMIT = 0.001
 
+# start-up logic levels, as shares of the supply
+LOGIC_SUPPLY_V = 0.6
+LOGIC_HIGH = 0.7
+LOGIC_LOW = 0.3
+
 # temperature coefficient
 TC_LOW_C = -40.0
 TC_HIGH_C = 105.0
@@ -235,6 +240,24 @@ def settle_time(time, vref):
     return time[last] + share * (time[last + 1] - time[last])
 
 
+def logic_edges(time, level, supply):
+    # Count changes of state, with a dead band between the thresholds. Below LOGIC_SUPPLY_V the
+    # logic has no level, so those samples are passed over, and the count starts from low.
+    check_time(time)
+    if not max(supply) > LOGIC_SUPPLY_V:
+        raise MeasureError(f"the supply never rises above {LOGIC_SUPPLY_V:g} V, so the logic has no level")
+    state = 0
+    edges = 0
+    for value, rail in zip(level, supply):
+        if rail < LOGIC_SUPPLY_V:
+            continue
+        if state == 0 and value > LOGIC_HIGH * rail:
+            state, edges = 1, edges + 1
+        elif state == 1 and value < LOGIC_LOW * rail:
+            state, edges = 0, edges + 1
+    return edges
+
+
 def box_tc(temp, vref):
     temp, vref = sort_by(temp, vref)
     if temp[0] > TC_LOW_C + TC_COVER_C or temp[-1] < TC_HIGH_C - TC_COVER_C:
@@ -369,10 +392,13 @@ def bench_iq(folder):
 
 def bench_startup(folder):
     settle, vref, _ = settled(folder)
-    startup = read_data(os.path.join(folder, "startup.data"), ["time", "isu"])
+    startup = read_data(os.path.join(folder, "startup.data"), ["time", "isu", "hold", "supply"])
     settling = settle_time(settle["time"], settle["vref"])
     release = tail_mean(startup["time"], startup["isu"], IDD_TAIL)
-    return [("t_settle_us", settling * 1e6), ("isu_release_na", abs(release) * 1e9), ("vref_final_v", vref)]
+    edges = logic_edges(startup["time"], startup["hold"], startup["supply"])
+    peak = max(settle["idd"])
+    return [("t_settle_us", settling * 1e6), ("isu_release_na", abs(release) * 1e9), ("vref_final_v", vref),
+            ("hold_edges", edges), ("idd_peak_ua", peak * 1e6)]
 
 
 def bench_tc(folder):

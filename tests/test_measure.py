@@ -281,6 +281,48 @@ def startup_release_current():
     near(iq.tail_mean(table["time"], table["isu"], iq.IDD_TAIL), 3.5e-9, 1e-6)
 
 
+@case
+def startup_edges_one_rise_one_fall():
+    table = load("startup_good.data", ["time", "hold", "supply"])
+    assert iq.logic_edges(table["time"], table["hold"], table["supply"]) == 2
+
+
+@case
+def startup_edges_chatter_counted():
+    table = load("startup_chatter.data", ["time", "hold", "supply"])
+    assert iq.logic_edges(table["time"], table["hold"], table["supply"]) == 10
+
+
+@case
+def startup_edges_dead_band_keeps_state():
+    time = [step * 1e-6 for step in range(6)]
+    supply = [1.8] * 6
+    hold = [0.0, 1.7, 0.9, 1.2, 0.7, 0.1]
+    assert iq.logic_edges(time, hold, supply) == 2
+
+
+@case
+def startup_edges_follow_the_supply():
+    # 1.0 V is high on a 1.2 V supply and in the dead band on 1.8 V
+    time = [step * 1e-6 for step in range(4)]
+    assert iq.logic_edges(time, [0.0, 1.0, 1.0, 0.0], [1.2, 1.2, 1.2, 1.2]) == 2
+    assert iq.logic_edges(time, [0.0, 1.0, 1.0, 0.0], [1.8, 1.8, 1.8, 1.8]) == 0
+
+
+@case
+def startup_edges_ignore_low_supply():
+    time = [step * 1e-6 for step in range(6)]
+    supply = [0.1, 0.4, 0.5, 1.0, 1.8, 1.8]
+    hold = [0.1, 0.4, 0.0, 0.9, 1.7, 0.0]
+    assert iq.logic_edges(time, hold, supply) == 2
+
+
+@case
+def startup_edges_without_supply_fail():
+    time = [step * 1e-6 for step in range(4)]
+    fails(iq.logic_edges, time, [0.0, 0.5, 0.0, 0.0], [0.0, 0.5, 0.5, 0.5], mentions="supply")
+
+
 # Temperature coefficient
 
 @case
@@ -547,7 +589,8 @@ def cli_every_bench_prints_its_figures():
         "vref": ({}, {"vref_v": 0.6}),
         "iq": ({}, {"idd_ua": 25.0}),
         "startup": ({"startup_good.data": "startup.data"},
-                    {"t_settle_us": 92.1, "isu_release_na": 3.5, "vref_final_v": 0.6}),
+                    {"t_settle_us": 92.1, "isu_release_na": 3.5, "vref_final_v": 0.6,
+                     "hold_edges": 2, "idd_peak_ua": 25.0}),
         "tc": ({"tc_falling.data": "tc.data"}, {"tc_ppm": 50.0, "vref_27_v": 0.6}),
         "line": ({"line_mid.data": "line.data"}, {"dvref_mv": 0.5, "tail_vsd_min_v": 0.22}),
         "psrr": ({"psrr_rising.data": "psrr.data"}, {"psrr_10k_db": 60.0, "vg_track_10k_pct": 2.0}),
@@ -570,12 +613,29 @@ def cli_every_bench_prints_its_figures():
 @case
 def cli_release_current_is_a_magnitude():
     with tempfile.TemporaryDirectory() as folder:
-        table = load("startup_good.data", ["time", "isu"])
-        rows = [f"{t: .8e} {-i: .8e}" for t, i in zip(table["time"], table["isu"])]
-        text_file(folder, "startup.data", ["time isu"] + rows)
+        table = load("startup_good.data", ["time", "isu", "hold", "supply"])
+        rows = [f"{t: .8e} {-i: .8e} {h: .8e} {s: .8e}"
+                for t, i, h, s in zip(table["time"], table["isu"], table["hold"], table["supply"])]
+        text_file(folder, "startup.data", ["time isu hold supply"] + rows)
         code, lines = run_folder(folder, "startup", {"settle_good.data": "settle.data"})
     assert code == 0, f"exit status {code}, lines {lines}"
     near(figures_of(lines)["isu_release_na"], 3.5, 1e-4)
+
+
+@case
+def cli_startup_without_hold_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "startup", {"settle_good.data": "settle.data", "startup_no_hold.data": "startup.data"})
+    one_error(code, lines)
+    assert "hold" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_startup_chatter_prints_ten_edges():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "startup", {"settle_good.data": "settle.data", "startup_chatter.data": "startup.data"})
+    assert code == 0, f"exit status {code}, lines {lines}"
+    assert figures_of(lines)["hold_edges"] == 10, f"printed {lines}"
 
 
 @case

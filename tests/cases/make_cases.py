@@ -42,8 +42,28 @@ text = (FOLDER / "garbled.data").read_text().splitlines()
 text[30] = " 1.16000000e-04  5.9x71235e-01  2.49999999e-05 "
 (FOLDER / "garbled.data").write_text("\n".join(text) + "\n")
 
-# start-up current
-write("startup_good.data", ["time", "isu"], [(t, 2e-6 * math.exp(-t / 10e-6) + 3.5e-9) for t in transient_grid()])
+# start-up current and HOLD, high from 8 us to 100 us on a 10 us supply ramp
+def supply_at(t):
+    return 1.8 * min(t / 10e-6, 1.0)
+
+
+def startup_rows(high_spans):
+    rows = []
+    for t in transient_grid():
+        supply = supply_at(t)
+        high = any(start <= t < end for start, end in high_spans)
+        rows.append((t, 2e-6 * math.exp(-t / 10e-6) + 3.5e-9, (0.95 if high else 0.02) * supply, supply))
+    return rows
+
+
+write("startup_good.data", ["time", "isu", "hold", "supply"], startup_rows([(8e-6, 100e-6)]))
+
+# HOLD chattering, five pulses, so ten edges
+spans = [(8e-6, 40e-6), (48e-6, 60e-6), (72e-6, 80e-6), (100e-6, 120e-6), (140e-6, 160e-6)]
+write("startup_chatter.data", ["time", "isu", "hold", "supply"], startup_rows(spans))
+
+# the same run without HOLD
+write("startup_no_hold.data", ["time", "isu"], [(t, 2e-6 * math.exp(-t / 10e-6) + 3.5e-9) for t in transient_grid()])
 
 # operating points
 write("op_good.data", ["v(vdd)", "vref", "idd"], [(1.8, 0.6004, 25.3e-6)])

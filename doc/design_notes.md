@@ -74,3 +74,14 @@ In the first whole run, 3 of the 40 start-up samples at slow_cold ended at 20.7 
 ## Line bench that began too early
 
 The line bench first began its slow supply ramp 550 us after power-up. At slow_cold the start-up takes about 430 us, so the output filter still carried 1.2 mV of its own settling when the ramp began, and the bench read 1.95 mV of line change at -40 C. The ramp now begins at 1 ms, and the per-temperature transients of the `tc` bench and the `vref` and `startup` runs last 1 ms for the same reason. The multiplexer switches also became lvt devices, because a regular nfet keeps only about 0.1 V of overdrive at 0.6 V, 1.62 V and -40 C. The line at slow_cold and -40 C is then 0.39 mV.
+
+## Start-up that chattered after release
+
+The start-up comparator re-engaged after each release. A startup run with HOLD, VG, V1, V2 and the supply current saved showed HOLD toggling 8 to 16 times at every locked corner and both temperature ends, for 22 to 55 us after the ramp, while the supply current peaked at 78 to 157 uA. Four causes were found, one after the other, each in a startup run at tt, slow_cold and fast_hot with those nodes saved:
+
+- The strong FP keeper in the amplifier held the first stage off while HOLD was high, and let it go in one step at release. The step coupled through the Miller capacitor into VG and dipped the core current below the comparator's threshold, which set HOLD again. The keeper is now a current of about 0.1 uA from a chain of three long PMOS, switched by a local inverter, so the first stage starts from a defined state and is not kicked at release.
+- The 1 uA injection into V1 drove the core to about 65 uA before the comparator let go. The injection is now about 0.1 uA, from three 0.42/20 PMOS in series, so the core rises to its final current at the pace of the filter.
+- The always-on NMOS load of the comparator's gain stage pulled HOLD low for a few microseconds of the supply ramp, before the core had any current, and gave one extra pair of edges. The load is now a mirror leg (`xmgp`, 0.42/10) driven from VG, so it carries no current while the core is dead, and a 0.3 pF MOS capacitor on its drain holds the node through the ramp.
+- With HOLD falling, nothing stopped a later dip from setting it again. A release latch now holds the released state: two chains of three 0.42/20 PMOS charge the latch node, and a PMOS switch from the comparator node keeps it there until the supply falls. Chains of five and of eight devices were tried first and were too weak to hold the latch at fast_hot and 105 C.
+
+The VG pull (`xmpd1`, `xmpd2`) is now always on, because switching it off at release gave a step of its own. Its current is a few nanoamps. After the changes, `signoff sim signoff/iq_vref.toml startup --corner C --samples 0` at tt, slow_cold and fast_hot, both temperature ends, reads 2 HOLD edges everywhere, a peak supply current of 25.7 to 45.6 uA against the 60 uA budget, and a start-up time of 389.7 us at slow_cold and -40 C. The `startup` bench now prints `hold_edges` and `idd_peak_ua`, judged by the rows `startup_edges`, `startup_edges_mismatch` and `startup_peak` of `signoff/iq_vref.toml` and by `edges_crossed` and `peak_crossed` of `signoff/iq_crossings.toml`.
