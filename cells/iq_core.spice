@@ -75,4 +75,9 @@ xr2b13 R2B12 R2B13 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b14 R2B13 R2B14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b15 R2B14 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 
+* dummy units at each end of the R2 block and past R1, shorted
+xrd1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xrd2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xrd3 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+
 .ends iq_core
