@@ -6,13 +6,23 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := vref iq tc line psrr noise startup loop filter ladder
 
-.PHONY: all build tt test signoff ci pending clean pnp-noise
+.PHONY: all build layout images tt test signoff ci pending clean pnp-noise
 
 all: build
 
 # generated files
-build: benches/body_noise.spice
+build: benches/body_noise.spice layout
 	$(PYTHON) tests/cases/make_cases.py
+
+# drawn cells, GDS into build/gds
+layout:
+	$(PYTHON) layout/mos.py build/gds
+	$(PYTHON) layout/core.py build/gds
+
+# datasheet pictures of the drawn cells
+images: layout
+	$(PYTHON) layout/snapshot.py build/gds doc/img
+	$(PYTHON) layout/snapshot_core.py build/gds/iq_core.gds doc/img/iq_core.png
 
 benches/body_noise.spice: cells/*.spice scripts/body_noise.py
 	$(PYTHON) scripts/body_noise.py
