@@ -16,13 +16,11 @@ build: benches/body_noise.spice layout
 
 # drawn cells, GDS into build/gds
 layout:
-	$(PYTHON) layout/mos.py build/gds
-	$(PYTHON) layout/core.py build/gds
+	$(PYTHON) layout/draw.py build/gds
 
 # datasheet pictures of the drawn cells
 images: layout
 	$(PYTHON) layout/snapshot.py build/gds doc/img
-	$(PYTHON) layout/snapshot_core.py build/gds/iq_core.gds doc/img/iq_core.png
 
 benches/body_noise.spice: cells/*.spice scripts/body_noise.py
 	$(PYTHON) scripts/body_noise.py
