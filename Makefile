@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := vref iq tc line psrr noise startup loop filter ladder
 
-.PHONY: all build layout images tt test signoff ci pending clean pnp-noise
+.PHONY: all build layout images tt test signoff ci pending clean pnp-noise crossings
 
 all: build
 
@@ -31,18 +31,50 @@ tt: build
 		$(SIGNOFF) sim signoff/iq_vref.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
+# every bench at the crossings that the locked corners leave out, outside CI
+CROSSING_BENCHES := vref iq psrr filter loop ladder startup noise
+crossings: build
+	@mkdir -p build/crossings
+	@status=0; \
+	for corner in ff_high_r ss_low_r; do \
+		$(SIGNOFF) sim signoff/iq_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--at vdd=1.62,1.98 --at temp=-40,105 --out build/crossings/$$corner || status=1; \
+		$(SIGNOFF) sim signoff/iq_crossings.toml tc --corner $$corner --samples 0 \
+			--at vdd=1.62,1.98 --out build/crossings/$${corner}_tc || status=1; \
+		$(SIGNOFF) sim signoff/iq_crossings.toml line --corner $$corner --samples 0 \
+			--at temp=-40,105 --out build/crossings/$${corner}_line || status=1; \
+	done; \
+	$(SIGNOFF) sim signoff/iq_vref.toml $(CROSSING_BENCHES) --corner fast_hot --samples 0 \
+		--at vdd=1.62 --at temp=-40,105 --out build/crossings/fast_hot_1v62 || status=1; \
+	$(SIGNOFF) sim signoff/iq_vref.toml tc --corner fast_hot --samples 0 \
+		--at vdd=1.62 --out build/crossings/fast_hot_1v62_tc || status=1; \
+	exit $$status
+
 # measurement and generator tests
 test: build
 	$(PYTHON) scripts/body_noise.py --check
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_body_noise.py
 
-# sign-off of every configuration
+# sign-off of every configuration, side by side, each log printed whole once all are done
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@start=$$(date +%s); pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== starting $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; \
+	done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+		cat build/logs/$$name.log; \
+	done; \
+	echo "== sign-off took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

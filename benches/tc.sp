@@ -7,30 +7,43 @@ vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * Each temperature gets its own supply-ramp transient. A DC sweep of temperature jumps between
 * solutions here, because the kit's res_xhigh_po admits false states once gmin stepping starts.
+* Vref is read at the trim tap, which carries no DC current into the filter and settles without its
+* tau. The 27 C run is long enough for VREF too, and prints how far the two differ.
 .options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) i(vsup)
+save v(vref) v(xdut.xloop.tap) i(vsup)
 
-* guard run at 27 C
+* settle at 27 C, VREF against the tap
 option temp=27
-tran 1u 1000u 0 0.5u
+tran 1u 1200u 0 0.5u
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
+meas tran vref_end avg v(vref) from=1150u to=1200u
+meas tran tap_end avg v(xdut.xloop.tap) from=1150u to=1200u
+meas tran tap_before avg v(xdut.xloop.tap) from=1100u to=1150u
+meas tran idd_end avg i(vsup) from=1100u to=1200u
+let idd_point = -idd_end
+let drift_point = tap_end - tap_before
+echo "vref tap" > tap.data
+echo "$&vref_end $&tap_end" >> tap.data
+echo "temp tap idd drift" > tc.data
+echo "27 $&tap_end $&idd_point $&drift_point" >> tc.data
 
-* settled Vref and supply current at each temperature
-* 1 ms covers the slowest start-up (about 430 us at slow_cold) and seven filter time constants after it.
-echo "temp vref idd" > tc.data
-foreach celsius -40 -25 -10 0 10 20 27 40 55 70 85 105
+* tap, supply current and last-window drift at the other temperatures
+* 900 us covers the slowest tap settling, about 830 us to 2 uV at slow_cold and -40 C.
+foreach celsius -40 -10 10 55 85 105
   option temp=$celsius
-  tran 1u 1000u 0 0.5u
-  meas tran vref_end avg v(vref) from=950u to=1000u
-  meas tran idd_end avg i(vsup) from=900u to=1000u
+  tran 1u 900u 0 0.5u
+  meas tran tap_end avg v(xdut.xloop.tap) from=870u to=900u
+  meas tran tap_before avg v(xdut.xloop.tap) from=840u to=870u
+  meas tran idd_end avg i(vsup) from=800u to=900u
   let temp_point = $celsius
   let idd_point = -idd_end
-  echo "$&temp_point $&vref_end $&idd_point" >> tc.data
+  let drift_point = tap_end - tap_before
+  echo "$&temp_point $&tap_end $&idd_point $&drift_point" >> tc.data
 end
 .endc
 .end

@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A dead operating point passes the line, PSRR and noise rows, and a parked state can show a phase margin.
      - Misleads verification
      - Every bench starts from a supply-ramp transient or checks its operating point, and the measurement fails unless the supply current is above 21 uA and Vref within 30 mV of 0.600 V. The loop measure fails on a wrong low-frequency sign.
-     - Measurement tests (dead operating point, wrong loop sign); planted fault ``startup_inputs_swapped`` on the ``function_tt`` row.
+     - Measurement tests ``op_dead`` (dead operating point) and ``loop_flipped`` (wrong loop sign) in ``tests/test_measure.py``.
    * - R3
      - Below about 60% of the final current the PNPs are off and mismatch can steer the loop to zero, so a start-up that releases early leaves a dead core.
      - Blocks the startup row with mismatch

@@ -33,6 +33,7 @@ TC_HIGH_C = 105.0
 TC_SPAN_K = 145.0
 TC_REFERENCE_C = 27.0
 TC_COVER_C = 0.5
+TAP_DRIFT_LIMIT_V = 5e-6
 
 # line regulation
 LINE_LOW_V = 1.62
@@ -258,11 +259,29 @@ def logic_edges(time, level, supply):
     return edges
 
 
+def parabola_peak(xs, ys, index):
+    # vertex of the parabola through a sample and its two neighbours
+    (x0, x1, x2), (y0, y1, y2) = xs[index - 1:index + 2], ys[index - 1:index + 2]
+    slope = (y1 - y0) / (x1 - x0)
+    curvature = ((y2 - y1) / (x2 - x1) - slope) / (x2 - x0)
+    if curvature == 0:
+        return y1
+    vertex = (x0 + x1) / 2 - slope / (2 * curvature)
+    return y0 + slope * (vertex - x0) + curvature * (vertex - x0) * (vertex - x1)
+
+
 def box_tc(temp, vref):
     temp, vref = sort_by(temp, vref)
     if temp[0] > TC_LOW_C + TC_COVER_C or temp[-1] < TC_HIGH_C - TC_COVER_C:
         raise MeasureError(f"temperature sweep {temp[0]:g} to {temp[-1]:g} C does not cover {TC_LOW_C:g} to {TC_HIGH_C:g} C")
     values = span_values(temp, vref, TC_LOW_C, TC_HIGH_C)
+
+    # refine each inner peak or dip, because the sweep is coarse
+    for index in range(1, len(temp) - 1):
+        neighbours = (vref[index - 1], vref[index + 1])
+        peak = vref[index] >= max(neighbours) or vref[index] <= min(neighbours)
+        if peak and TC_LOW_C <= temp[index - 1] and temp[index + 1] <= TC_HIGH_C:
+            values.append(parabola_peak(temp, vref, index))
     vref_27 = interpolate(temp, vref, TC_REFERENCE_C)
     if not vref_27 > 0:
         raise MeasureError(f"vref at {TC_REFERENCE_C:g} C is {vref_27:g} V")
@@ -403,13 +422,22 @@ def bench_startup(folder):
 
 def bench_tc(folder):
     settled(folder)
-    sweep = read_data(os.path.join(folder, "tc.data"), ["temp", "vref", "idd"])
+    ends = read_data(os.path.join(folder, "tap.data"), ["vref", "tap"])
+    sweep = read_data(os.path.join(folder, "tc.data"), ["temp", "tap", "idd", "drift"])
+    if len(ends["vref"]) != 1:
+        raise MeasureError(f"tap.data holds {len(ends['vref'])} rows instead of one")
 
-    # every temperature has its own transient, so guard each one
-    for temp, vref, idd in zip(sweep["temp"], sweep["vref"], sweep["idd"]):
-        guard({"vref": [vref], "idd": [idd]}, f"tc.data at {temp:g} C", transient=False)
-    tc_ppm, vref_27 = box_tc(sweep["temp"], sweep["vref"])
-    return [("tc_ppm", tc_ppm), ("vref_27_v", vref_27)]
+    # every temperature has its own transient, so guard each one and check that its tap has settled
+    for temp, tap, idd, drift in zip(sweep["temp"], sweep["tap"], sweep["idd"], sweep["drift"]):
+        guard({"vref": [tap], "idd": [idd]}, f"tc.data at {temp:g} C", transient=False)
+        if not abs(drift) <= TAP_DRIFT_LIMIT_V:
+            raise MeasureError(f"tc.data at {temp:g} C: the tap still moves {drift * 1e6:.3g} uV "
+                               f"over its last 30 us, above {TAP_DRIFT_LIMIT_V * 1e6:g} uV")
+    tc_ppm, vref_27 = box_tc(sweep["temp"], sweep["tap"])
+    offset = abs(ends["vref"][0] - ends["tap"][0])
+    drift = max(abs(value) for value in sweep["drift"])
+    return [("tc_ppm", tc_ppm), ("vref_27_v", vref_27), ("tap_offset_uv", offset * 1e6),
+            ("tap_drift_uv", drift * 1e6)]
 
 
 def bench_line(folder):

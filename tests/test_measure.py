@@ -93,7 +93,7 @@ def transient_table(vref, idd):
 
 
 SETTLE = ["time", "vref", "idd"]
-GOOD_SUPPORT = {"settle_good.data": "settle.data", "op_good.data": "op.data"}
+GOOD_SUPPORT = {"settle_good.data": "settle.data", "op_good.data": "op.data", "tap_good.data": "tap.data"}
 
 
 # Reading
@@ -349,6 +349,14 @@ def tc_descending_sweep():
 
 
 @case
+def tc_coarse_peak_is_refined():
+    table = load("tc_coarse_bow.data", ["temp", "vref"])
+    tc_ppm, _ = iq.box_tc(table["temp"], table["vref"])
+    bow = 0.2e-6 * 100 ** 2
+    near(tc_ppm, bow / (0.600 - 0.2e-6 * 22 ** 2) / 145 * 1e6, 1e-6)
+
+
+@case
 def tc_wider_sweep_is_clipped():
     temps = [-60.0 + 5 * step for step in range(38)]
     tc_ppm, _ = iq.box_tc(temps, [0.600 + 30e-6 * (t - 27) for t in temps])
@@ -538,9 +546,9 @@ def ladder_repeated_code_fails():
 @case
 def cli_tc_good_folder():
     with tempfile.TemporaryDirectory() as folder:
-        code, lines = run_folder(folder, "tc", {**GOOD_SUPPORT, "tc_rising.data": "tc.data"})
+        code, lines = run_folder(folder, "tc", {**GOOD_SUPPORT, "tc_tap_falling.data": "tc.data"})
     assert code == 0, f"exit status {code}, lines {lines}"
-    assert lines == ["tc_ppm = 50", "vref_27_v = 0.6"], f"printed {lines}"
+    assert lines == ["tc_ppm = 50", "vref_27_v = 0.6", "tap_offset_uv = 2", "tap_drift_uv = 0.4"], f"printed {lines}"
 
 
 @case
@@ -561,11 +569,29 @@ def cli_dead_op_folder_fails():
 
 @case
 def cli_dead_tc_point_fails():
-    files = {"settle_good.data": "settle.data", "tc_dead_point.data": "tc.data"}
+    files = {"settle_good.data": "settle.data", "tap_good.data": "tap.data", "tc_tap_dead_point.data": "tc.data"}
     with tempfile.TemporaryDirectory() as folder:
         code, lines = run_folder(folder, "tc", files)
     one_error(code, lines)
     assert "tc.data at 60 C" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_unsettled_tap_fails():
+    files = {**GOOD_SUPPORT, "tc_tap_drifting.data": "tc.data"}
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "tc", files)
+    one_error(code, lines)
+    assert "tc.data at -40 C" in lines[0] and "moves" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_tc_without_tap_file_fails():
+    files = {"settle_good.data": "settle.data", "tc_tap_falling.data": "tc.data"}
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "tc", files)
+    one_error(code, lines)
+    assert "tap.data" in lines[0], f"printed {lines}"
 
 
 @case
@@ -591,7 +617,8 @@ def cli_every_bench_prints_its_figures():
         "startup": ({"startup_good.data": "startup.data"},
                     {"t_settle_us": 92.1, "isu_release_na": 3.5, "vref_final_v": 0.6,
                      "hold_edges": 2, "idd_peak_ua": 25.0}),
-        "tc": ({"tc_falling.data": "tc.data"}, {"tc_ppm": 50.0, "vref_27_v": 0.6}),
+        "tc": ({"tc_tap_falling.data": "tc.data"},
+               {"tc_ppm": 50.0, "vref_27_v": 0.6, "tap_offset_uv": 2.0, "tap_drift_uv": 0.4}),
         "line": ({"line_mid.data": "line.data"}, {"dvref_mv": 0.5, "tail_vsd_min_v": 0.22}),
         "psrr": ({"psrr_rising.data": "psrr.data"}, {"psrr_10k_db": 60.0, "vg_track_10k_pct": 2.0}),
         "noise": ({"noise_flicker.data": "noise.data"}, {"vn_uvrms": 51.67, "en_1k_nv": 165.8}),

@@ -77,6 +77,18 @@ write("tc_no_vref.data", ["temp", "v(vref)", "idd"], [(t, 0.600 + 30e-6 * (t - 2
 write("tc_dead_point.data", ["temp", "vref", "idd"],
       [(t, 0.600 + 30e-6 * (t - 27), 25e-6) if t != 60 else (t, -1.5e-4, 2e-6) for t in temps])
 
+# tc bench sweeps read at the trim tap, with each point's last-window drift
+write("tc_tap_falling.data", ["temp", "tap", "idd", "drift"], [(t, 0.600 - 30e-6 * (t - 27), 25e-6, 0.4e-6) for t in temps])
+write("tc_tap_dead_point.data", ["temp", "tap", "idd", "drift"],
+      [(t, 0.600 + 30e-6 * (t - 27), 25e-6, 0.0) if t != 60 else (t, -1.5e-4, 2e-6, 0.0) for t in temps])
+write("tc_tap_drifting.data", ["temp", "tap", "idd", "drift"],
+      [(t, 0.600 + 30e-6 * (t - 27), 25e-6, 12e-6 if t == -40 else 0.0) for t in temps])
+write("tap_good.data", ["vref", "tap"], [(0.600002, 0.6)])
+
+# a bow peaking at 5 C, sampled at the tc bench's seven temperatures
+write("tc_coarse_bow.data", ["temp", "vref"],
+      [(t, 0.600 - 0.2e-6 * (t - 5) ** 2) for t in (-40, -10, 10, 27, 55, 85, 105)])
+
 # line sweep with its worst point at 1.8 V
 supplies = [1.60 + 0.02 * step for step in range(21)]
 write("line_mid.data", ["supply", "vref", "tail_vsd"],
