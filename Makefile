@@ -11,7 +11,7 @@ BENCHES := vref iq tc line psrr noise startup loop filter ladder
 all: build
 
 # generated files
-build: benches/body_noise.spice layout
+build: layout
 	$(PYTHON) tests/cases/make_cases.py
 
 # drawn cells, GDS into build/gds
@@ -24,9 +24,6 @@ images: layout
 	$(PYTHON) layout/snapshot.py build/gds doc/img
 	$(PYTHON) layout/snapshot_core.py build/gds/iq_core.gds doc/img/iq_core.png
 
-benches/body_noise.spice: cells/*.spice scripts/body_noise.py
-	$(PYTHON) scripts/body_noise.py
-
 # whole circuit at the typical corner, one bench at a time
 tt: build
 	@for bench in $(BENCHES); do \
@@ -35,7 +32,6 @@ tt: build
 
 # measurement and generator tests
 test: build
-	$(PYTHON) scripts/body_noise.py --check
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_body_noise.py
 

@@ -1,8 +1,9 @@
 * iridium-quiet output noise bench
+* Run by benches/noise.py, which adds the corner's models, the simulated cells and
+* the body noise of every res_xhigh_po found in them.
 .include fixture.spice
 xdut vdd 0 vref trim3 trim2 trim1 trim0 iq_vref
 .include midcode.spice
-.include body_noise.spice
 
 vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 
@@ -32,8 +33,9 @@ setscale point
 wrdata op.data vref idd
 
 * output noise with the body noise of every res_xhigh_po
+* The trailing 1 keeps each source's spectrum, so the added body noise can be summed.
 save all
-noise v(vref) vsup dec 20 100 2meg
+noise v(vref) vsup dec 20 100 2meg 1
 setplot noise1
 let onoise = onoise_spectrum
 wrdata noise.data onoise

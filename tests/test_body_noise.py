@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Body noise testbench checks
 
-import itertools
 import math
 import os
 import pathlib
@@ -17,7 +16,8 @@ import body_noise  # noqa: E402
 
 SCRIPT = ROOT / "scripts" / "body_noise.py"
 CASES = ROOT / "tests" / "cases" / "body_noise"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
+COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+KIT = COMBINED / "continuous"
 BOLTZMANN = 1.380649e-23
 TEMPERATURES = (27, 105)
 CORNERS = {"tt": "nom", "res_high": "high"}
@@ -26,6 +26,23 @@ VERBOSE = "--verbose" in sys.argv
 
 # Instance name and the highest density of the kit alone, relative to sqrt(4kTR)
 LONE = {"lone_res": ("xlong", 0.1), "short_res": ("xshort", 0.5)}
+
+# Bodies below xdut in the counting cases
+BODIES = 5
+NARROW_BODY = "rbody_xdut_xdiv_x1_x0 nbody_xdut_xdiv_x1_x0 xdut.xdiv.x1.x0.t1 " \
+    "{sw_sky130_fd_pr__res_xhigh_po_rs*(12.5-0.0592)/(0.35-0.056+2*sw_polycd-0.0672*(0.69-0.35))}"
+
+HEADER = """\
+* kit resistors at tt
+.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {kit}/parameters_fet_tt.spice
+.include {kit}/parameters_res_nom.spice
+.include {kit}/parameters_cap_nom.spice
+.include {kit}/models_global.spice
+.include {kit}/models_resistors.spice
+.include {kit}/models_capacitors.spice
+.include {combined}/rescap/sky130_fd_pr__model__res.model.spice
+"""
 
 # Each resistor gets a copy without the addition in the same run, for the kit's own noise.
 # The op runs with 1 nA from a DC sweep so that every noise source stays at 0 A.
@@ -77,15 +94,20 @@ class Failure(Exception):
     pass
 
 
-PROBLEMS = (Failure, body_noise.CellError, OSError, subprocess.TimeoutExpired)
+PROBLEMS = (Failure, body_noise.NetlistError, OSError, subprocess.TimeoutExpired)
 
 
 def run_script(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, timeout=60)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, timeout=120)
 
 
-def cell_files(name):
-    return sorted((CASES / name).glob("*.spice"))
+# Place the sources of one lone resistor cell
+def lone_sources(name, instance):
+    library = body_noise.Library()
+    library.read(KIT / "models_resistors.spice", strict=False)
+    library.read(CASES / "lone" / f"{name}.spice")
+    library.top.append(body_noise.Instance(instance, [instance], name, {}, "test"))
+    return body_noise.render(body_noise.find_bodies(library, instance), instance)
 
 
 # Simulate one corner at both temperatures
@@ -94,8 +116,7 @@ def simulate_lone(corner, folder):
     analyses = []
     for name, (instance, _) in LONE.items():
         addition = folder / f"{name}_{corner}_body.spice"
-        text, _ = body_noise.generate([CASES / "lone" / f"{name}.spice"], top=name, instance=instance)
-        addition.write_text(text)
+        addition.write_text(lone_sources(name, instance))
         circuits.append(CIRCUIT.format(cell=CASES / "lone" / f"{name}.spice", instance=instance, name=name, addition=addition))
         analyses.append(ANALYSIS.format(instance=instance))
     deck = folder / f"lone_{corner}.spice"
@@ -143,45 +164,72 @@ def check_lone(values, name, corner, celsius):
         raise Failure(f"kit alone gives {alone:.4e} V/rtHz, so the body noise is no longer missing")
 
 
-def check_hierarchy():
-    text, count = body_noise.generate(cell_files("hier"), top="hier_top", instance="xdut")
-    expected = (CASES / "hier_expected.spice").read_text()
-    if text != expected:
-        pairs = itertools.zip_longest(text.splitlines(), expected.splitlines(), fillvalue="")
-        for number, (got, want) in enumerate(pairs, start=1):
-            if got != want:
-                raise Failure(f"line {number} is '{got}', expected '{want}'")
-    if count != 5:
-        raise Failure(f"found {count} resistors, expected 5")
+# Run the script on a case and read its counts
+def count(case, folder, deck="count.sp"):
+    header = folder / "header.spice"
+    header.write_text(HEADER.format(kit=KIT, combined=COMBINED))
+    run = folder / f"{case}_{pathlib.Path(deck).stem}"
+    run.mkdir()
+    result = run_script("--deck", str(CASES / deck), "--header", str(header),
+                        "--netlist", str(CASES / case / "cells.spice"), "--dir", str(run))
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = int(value)
+    return result, figures, run
 
 
-def check_rejected(name, message, folder):
-    output = folder / f"{name}.spice"
-    result = run_script("--cells", str(CASES / name), "--top", f"{name}_top", "--output", str(output))
+def check_count(case, folder):
+    result, figures, run = count(case, folder)
+    if result.returncode != 0:
+        raise Failure(f"script failed: {result.stderr.strip()}")
+    if figures != {"body_sources": BODIES, "xhigh_bodies": BODIES}:
+        raise Failure(f"printed {figures}, expected {BODIES} sources for {BODIES} bodies")
+    if case == "extracted" and NARROW_BODY not in (run / body_noise.SOURCES_FILE).read_text().splitlines():
+        raise Failure("the 0.35 um body is not written from the kit's equation at its extracted width")
+
+
+def check_unplaceable(folder):
+    result, figures, _ = count("unplaceable", folder)
     if result.returncode == 0:
-        raise Failure("script accepted the input")
-    if message not in result.stderr:
-        raise Failure(f"message '{result.stderr.strip()}' does not contain '{message}'")
-    if output.exists():
-        raise Failure("script wrote an output despite the error")
+        raise Failure("script passed with a body it could not place")
+    if figures != {"body_sources": BODIES - 1, "xhigh_bodies": BODIES}:
+        raise Failure(f"printed {figures}, expected {BODIES - 1} sources for {BODIES} bodies")
+    if "m=2" not in result.stderr:
+        raise Failure(f"message '{result.stderr.strip()}' does not name m=2")
 
 
-def check_stale(folder):
-    output = folder / "hier_body.spice"
-    arguments = ["--cells", str(CASES / "hier"), "--top", "hier_top", "--output", str(output)]
+def check_duplicate(folder):
+    result, _, _ = count("extracted", folder, deck="duplicate.sp")
+    if result.returncode == 0 or "defined more than once" not in result.stderr:
+        raise Failure(f"exit {result.returncode}, message '{result.stderr.strip()}'")
 
-    # Check a missing, a fresh and a stale copy
-    if run_script(*arguments, "--check").returncode != 1:
-        raise Failure("--check passed without an output file")
-    if run_script(*arguments).returncode != 0:
-        raise Failure("script failed on the test hierarchy")
-    fresh = run_script(*arguments, "--check")
-    if fresh.returncode != 0:
-        raise Failure(f"--check failed on a fresh output: {fresh.stderr.strip()}")
-    output.write_text(output.read_text().replace("(40-0.0592)", "(41-0.0592)"))
-    stale = run_script(*arguments, "--check")
-    if stale.returncode != 1 or "stale" not in stale.stderr:
-        raise Failure(f"--check returned {stale.returncode} on a stale output")
+
+def check_missing_node():
+    bodies = [body_noise.Body("xdut.xr1", 1.41, 20), body_noise.Body("xdut.xr2", 1.41, 20)]
+    listed = {"xdut.xr1", "xdut.x7.x0"}
+    nodes = {"xdut.xr1.t1", "xdut.xr1.t2", "xdut.x7.x0.t1", "xdut.x7.x0.t2"}
+    placed, found, problems = body_noise.compare(bodies, listed, nodes)
+    if (placed, found) != (2, 2):
+        raise Failure(f"counted {placed} sources for {found} bodies")
+    for expected in ("node xdut.xr2.t1 does not exist", "body xdut.x7.x0 in the simulated circuit was not found"):
+        if not any(expected in problem for problem in problems):
+            raise Failure(f"no problem reads '{expected}' in {problems}")
+
+
+def check_expressions():
+    scope = {"l": 44.54, "w": body_noise.Unplaced("parameter wres is not known here")}
+    cases = {"{2*l}": 89.08, "'l/2'": 22.27, "1.5u": 1.5e-6, "2meg": 2e6, "max(l, 50)": 50.0}
+    for text, expected in cases.items():
+        value = body_noise.evaluate(text, scope)
+        if not math.isclose(value, expected, rel_tol=1e-12):
+            raise Failure(f"{text} gave {value}, expected {expected}")
+    try:
+        body_noise.evaluate("w+1", scope)
+    except body_noise.Unplaced:
+        return
+    raise Failure("an unknown parameter was accepted")
 
 
 def main():
@@ -207,11 +255,12 @@ def main():
             for name in LONE:
                 for celsius in TEMPERATURES:
                     case(f"{name} {corner} {celsius}C", check_lone, values, name, corner, celsius)
-        case("hierarchy node names", check_hierarchy)
-        case("garbled instance line", check_rejected, "garbled", "garbled_top.spice:4: cannot parse", folder)
-        case("expression parameter", check_rejected, "expression", "must be a plain number", folder)
-        case("missing subcircuit", check_rejected, "missing", "missing_bias is not defined", folder)
-        case("check detects stale output", check_stale, folder)
+        case("schematic bodies counted", check_count, "schematic", folder)
+        case("extracted bodies counted", check_count, "extracted", folder)
+        case("body in parallel fails", check_unplaceable, folder)
+        case("leaf defined twice fails", check_duplicate, folder)
+        case("missing node fails", check_missing_node)
+        case("parameter expressions", check_expressions)
 
     passed = results.count(True)
     print(f"{passed} passed, {len(results) - passed} failed")
