@@ -85,3 +85,25 @@ The start-up comparator re-engaged after each release. A startup run with HOLD, 
 - With HOLD falling, nothing stopped a later dip from setting it again. A release latch now holds the released state: two chains of three 0.42/20 PMOS charge the latch node, and a PMOS switch from the comparator node keeps it there until the supply falls. Chains of five and of eight devices were tried first and were too weak to hold the latch at fast_hot and 105 C.
 
 The VG pull (`xmpd1`, `xmpd2`) is now always on, because switching it off at release gave a step of its own. Its current is a few nanoamps. After the changes, `signoff sim signoff/iq_vref.toml startup --corner C --samples 0` at tt, slow_cold and fast_hot, both temperature ends, reads 2 HOLD edges everywhere, a peak supply current of 25.7 to 45.6 uA against the 60 uA budget, and a start-up time of 389.7 us at slow_cold and -40 C. The `startup` bench now prints `hold_edges` and `idd_peak_ua`, judged by the rows `startup_edges`, `startup_edges_mismatch` and `startup_peak` of `signoff/iq_vref.toml` and by `edges_crossed` and `peak_crossed` of `signoff/iq_crossings.toml`.
+
+## Body noise lost on the extracted core
+
+The body-noise sources were written from the schematic cells, with each node named by its schematic instance path. Once `iq_core` is simulated from its extraction, its resistors are renumbered (`x1`, `x7` and so on, of `res_xhigh_po_5p73`), so the named nodes no longer exist and the core's body noise either breaks the run or drops out unseen. The noise bench is now a command bench, `benches/noise.py`. It reads `$SIGNOFF_NETLIST`, walks the instance tree from the bench's top instance down to every kit body, and writes each source from the extracted w and l. A quick pre-run has ngspice list the expanded circuit, and the bench fails unless every body that ngspice built carries exactly one source. The bench prints both counts (`body_sources`, `xhigh_bodies`) and `vn_body_uvrms`, the share of the added sources. With the core, mirror and pair extracted, `signoff sim signoff/iq_vref.toml noise --corner C --samples 0` placed 128 sources on 128 bodies at every corner, and the tt total (44.140 uVrms) matched the schematic run (44.138 uVrms) of the first amplifier, so the core's body noise is kept.
+
+## Schematic copies of the drawn leaves
+
+`cells/iq_vref.spice` includes only the parent cells (`iq_erramp`, which instantiates `iq_pair`), and the leaves come from the library that signoff assembles. In the run folder of `signoff sim signoff/iq_vref.toml vref --corner tt --samples 0`, `cells.spice` holds `iq_core`, `iq_mirror` and `iq_pair` once each, under the heading "extracted by Magic", and the deck `run.sp` defines none of them. The signoff summary line of the same run lists only `iq_startup`, `iq_trim` and `iq_filter` as schematic. Note that signoff still labels such a row "met on the schematic" in its log and `values.csv`, because three leaves have no layout.
+
+## Start-up time with the resistors' temperature coefficient
+
+ngspice drops the temperature coefficient of the `res_xhigh_po` body, which the kit gives as tc1 = -1.47e-3 - 5e-7 Rs per K and tc2 = 2.7e-6 per K2 about 25 C. At about 2 kOhm per square that is -2.5e-3 per K, so the body is about 18% higher at -40 C than at 27 C in silicon. The filter resistor and every resistor of the core scale together, so the output path's time constants at -40 C grow by the same 18%. The start-up at slow_cold and -40 C reads 389.7 us as simulated (`signoff sim signoff/iq_vref.toml startup --corner slow_cold --samples 0 --schematic`), so it would reach about 460 us in silicon if the whole of it scaled with the resistors, against the 500 us limit. The project row `startup_cold` holds the simulated figure to at most 425 us, which keeps that silicon estimate at or under 500 us. The model will carry the kit's TC as an option for the datasheet's estimate.
+
+## Temperature sweep read at the trim tap
+
+The `tc` bench ran thirteen 1 ms transients (a 27 C guard run and twelve temperatures) and read VREF after the filter had settled. With its 20 mismatch samples that was the largest share of the CI time. VREF carries no DC current, because the regulator input is a gate, so at DC it equals the trim tap, which settles without the filter's tau. The bench now runs one 1.2 ms transient at 27 C, where it reads VREF and the tap, and six 0.9 ms transients at -40, -10, 10, 55, 85 and 105 C, where it reads the tap alone and fails when the tap still moves by more than 5 uV over the last 30 us. The box TC refines each inner peak or dip with the parabola through it and its two neighbours. The project row `tap_offset` holds VREF and the tap within 5 uV at 27 C at every corner.
+
+The two benches were compared on the schematic with the first amplifier. The old 13-run bench gave 24.557, 37.017 and 11.357 ppm/C at tt, slow_cold and fast_hot, and the new bench gave 37.061 and 11.342 ppm/C at slow_cold and fast_hot, with a tap offset of 1 uV and 0 uV and a tap drift of 0.6 uV at most. The twelve old slow_cold and tt points refined the same way gave 37.055 and 24.569 ppm/C, and their seven-point subsets gave 37.061 and 24.550 ppm/C. One run of the new bench took 97 s at slow_cold and 101 s at fast_hot, against 145 s and 201 s for the old one, each on a core of its own.
+
+## Trim range upward
+
+`trim_up` reads 7.56% against its 7% limit, a margin of 8%, under the 10% kept on other rows. The figure is seven steps of four equal `res_xhigh_po` units over the mid-code value, a ratio of like resistors, so it moves by less than 0.01% over the three corners (7.556 to 7.560%). Mismatch of the 5.73 um wide units moves it by a few hundredths of a percent. A longer step would buy margin here but take it from `trim_step_max` (1.08% against 1.25%), and the downward range has 23% margin, so the string was left as it is.
