@@ -1,28 +1,39 @@
 * iq_erramp
 .subckt iq_erramp VDD VSS INP INN OUT BIAS HOLD
 
-* tail, 2 uA from a leg of the main mirror
-* BIAS is VG, so the main loop biases the amplifier and the start-up serves both
-xmt TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* tail, 3 uA from a leg of the main mirror
+* BIAS is VG, so the main loop biases the amplifier and the start-up serves both.
+* The pair runs at 1.5 uA a side to lower its channel noise, the largest share left.
+xmt TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 
 * input pair
 xpair TAIL INP INN DP DN iq_pair
 
-* diode loads, 1 uA each
-* 160 um2 and long, so their flicker reaches the input well divided; wide enough that the pair
-* keeps its drain-source voltage and the line stays flat
-* lvt, so DP and DN stay low enough for the pair at 105 C
-xmn1 DP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xmn2 DN DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* diode loads, 1.5 uA each, degenerated
+* Each load sits on 65 kOhm (about 0.1 V drop), so its own noise and offset current are divided by
+* 1 + gm R (2.5 to 2.8) and its effective gm/I falls under half of the pair's.
+* The resistors' 4kT/R is then about half of each leg's noise.
+* 16/10 lvt for a low VGS, so the pair keeps 0.21 V of drain-source voltage at fast_hot
+xmn1 DP DP SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xrn1 SN1 VSS VSS sky130_fd_pr__res_high_po w=1 l=200
+xmn2 DN DN SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xrn2 SN2 VSS VSS sky130_fd_pr__res_high_po w=1 l=200
 
 * INP side folded up to VDD
-* the PMOS mirror is 40 um2, so its share of the offset stays near 0.2 mV
-xmn3 FP DP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xmp3 FP FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xmn3 FP DP SN3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xrn3 SN3 VSS VSS sky130_fd_pr__res_high_po w=1 l=200
+
+* fold mirror, lvt 4/8 on 163 kOhm
+* lvt, so xmn3 keeps 0.34 V of drain-source voltage at 1.62 V and -40 C under both drops.
+* The resistor divides the lvt device's offset and flicker by 2.3 to 2.6.
+xmp3 FP FP SP3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xrp3 VDD SP3 VSS sky130_fd_pr__res_high_po w=1 l=500
 
 * first-stage output, pull-up referenced to VDD
-xmp4 X FP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xmn4 X DN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xmp4 X FP SP4 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xrp4 VDD SP4 VSS sky130_fd_pr__res_high_po w=1 l=500
+xmn4 X DN SN4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xrn4 SN4 VSS VSS sky130_fd_pr__res_high_po w=1 l=200
 
 * start-up keeper, about 0.1 uA into DP while HOLD is high
 * With VG at VDD the first stage has no current and X no defined level, which would leave a dead
@@ -37,9 +48,10 @@ xmk2 K2 VSS K1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42
 xmk3 K3 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xmks DP HOLDB K3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
-* bias leg for the second-stage sink, 2 uA
-xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* bias leg for the second-stage sink, 1 uA
+* Half the width of each sink unit, so the sink keeps 6 uA and the saved 1 uA pays for the first stage.
+xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * sink bias filter, 20 to 60 kHz over the corners
 * The sink current comes from VG, which is OUT, so without the filter a fast path from OUT
