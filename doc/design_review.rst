@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan, and a second reading of the plan added case C1. Each finding is listed below with the fix in the circuit or the benches and the test or run that covers it. The rows and benches named here are those of ``signoff/iq_vref.toml`` and ``signoff/iq_crossings.toml``.
+The plan was reviewed before design by reviewers who had only the specification and the plan, and a second reading of the plan added case C1. The first transistor cut was then reviewed from its netlists and its start-up, noise and bench waveforms (F1 to F9), and the revised plan was reviewed again (V1 to V5, where V3 and V5 are F8 and F9). Each finding is listed below with the fix in the circuit or the benches and the test or run that covers it. The rows and benches named here are those of ``signoff/iq_vref.toml`` and ``signoff/iq_crossings.toml`` unless another configuration is named.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,63 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Blocks start-up at a crossing
      - The threshold is set by a resistor string of the core's resistor against a core tap, so it follows the resistors. The crossings ff with high resistors and ss with low resistors are run at both temperature and supply ends.
      - ``signoff/iq_crossings.toml``, rows ``startup_crossed``, ``release_crossed`` and ``vref_crossed``.
+   * - F1
+     - The start-up chatters. HOLD toggles 8 to 16 times for 22 to 55 us after the ramp at every corner and both temperature ends, and the supply current peaks at 78 to 157 uA.
+     - Latent failure, costs margin
+     - A release latch holds HOLD low until the supply falls, the keeper and the injection are about 0.1 uA each, the comparator's load is a mirror leg fed from VG, and the VG pull stays on (design notes, start-up that chattered after release).
+     - The ``startup`` bench prints ``hold_edges`` and ``idd_peak_ua``. Rows ``startup_edges`` (both temperature ends at every corner), ``startup_edges_mismatch`` (20 samples at slow_cold and fast_hot), ``startup_peak`` (60 uA), and ``edges_crossed`` and ``peak_crossed`` at the crossings. Measurement tests ``startup_chatter`` (ten edges) and ``startup_no_hold`` (no HOLD data fails).
+   * - F2
+     - The bench's ideal 100 pA sink pulls VREF to -0.22 V before the supply is up and forward-biases the trim switches' junctions.
+     - Misleads verification
+     - Every bench loads VREF with the gate of an nfet (w=10, l=1), as a regulator's input, and 1 pF of wiring (``benches/fixture.spice``).
+     - Every bench of both configurations.
+   * - F3
+     - The noise row has 1.8% margin at fast_hot (58.9 of 60 uVrms), most of it from the first-stage loads.
+     - Costs margin
+     - Each first-stage load and fold-mirror device sits on a ``res_high_po`` source resistor, which divides its noise by 2.3 to 2.8, and the tail rose from 2 to 3 uA. The schematic reads 41.4 uVrms at fast_hot.
+     - ``noise`` row at every corner; the per-device split before and after is in the design notes (amplifier noise).
+   * - F4
+     - The body-noise sources name schematic paths, which an extracted ``iq_core`` no longer has, so the run turns singular or the core's body noise drops out.
+     - Blocks the noise row once drawn
+     - The noise bench is a command bench (``benches/noise.py``) that writes the sources from ``$SIGNOFF_NETLIST`` with the extracted w and l.
+     - The bench prints ``body_sources`` and ``xhigh_bodies`` and fails when they differ; ``tests/test_body_noise.py`` (schematic and extracted netlists, a body that cannot be placed, a leaf defined twice).
+   * - F5
+     - Row R2 of this table cited a planted fault that no configuration holds.
+     - Misleads the record
+     - Row R2 now names the measurement tests that cover it.
+     - Reading of this table against the ``[[fault]]`` entries.
+   * - F6
+     - Only the start-up bench ran at the crossings.
+     - Untested cases
+     - ``make crossings`` runs every bench at ff with high resistors and ss with low resistors (both supply and temperature ends) and at fast_hot with 1.62 V.
+     - ``make crossings``, outside CI, with its results in the design notes; start-up rows of ``signoff/iq_crossings.toml`` in CI.
+   * - F7
+     - The top cell included every leaf, so a schematic copy could be simulated beside a drawn leaf's extraction.
+     - Misleads verification once drawn
+     - The decks include parent cells only.
+     - The ``cells.spice`` of a ``vref`` run holds the three drawn leaves as extracted by Magic, once each (design notes, schematic copies of the drawn leaves).
+   * - F8, V3
+     - ngspice drops the TC of ``res_xhigh_po``, so the output time constants are about 18% longer at -40 C in silicon than simulated.
+     - Costs margin, invisible in CI
+     - Start-up at slow_cold and -40 C held to 425 us as simulated. The model's silicon estimate goes into the datasheet.
+     - Project row ``startup_cold``.
+   * - F9, V5
+     - CI time: 13 transients a ``tc`` run with 20 mismatch samples, the start-up samples, extraction and three more configurations.
+     - Costs the 30 minute aim
+     - The ``tc`` bench reads the trim tap on seven temperatures with refined peaks, and the configurations run side by side.
+     - Project row ``tap_offset`` (VREF and tap within 5 uV); measurement tests for an unsettled tap and a coarse peak; README records the clean-clone time.
+   * - V1
+     - The ``trimmed`` row can pass on the model while the transistors miss, because only about 0.6 mV is left for model error.
+     - Misleads verification
+     - Model error budget of 0.5 mV at 27 C, and the ``ladder`` bench's best code on the transistors.
+     - Comes with the model (``signoff/pending``).
+   * - V2
+     - With ``iq_core`` extracted the body-noise pairs sit on new nodes with no DC path.
+     - Blocks the noise row once drawn
+     - As F4.
+     - As F4.
+   * - V4
+     - The loads' channel noise was bounded at 2qI, which would leave more current no way to reach 51 uVrms.
+     - Costs margin
+     - The noise was budgeted from ngspice's per-device split, as F3.
+     - As F3.

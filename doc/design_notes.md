@@ -107,3 +107,30 @@ The two benches were compared on the schematic with the first amplifier. The old
 ## Trim range upward
 
 `trim_up` reads 7.56% against its 7% limit, a margin of 8%, under the 10% kept on other rows. The figure is seven steps of four equal `res_xhigh_po` units over the mid-code value, a ratio of like resistors, so it moves by less than 0.01% over the three corners (7.556 to 7.560%). Mismatch of the 5.73 um wide units moves it by a few hundredths of a percent. A longer step would buy margin here but take it from `trim_step_max` (1.08% against 1.25%), and the downward range has 23% margin, so the string was left as it is.
+
+## Amplifier noise
+
+At fast_hot the output noise read 58.9 uVrms on the schematic against the architecture's 51 uVrms budget. The per-device split of `.noise` (1 kHz to 1 MHz) put 53% of the output noise power in the four lvt NMOS first-stage loads, mostly channel noise. Each load ran at 1 uA in weak inversion with a gm/I near that of the input pair, so its drain noise reached the input almost undivided. The fold mirror added another 13%.
+
+Each load and each fold-mirror device now sits on a `res_high_po` source resistor (65 kOhm under the loads, 163 kOhm under the lvt fold mirror). The resistor divides the device's noise current and offset by 1 + gm R (2.3 to 2.8 over the corners) and brings the effective gm/I of the loads under half of the pair's. The tail was raised from 2 to 3 uA, which lowers the channel noise of the pair, and the sink bias leg was cut from 2 to 1 uA to pay for it. The loads are 16/10 lvt devices, so the pair keeps 0.21 V of drain-source voltage at fast_hot. Note that `res_xhigh_po` must not be used here, because its body is silent in ngspice and the noise figure would then read low.
+
+The output noise is now 41.4 uVrms at fast_hot, 31.2 uVrms at tt and 24.0 uVrms at slow_cold, from `signoff sim signoff/iq_vref.toml BENCH --corner tt,slow_cold,fast_hot --schematic --samples 0` of every bench. Vref at mid code moved from 0.5996 to 0.6036 V at tt (0.6053 V at fast_hot), inside its 15 mV window and well inside the trim range. The supply current at tt rose from 28.3 to 31.5 uA. After the start-up releases at slow_cold and -40 C, VG dips by about 40 mV and recovers within about 10 us in two or three damped swings, as it did before the change, and HOLD has exactly two edges.
+
+The table gives the split at fast_hot, before and after, from `noise v(vref) vsup dec 20 100 2meg 1` in a copy of that run's deck, as integrated noise from 1 kHz to 1 MHz with the channel and flicker parts in parentheses. Shares are of the output noise power.
+
+| Group | Before (uVrms) | Share | After (uVrms) | Share |
+|---|---|---|---|---|
+| Loads xmn1 to xmn4 | 42.6 (40.5, 13.2) | 53% | 16.1 (15.3, 5.2) | 15% |
+| Load resistors xrn1 to xrn4 | none | | 16.7 | 16% |
+| Fold mirror xmp3, xmp4 | 20.9 (15.5, 14.1) | 13% | 6.3 (5.1, 3.7) | 2% |
+| Fold resistors xrp3, xrp4 | none | | 7.0 | 3% |
+| Input pair | 20.9 (20.0, 5.9) | 13% | 18.2 (17.3, 5.6) | 19% |
+| Rest of the amplifier | 1.7 | 0% | 1.8 | 0% |
+| Main mirror units | 14.9 (11.0, 10.0) | 6% | 14.7 (10.8, 9.9) | 13% |
+| Core resistor bodies (R1, R2) | 20.0 | 12% | 19.7 | 23% |
+| Filter resistor bodies | 10.3 | 3% | 10.3 | 6% |
+| PNPs | 6.9 | 1% | 6.7 | 3% |
+| Everything else | 3.3 | 0% | 3.2 | 1% |
+| Output | 58.8 | | 41.4 | |
+
+The input pair is now the largest amplifier share. A further cut needs more pair current or a sense tap nearer the top of R2.
