@@ -4,7 +4,7 @@ iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and C
 
     Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 8)
 
-This release is the first transistor cut, simulated as schematic. No block is drawn yet, and the real-number model and the datasheet are still to come (see `signoff/pending`).
+The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror` and `iq_pair` are laid out by `layout/draw.py`, and every row of `signoff/iq_vref.toml` simulates their extraction, with the other leaves (`iq_startup`, `iq_trim`, `iq_filter`) and the parent cells on the schematic. The real-number model and the datasheet are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -33,40 +33,27 @@ The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so tha
 
 ## Results
 
-Each row's limit from the specification, and its worst figure on the schematic at tt, slow_cold and fast_hot, over the row's temperature and supply points and its mismatch samples. All figures are from the schematic, none from an extracted layout or the model. The table was written by `scripts/results_table.py` from `build/signoff/iq_vref/spec/values.csv` of `signoff run signoff/iq_vref.toml`, run by `.ci/run` on a clean clone of commit a37dadd, which ended in SIGNOFF OPEN with only the two model rows failing. The later clean-clone run of commit 7cf8f88, after the loop bench moved onto `iq_loop`, gave the same spec result (15 of 17 items, the two model rows open). The start-up crossings of `signoff/iq_crossings.toml` passed in the same run (SIGNOFF PASS).
-
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_tt | at least 0.585 and at most 0.615 V | 0.599 | n/a | n/a | met |
-| vref | at least 0.585 and at most 0.615 V | 0.599 | 0.5985 | 0.5998 | met |
-| tc | at most 60 ppm/C | 24.05 | 36.86 | 12.11 | met |
-| line | at most 1.5 mV | 0.5135 | 0.3914 | 0.7528 | met |
-| psrr | at least 45 dB | 57.91 | 53.13 | 57.49 | met |
-| noise | at most 60 uVrms | 44.26 | 33.42 | 58.99 | met |
-| iq | at most 40 uA | 28.25 | n/a | n/a | met |
-| startup | at most 500 us | 321.8 | 423.2 | 238.3 | met |
-| loop_pm | at least 50 deg | 82.8 | 85.63 | 80.9 | met |
-| filter_tau | at most 100 us | 58.25 | 74.97 | 43.92 | met |
-| trim_down | at least 7 % | 8.637 | 8.618 | 8.635 | met |
-| trim_up | at least 7 % | 7.56 | 7.558 | 7.556 | met |
-| trim_step_max | at most 1.25 % | 1.08 | 1.08 | 1.08 | met |
-| trim_step_min | at least 0.75 % | 1.077 | 1.06 | 1.079 | met |
-| model_agreement | at most 2 mV | no figure | no figure | no figure | pending |
-| trimmed | at most 4 mV | no figure | no figure | no figure | pending |
-| spot_noise | at most 300 nV/rtHz | 883.1 | 758.6 | 1017 | missed, stretch |
-| tc_mismatch | at most 100 ppm/C | 55.58 | n/a | n/a | met, stretch |
-| startup_mismatch | at most 500 us | n/a | 424.3 | 232.8 | met |
-
-`n/a` marks a corner that the row does not list. `pending` rows have no bench yet (see `signoff/pending`), and stretch rows gate nothing.
+RESULTS_TABLE
 
 ## Commands
 
 | Job | Command |
 |---|---|
+| Draw the core, mirror and pair into `build/gds` | `make layout` |
+| Redraw the layout pictures in `doc/img` | `make images` |
 | The whole circuit at tt, every bench, printing its figures and rows | `make tt` |
-| The tests: measurement code, body-noise generator, and `signoff run` on every configuration in `signoff/`, then `signoff/pending` | `make ci` |
+| Every bench at the crossings, outside CI, into `build/crossings` | `make crossings` |
+| The tests: measurement code, body-noise placement, and `signoff run` on every configuration in `signoff/` side by side, then `signoff/pending` | `make ci` |
 
-`make ci` is what `.ci/run` calls. The project needs `signoff`, the sign-off command of this workplace, together with ngspice and the SKY130 kit under `PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each with its reason.
+`make ci` is what `.ci/run` calls. The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Magic, Netgen, the klayout Python module and the SKY130 kit under `PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each with its reason.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/iq_vref.toml` | models | the specification's rows and the project's rows on the whole circuit, with the drawn leaves extracted, and the planted trim fault |
+| `signoff/iq_crossings.toml` | models | the start-up at ff with high resistors and ss with low resistors, at both supply and temperature ends |
+| `signoff/iq_core.toml` | analog | DRC and LVS of `iq_core`, the tap balance on mismatch, and the planted layout fault (a Q2 unit left off the emitter net) |
+| `signoff/iq_mirror.toml` | analog | DRC and LVS of `iq_mirror`, and the M3/M1 ratio error on mismatch |
+| `signoff/iq_pair.toml` | analog | DRC and LVS of `iq_pair`, and its input offset on mismatch |
 
 ## Ports
 
@@ -86,25 +73,41 @@ Six ports were added to the architecture's list. SU on `iq_core` is the start-up
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` that `signoff` runs with the kit's models at each corner. Each one drives VDD from the source through 10 Ohm and 1 nH, drives the TRIM pins through 1 kOhm, and loads VREF with 1 pF and a 100 pA sink. Each takes its state from a 10 us supply ramp, and `measure/iqmeasure.py` voids the run unless the supply current is above 21 uA and Vref within 30 mV of 0.600 V.
+Every bench is a plain ngspice deck under `benches/` that `signoff` runs with the kit's models at each corner. Each one drives VDD from the source through 10 Ohm and 1 nH and drives the TRIM pins through 1 kOhm. VREF is loaded as a regulator loads it, by the gate of an nfet with w = 10 um and l = 1 um and by 1 pF of wiring, with no DC current. Each bench takes its state from a 10 us supply ramp, and `measure/iqmeasure.py` voids the run unless the supply current is above 21 uA and Vref within 30 mV of 0.600 V.
 
 | Bench | Method |
 |---|---|
 | `vref`, `iq` | transient from the supply ramp |
-| `startup` | transient from the supply ramp, with the injection current into V1 |
-| `tc` | one ramp transient of 1 ms for each of 12 temperatures from -40 to 105 C |
+| `startup` | transient from the supply ramp, with the injection current into V1 and the HOLD node, counting HOLD edges and the peak supply current |
+| `tc` | one 1.2 ms ramp transient at 27 C reading VREF and the trim tap, then one 0.9 ms transient at each of -40, -10, 10, 55, 85 and 105 C reading the tap |
 | `line` | one transient, settled for 1 ms at 1.62 V, then a 2 ms supply ramp to 1.98 V |
 | `psrr` | AC at the supply source from the guarded operating point |
-| `noise` | `.noise` without KLU, with the body noise of every `res_xhigh_po` added from `benches/body_noise.spice` |
+| `noise` | a command bench (`benches/noise.py`) that places the body noise of every `res_xhigh_po` in the simulated netlist, then runs `.noise` without KLU |
 | `loop` | `iq_loop` with the amplifier output apart from VG, the loop opened there for AC, return ratio |
-| `filter` | AC of `iq_filter` fed by `iq_trim` at mid code |
+| `filter` | VREF over the trim tap in the supply's AC run of the whole circuit |
 | `ladder` | one transient through all 16 codes, 500 us each |
 
-`benches/body_noise.spice` is generated by `scripts/body_noise.py` from the cells, because the kit's resistor body has no thermal noise in ngspice. `make test` checks that the committed file is current and that the addition gives 4kTR on a lone resistor.
+The kit's `res_xhigh_po` body has no thermal noise in ngspice, so `scripts/body_noise.py` reads the netlist that signoff simulates, extracted leaves included, and adds a source of 4kT/R across each body. The noise bench fails unless every body that ngspice built carries exactly one source. ngspice also drops that resistor's temperature coefficient, which the design notes take into account for the start-up time.
 
 The temperature and line benches use transients, because a DC sweep here can jump into the false states that the kit's `res_xhigh_po` model admits once gmin stepping starts (see `doc/design_notes.md`).
 
+## Layout
+
+`layout/draw.py` draws the three matched leaves with klayout.db from the kit's layers, and reads the kit's fixed PNP layout where it lies under `PDK_ROOT`. The GDS goes into `build/gds`, never into the repository, and `make` builds it before sign-off. `layout/snapshot.py` writes the pictures below.
+
+| Cell | Arrangement | Size |
+|---|---|---|
+| `iq_core` | 5 x 5 PNP array, Q1 at the centre, the eight Q2 units around it, 16 dummies on the outer ring; R2 and R2' interleaved with dummy ends and R1 beside them in the same orientation | 243.21 x 57.92 um |
+| `iq_mirror` | the M1, M2 and M3 units in a common-centroid row with end dummies | 83.98 x 15.89 um |
+| `iq_pair` | the input pair split into fingers in a common centroid with dummies | 71.58 x 22.83 um |
+
+![iq_core](doc/img/iq_core.png)
+
+![iq_mirror](doc/img/iq_mirror.png)
+
+![iq_pair](doc/img/iq_pair.png)
+
 ## Documents
 
-- `doc/design_review.rst` lists every finding of the design review with the test that covers it.
-- `doc/design_notes.md` records each design failure met so far, with its cause and fix.
+- `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
+- `doc/design_notes.md` records each design failure met so far, with its cause and fix, and the crossing results.
