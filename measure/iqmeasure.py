@@ -386,6 +386,13 @@ def ladder(code, vtap):
     return down, up, max(steps), min(steps)
 
 
+def best_code(code, vtap, target=VREF_NOMINAL_V):
+    ladder(code, vtap)
+    errors = {round(value): abs(tap - target) for value, tap in zip(code, vtap)}
+    best = min(errors, key=lambda key: (errors[key], key))
+    return best, errors[best]
+
+
 # Benches
 
 def settled(folder):
@@ -484,7 +491,9 @@ def bench_ladder(folder):
     settled(folder)
     sweep = read_data(os.path.join(folder, "ladder.data"), ["code", "vtap"])
     down, up, step_max, step_min = ladder(sweep["code"], sweep["vtap"])
-    return [("down_pct", down), ("up_pct", up), ("step_max_pct", step_max), ("step_min_pct", step_min)]
+    code, error = best_code(sweep["code"], sweep["vtap"])
+    return [("down_pct", down), ("up_pct", up), ("step_max_pct", step_max), ("step_min_pct", step_min),
+            ("best_code", code), ("best_err_mv", error * 1e3)]
 
 
 BENCHES = {

@@ -541,6 +541,28 @@ def ladder_repeated_code_fails():
     fails(iq.ladder, codes, table["vtap"], mentions="exactly")
 
 
+@case
+def ladder_best_code():
+    taps = [0.552 + 0.0065 * code for code in range(16)]
+    code, error = iq.best_code(list(range(16)), taps)
+    near(code, 7, 0)
+    near(error, abs(taps[7] - 0.600), 1e-12)
+
+
+@case
+def ladder_best_code_out_of_range():
+    taps = [0.620 + 0.0065 * code for code in range(16)]
+    code, error = iq.best_code(list(range(16)), taps)
+    near(code, 0, 0)
+    near(error, 0.020, 1e-12)
+
+
+@case
+def ladder_best_code_needs_every_code():
+    table = load("ladder_sorted.data", ["code", "vtap"])
+    fails(iq.best_code, table["code"][:15], table["vtap"][:15], mentions="exactly")
+
+
 # Command line
 
 @case
@@ -625,7 +647,8 @@ def cli_every_bench_prints_its_figures():
         "loop": ({"loop_two_pole.data": "loop.data"}, {"pm_deg": 63.44, "loop_gain_db": 80.97, "f_cross_hz": 1e6}),
         "filter": ({"filter_rc.data": "filter.data"}, {"tau_us": 10.0}),
         "ladder": ({"ladder_shuffled.data": "ladder.data"},
-                   {"down_pct": 8.0, "up_pct": 7.0, "step_max_pct": 1.2, "step_min_pct": 0.8}),
+                   {"down_pct": 8.0, "up_pct": 7.0, "step_max_pct": 1.2, "step_min_pct": 0.8,
+                    "best_code": 8, "best_err_mv": 0.0}),
     }
     for bench, (files, expected) in benches.items():
         with tempfile.TemporaryDirectory() as folder:
