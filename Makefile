@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := vref iq tc line psrr noise startup loop filter ladder
 
-.PHONY: all build layout images tt test signoff ci pending clean pnp-noise crossings
+.PHONY: all build layout images tt test model-test signoff ci pending clean pnp-noise crossings
 
 all: build
 
@@ -48,9 +48,13 @@ crossings: build
 	exit $$status
 
 # measurement and generator tests
-test: build
+test: build model-test
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_body_noise.py
+
+# real-number model in Icarus
+model-test:
+	$(PYTHON) tests/test_model.py
 
 # sign-off of every configuration, side by side, each log printed whole once all are done
 signoff: build
