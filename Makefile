@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := vref iq tc line psrr noise startup loop filter ladder
 
-.PHONY: all build layout images tt test signoff ci pending clean pnp-noise crossings
+.PHONY: all build layout images plots datasheet tt test signoff ci pending clean pnp-noise crossings
 
 all: build
 
@@ -21,6 +21,24 @@ layout:
 # datasheet pictures of the drawn cells
 images: layout
 	$(PYTHON) layout/snapshot.py build/gds doc/img
+
+# datasheet plots from a run's bench files
+# pip gets no cache and matplotlib its own config folder, because HOME may be empty.
+RUN ?= build/signoff/iq_vref
+OUT ?= doc/img
+PLOT_VENV := build/plot-venv
+PLOT_ENV := PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 MPLCONFIGDIR=$(CURDIR)/$(PLOT_VENV)/mplconfig
+
+$(PLOT_VENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_VENV)
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_ENV) $(PLOT_VENV)/bin/pip install matplotlib
+	$(PLOT_ENV) $(PLOT_VENV)/bin/python scripts/plots.py $(RUN) $(OUT) $(if $(RUN_NAME),--name "$(RUN_NAME)")
+
+# characteristics table of doc/datasheet.md from a run's values.csv
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv $(if $(RUN_NAME),--run "$(RUN_NAME)")
 
 # whole circuit at the typical corner, one bench at a time
 tt: build
