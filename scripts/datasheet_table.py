@@ -4,7 +4,6 @@
 import argparse
 import csv
 import pathlib
-import statistics
 import sys
 import tomllib
 
@@ -45,6 +44,11 @@ def number(value):
     return f"{value:.4g}"
 
 
+def row_corners(row):
+    # sampled rows with no corner list run at tt alone
+    return row.get("corners", [TYPICAL] if "samples" in row else list(results_table.CORNERS))
+
+
 def conditions(row):
     parts = []
     at = row.get("at", {})
@@ -55,9 +59,8 @@ def conditions(row):
         parts.append(f"{at['vdd']:g} V")
     if "samples" in row:
         parts.append(f"{row['samples']} mismatch samples")
-    # sampled rows with no corner list run at tt alone
-    corners = row.get("corners", [TYPICAL] if "samples" in row else None)
-    if corners:
+    corners = row_corners(row)
+    if len(corners) < len(results_table.CORNERS):
         parts.append(", ".join(corners) + (" only" if len(corners) == 1 else ""))
     return ", ".join(parts) or "every corner"
 
@@ -78,15 +81,16 @@ def source(row, kinds):
 
 
 def table_line(row, by_corner, kinds):
-    values = [value for corner in results_table.CORNERS for value in by_corner.get(corner, [])]
+    # only the corners that the row names, whatever else the run covered
+    values = [value for corner in row_corners(row) for value in by_corner.get(corner, [])]
     label = LABELS.get(row["name"], row["name"])
     if row.get("stretch"):
         label += " (goal)"
     cells = [label, conditions(row)]
     if values:
-        typical = by_corner.get(TYPICAL, [])
+        typical = by_corner.get(TYPICAL, []) if TYPICAL in row_corners(row) else []
         room = results_table.margin(results_table.worst(values, row), row)
-        cells += [number(min(values)), number(statistics.median(typical)) if typical else "", number(max(values)),
+        cells += [number(min(values)), number(results_table.worst(typical, row)) if typical else "", number(max(values)),
                   row.get("unit", ""), results_table.limit_text(row), f"{room:.1f}%", source(row, kinds)]
     else:
         cells += ["", "", "", row.get("unit", ""), results_table.limit_text(row), "open", "not run yet"]

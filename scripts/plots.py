@@ -212,7 +212,7 @@ def plot_startup(spec, out, caption):
 
 def plot_trim(spec, out, caption):
     tables = corner_tables(spec, "ladder", "ladder.data", ["code", "vtap"])
-    figure, (axis,) = new_figure("Vref at each trim code, 27 C")
+    figure, (axis,) = new_figure("Vref at the 16 trim codes, read at the trim tap")
     for point, table in tables:
         code, vtap = sorted_pair(table["code"], table["vtap"])
         axis.plot(code, vtap, marker="o", markersize=3, color=COLOURS.get(point.corner), label=point.label)
