@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# Model agreement bench
+
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.dont_write_bytecode = True
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "model"))
+import blocks  # noqa: E402
+import iq_vref_model  # noqa: E402
+import iqmeasure  # noqa: E402
+
+TEMPS = [-40, -10, 10, 27, 55, 85, 105]
+VDDS = [1.62, 1.8, 1.98]
+VDD = 1.8
+MID_CODE = 8
+TC_DECK = ROOT / "benches" / "tc.sp"
+NGSPICE_MINUTES = 20
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set, so this bench must be run by signoff")
+    return pathlib.Path(value).resolve()
+
+
+# Put the corner and the simulated cells in front of a bench deck
+def compose(deck, header, netlist):
+    lines = deck.read_text().splitlines()
+    result = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() in (".include", ".inc") and not fields[1].startswith("/"):
+            line = f"{fields[0]} {(deck.parent / fields[1]).resolve()}"
+        result.append(line)
+    return "\n".join(result) + "\n"
+
+
+def ngspice(deck, folder):
+    log = folder / (deck.stem + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran longer than {NGSPICE_MINUTES} minutes on {deck}") from None
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {deck} ({errors[0] if errors else result.returncode}), see {log}")
+
+
+# Run the whole circuit through the tc bench and read the tap at each temperature
+def circuit_tap(header, netlist, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "tc_run.sp"
+    deck.write_text(compose(TC_DECK, header, netlist))
+    print("model: running the whole circuit from -40 to 105 C", file=sys.stderr, flush=True)
+    ngspice(deck, folder)
+    iqmeasure.bench_tc(str(folder))
+    table = iqmeasure.read_data(str(folder / "tc.data"), ["temp", "tap"])
+    taps = dict(zip(table["temp"], table["tap"]))
+    missing = [temp for temp in TEMPS if temp not in taps]
+    if missing:
+        raise BenchError(f"tc.data has no tap at {', '.join(f'{temp:g} C' for temp in missing)}")
+    return taps
+
+
+def main():
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        folder = environment("SIGNOFF_DIR")
+        print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, netlist {netlist}", file=sys.stderr, flush=True)
+
+        # Fit the model from the block runs
+        print("model: block runs", file=sys.stderr, flush=True)
+        params = blocks.write_parameters(header, netlist, folder / "blocks", TEMPS, VDDS, noise=True)
+        print("model: model runs", file=sys.stderr, flush=True)
+        model = iq_vref_model.run(params, folder / "model")
+        silicon = iq_vref_model.run(params, folder / "model", silicon_tc=True)
+
+        # Compare with the transistors
+        taps = circuit_tap(header, netlist, folder / "circuit")
+        rows = []
+        for temp in TEMPS:
+            rows.append((temp, model["vref"][(temp, VDD, MID_CODE)], taps[temp],
+                         silicon["vref"][(temp, VDD, MID_CODE)]))
+    except (BenchError, blocks.BlockError, iq_vref_model.ModelError, iqmeasure.MeasureError, KeyError, OSError) as error:
+        print(f"model: error: {error!r}", file=sys.stderr)
+        return 1
+
+    # Write the comparison for the datasheet
+    with open(folder / "model.data", "w") as handle:
+        handle.write("temp vref_model vref_circuit vref_model_silicon\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+    errors = {temp: abs(vref_model - vref_circuit) * 1e3 for temp, vref_model, vref_circuit, _ in rows}
+    model_27 = model["vref"][(27, VDD, MID_CODE)]
+    temps = [row[0] for row in rows]
+    tc_model, _ = iqmeasure.box_tc(temps, [row[1] for row in rows])
+    tc_silicon, _ = iqmeasure.box_tc(temps, [row[3] for row in rows])
+    figures = [
+        ("vref_err_mv", max(errors.values())),
+        ("vref_err_27c_mv", errors[27]),
+        ("vref_model_27c_v", model_27),
+        ("tc_model_ppm", tc_model),
+        ("tc_silicon_ppm", tc_silicon),
+        ("tau_model_us", model["tau"][MID_CODE] * 1e6),
+        ("tau_silicon_m40c_us", silicon_tau(params, folder) * 1e6),
+        ("startup_model_us", model["startup"] * 1e6),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+# Filter tau at -40 C with the resistors' temperature coefficient
+def silicon_tau(params, folder):
+    cold = iq_vref_model.run(params, folder / "model_cold", silicon_tc=True, ref_temp=-40)
+    return cold["tau"][MID_CODE]
+
+
+if __name__ == "__main__":
+    sys.exit(main())
