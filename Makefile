@@ -51,6 +51,7 @@ crossings: build
 test: build
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_body_noise.py
+	$(PYTHON) tests/test_blocks.py
 
 # sign-off of every configuration, side by side, each log printed whole once all are done
 signoff: build

@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+# Model block run checks
+
+import copy
+import math
+import pathlib
+import sys
+import tempfile
+
+sys.dont_write_bytecode = True
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+
+KIT = pathlib.Path("/opt/pdk/sky130A/libs.tech/combined/continuous")
+END_TO_END_FOLDER = ROOT / "build" / "test_blocks"
+VREF_WINDOW_V = (0.585, 0.615)
+
+# Core parameters near the drawn core at 27 C
+CORE = {"iref_a": 1.9e-6, "n": 1.11, "veb1_v": 0.7606, "dveb_v": 0.0558, "r1_ohm": 29800.0,
+        "r2_ohm": 235960.0, "r2p_ohm": 235960.0, "tap1": 0.73337, "tap2": 0.73337}
+
+
+class Failure(Exception):
+    pass
+
+
+def near(value, expected, relative=1e-9, absolute=0.0):
+    if not math.isclose(value, expected, rel_tol=relative, abs_tol=absolute):
+        raise Failure(f"got {value!r}, expected {expected!r}")
+
+
+def raises(call, *arguments, mentions=None):
+    try:
+        call(*arguments)
+    except blocks.BlockError as error:
+        if mentions and mentions not in str(error):
+            raise Failure(f"error '{error}' does not mention '{mentions}'")
+        return
+    raise Failure(f"{call.__name__} accepted a bad input")
+
+
+# Synthetic parameter set
+
+def sample_parameters(noise=True):
+    block = {"temp": 27.0, "core": dict(CORE), "amp_vos_v": -1.57e-4, "vd1_ref_v": 0.7606, "vd3_ref_v": 0.6462,
+             "k2_dvd": -0.0029, "k3_dvd3": -0.0024, "k3_dvd1": 0.0029,
+             "vdd": [[1.62, 1.0, 1.0007], [1.8, 1.0, 1.0006], [1.98, 1.0, 1.0005]],
+             "rtop_ohm": 127300.0, "rtap_ohm": [108000.0 + 1285.0 * code for code in range(blocks.CODES)]}
+    cold = copy.deepcopy(block)
+    cold["temp"] = -40.0
+    frequencies = blocks.noise_frequencies() if noise else []
+    return {"corner": "tt", "seed": 1, "iref_a": 1.9e-6, "trise_s": 1e-5, "res_rs": 2000.0,
+            "filter_r_ohm": 1.418e6, "filter_tau_s": 5.83e-5, "noise_temp_c": 27.0, "vdds": [1.62, 1.8, 1.98],
+            "noise": [(frequency, 6e-8, 1.5e-12) for frequency in frequencies], "temps": [cold, block]}
+
+
+def written(folder, text, name="params.txt"):
+    path = pathlib.Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def check_round_trip(folder):
+    parameters = sample_parameters()
+    text = blocks.format_parameters(parameters)
+    read = blocks.read_parameters(written(folder, text))
+    if blocks.format_parameters(dict(read, vdds=parameters["vdds"])) != text:
+        raise Failure("the file read back does not write the same text")
+    lines = text.splitlines()
+    if lines[:6] != ["iq_vref_params 1", "corner tt", "seed 1", "ntemp 2", "nvdd 3", "nnoise 21"]:
+        raise Failure(f"the file begins {lines[:6]}")
+    quiet = blocks.format_parameters(sample_parameters(noise=False))
+    if "nnoise 0" not in quiet.splitlines() or any(line.startswith("noise ") for line in quiet.splitlines()):
+        raise Failure("a run without noise does not write nnoise 0 and no noise lines")
+
+
+def check_reader_rejects(folder):
+    lines = blocks.format_parameters(sample_parameters()).splitlines()
+    rtap = next(index for index, line in enumerate(lines) if line.startswith("rtap "))
+    core = next(index for index, line in enumerate(lines) if line.startswith("core "))
+    cases = {
+        "missing": lines[:core] + lines[core + 1:],
+        "extra": lines + ["end"],
+        "misordered": lines[:6] + [lines[7], lines[6]] + lines[8:],
+        "unparsable": [line.replace("amp -", "amp x") for line in lines],
+        "not finite": [line.replace("amp -0.000157", "amp nan") for line in lines],
+        "short rtap": lines[:rtap] + [" ".join(lines[rtap].split()[:-1])] + lines[rtap + 1:],
+        "double space": [line.replace("corner tt", "corner  tt") for line in lines],
+        "version": ["iq_vref_params 2"] + lines[1:],
+        "falling temperatures": swap_blocks(lines),
+    }
+    for name, case in cases.items():
+        if case == lines:
+            raise Failure(f"case {name} did not change the file")
+        path = written(folder, "\n".join(case) + "\n", f"{name.replace(' ', '_')}.txt")
+        try:
+            blocks.read_parameters(path)
+        except blocks.BlockError:
+            continue
+        raise Failure(f"the reader accepted a file with a {name} line")
+
+
+def swap_blocks(lines):
+    starts = [index for index, line in enumerate(lines) if line.startswith("temp ")]
+    first, second = lines[starts[0]:starts[1]], lines[starts[1]:]
+    return lines[:starts[0]] + second + first
+
+
+def check_printed():
+    good = "Note: something\nt0_v1 = 7.6e-01\n  t0_temp = 2.700000000000e+01\nt0_v2 = -1e-3\n"
+    values = blocks.read_printed(good, ["t0_v1", "t0_v2", "t0_temp"], "probe")
+    near(values["t0_v2"], -1e-3)
+    raises(blocks.read_printed, good, ["t0_v1", "t0_v3"], "probe", mentions="t0_v3")
+    raises(blocks.read_printed, good.replace("-1e-3", "nan"), ["t0_v2"], "probe")
+    raises(blocks.read_printed, good.replace("-1e-3", "-1.0e-0x3"), ["t0_v2"], "probe")
+    raises(blocks.read_printed, good + "t0_v1 = 1\n", ["t0_v1"], "probe", mentions="twice")
+    steps = blocks.Steps()
+    steps.op("t0", 27.0, [], {"v1": "v(v1)", "v2": "v(v2)"})
+    near(steps.results(good, "probe")["t0_v1"], 0.76)
+    raises(steps.results, good.replace("2.700000000000e+01", "-4.0e+01"), "probe", mentions="not 27.0 C")
+
+
+def check_log():
+    if blocks.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "probe") != 1:
+        raise Failure("a recovered gmin step is not counted")
+    for line in ("doAnalyses: iteration limit reached", "Note: Transient op started",
+                 "Warning: source stepping failed", "Error: no such vector t0_v1", "op simulation(s) aborted",
+                 "doAnalyses: TRAN:  Timestep too small"):
+        raises(blocks.check_log, f"Circuit: x\n{line}\n", "probe")
+
+
+def check_table(folder):
+    good = " frequency  onoise_spectrum\n 1.0e+01  2.0e-08\n 1.778e+01  1.5e-08\n"
+    table = blocks.read_table(written(folder, good, "good.data"), ["frequency", "onoise_spectrum"])
+    near(table["onoise_spectrum"][1], 1.5e-8)
+    for name, text in (("nan", good.replace("1.5e-08", "nan")), ("short", good.replace(" 2.0e-08", "")),
+                       ("empty", " frequency onoise_spectrum\n"), ("column", good.replace("onoise", "inoise"))):
+        raises(blocks.read_table, written(folder, text, f"{name}.data"), ["frequency", "onoise_spectrum"])
+    raises(blocks.read_table, pathlib.Path(folder) / "absent.data", ["frequency"])
+
+
+def check_noise_table(folder):
+    frequencies = blocks.noise_frequencies()
+    if len(frequencies) != 21 or frequencies[0] != 10.0 or not math.isclose(frequencies[-1], 1e6):
+        raise Failure(f"noise frequencies run {frequencies[0]} to {frequencies[-1]} Hz in {len(frequencies)} points")
+    rows = "".join(f" {frequency:.12e} {1e-7 / math.sqrt(frequency):.12e}\n" for frequency in frequencies)
+    path = written(folder, " frequency inoise_spectrum\n" + rows, "amp.data")
+    spectrum = blocks.noise_table(path, "inoise_spectrum", "amp_en")
+    near(spectrum[4][1], 1e-8, relative=1e-9)
+    short = written(folder, " frequency inoise_spectrum\n" + "".join(rows.splitlines(True)[:-1]), "short.data")
+    raises(blocks.noise_table, short, "inoise_spectrum", "amp_en", mentions="20 frequencies")
+    high = written(folder, " frequency inoise_spectrum\n" + rows.replace("e-08", "e-02", 1), "high.data")
+    raises(blocks.noise_table, high, "inoise_spectrum", "amp_en", mentions="outside")
+
+
+# Core fits and the model equations
+
+def synthetic_point(core, temperature, v1, v2):
+    return {"v1": v1, "v2": v2, "i1": blocks.branch1_current(core, v1, temperature),
+            "i2": blocks.branch2_current(core, v2, temperature), "s1": core["tap1"] * v1,
+            "s2": core["tap2"] * v2, "su": v1 * 8 / 15}
+
+
+def check_core_fit():
+    temperature = 27.0
+    bias = blocks.solve_core(CORE, temperature)
+    voltages = [(0.1, 0.1), (0.2, 0.2), (bias["v1"] - 0.003, bias["v2"] - 0.003),
+                (bias["v1"] + 0.003, bias["v2"] + 0.003), (bias["v1"], bias["v2"])]
+    points = []
+    for v1, v2 in voltages:
+        point = synthetic_point(CORE, temperature, v1, v2)
+        # Drop the PNP currents at the resistor points, as a real PNP there carries none
+        if v1 < 0.3:
+            point["i1"], point["i2"] = v1 / CORE["r2_ohm"], v2 / CORE["r2p_ohm"]
+        points.append(point)
+    fitted = blocks.fit_core(points, CORE["iref_a"], temperature)
+    for key in ("n", "veb1_v", "dveb_v", "r1_ohm", "r2_ohm", "r2p_ohm", "tap1", "tap2"):
+        near(fitted[key], CORE[key], relative=1e-6)
+    bent = copy.deepcopy(points)
+    bent[4]["i1"] *= 1.01
+    raises(blocks.fit_core, bent, CORE["iref_a"], temperature, mentions="misses V1")
+
+
+def check_solver():
+    temperature = 27.0
+    point = blocks.solve_core(CORE, temperature)
+    near(point["i1"], point["i2"], relative=1e-9)
+    near(CORE["tap1"] * point["v1"], CORE["tap2"] * point["v2"], absolute=1e-12)
+    if not 0.7 < point["v1"] < 0.82 or not 4e-6 < point["i1"] < 6e-6:
+        raise Failure(f"operating point V1 = {point['v1']} V, I1 = {point['i1']} A")
+    shifted = blocks.solve_core(CORE, temperature, amp_vos=1e-3)
+    near(CORE["tap1"] * shifted["v1"] - CORE["tap2"] * shifted["v2"], 1e-3, relative=1e-9)
+    dead = dict(CORE, dveb_v=-0.05)
+    raises(blocks.solve_core, dead, temperature, mentions="not inside")
+
+    # Tap from the full model against the hand formula with ideal mirror slopes
+    block = sample_parameters()["temps"][1]
+    block.update(k2_dvd=0.0, k3_dvd3=0.0, k3_dvd1=0.0)
+    tap = blocks.model_tap(block, 1.8, blocks.MID_CODE, [1.62, 1.8, 1.98])
+    expected = blocks.solve_core(CORE, temperature, block["amp_vos_v"])["i1"] * 1.0006 * block["rtap_ohm"][8]
+    near(tap, expected, relative=1e-9)
+
+
+def check_filter():
+    tau = 5.8e-5
+    frequencies = [10 * 10 ** (index / 40) for index in range(241)]
+    response = [1 / complex(1, 2 * math.pi * frequency * tau) for frequency in frequencies]
+    magnitude = [abs(value) for value in response]
+    phase = [math.atan2(value.imag, value.real) for value in response]
+    near(blocks.filter_tau(frequencies, magnitude, phase), tau, relative=2e-3)
+    skewed = [value * 1.2 for value in phase]
+    raises(blocks.filter_tau, frequencies, magnitude, skewed, mentions="disagree")
+    raises(blocks.filter_tau, frequencies[:10], magnitude[:10], phase[:10], mentions="never falls")
+
+
+# Header, kit and start-up deck
+
+def check_header(folder):
+    folder = pathlib.Path(folder)
+    fake = folder / "parameters_res_high.spice"
+    fake.write_text(".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*300.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)\n")
+    text = f"* slow_cold\n.param corner_factor=1\n.include {fake}\n.option seed=7 \n.temp -40\n.param vdd=1.62\n"
+    header = written(folder, text, "header.spice")
+    near(blocks.read_res_rs(header), 2300.0)
+    facts = blocks.header_facts(header)
+    if (facts["corner"], facts["seed"], facts["vdd"]) != ("slow_cold", 7, 1.62):
+        raise Failure(f"header facts {facts}")
+    raises(blocks.read_res_rs, written(folder, text.replace(str(fake), str(folder / "parameters_res_gone.spice")),
+                                       "gone.spice"), mentions="does not exist")
+    raises(blocks.read_res_rs, written(folder, text.replace(f".include {fake}\n", ""), "none.spice"),
+           mentions="0 parameters_res")
+    raises(blocks.header_facts, written(folder, text.replace(".option seed=7 \n", ""), "seedless.spice"),
+           mentions="seed")
+    if KIT.is_dir():
+        for corner, expected in (("nom", 2000.0), ("high", 2300.0), ("low", 1700.0)):
+            kit_header = written(folder, f"* x\n.param corner_factor=1\n.include {KIT}/parameters_res_{corner}.spice\n",
+                                 f"kit_{corner}.spice")
+            near(blocks.read_res_rs(kit_header), expected)
+
+
+def check_trise(folder):
+    near(blocks.read_trise(), 1e-5)
+    deck = written(folder, "* x\nvsup vsrc 0 dc {vdd}\n", "flat.sp")
+    raises(blocks.read_trise, deck, mentions="ramp")
+
+
+# One run at a given header and netlist
+
+def end_to_end(header, netlist):
+    folder = END_TO_END_FOLDER
+    path = blocks.write_parameters(header, netlist, folder, blocks.DEFAULT_TEMPS, blocks.DEFAULT_VDDS)
+    parameters = blocks.read_parameters(path)
+    vdd = blocks.header_facts(pathlib.Path(header))["vdd"]
+    for block in parameters["temps"]:
+        block["core"]["iref_a"] = parameters["iref_a"]
+        if block["temp"] == blocks.REFERENCE_TEMP_C:
+            tap = blocks.model_tap(block, vdd, blocks.MID_CODE, blocks.DEFAULT_VDDS)
+            print(f"model tap at code {blocks.MID_CODE}, 27 C: {tap:.6f} V", flush=True)
+            if not VREF_WINDOW_V[0] <= tap <= VREF_WINDOW_V[1]:
+                raise Failure(f"the model's tap at 27 C is {tap:.6f} V")
+    if len(parameters["noise"]) != len(blocks.noise_frequencies()):
+        raise Failure(f"{len(parameters['noise'])} noise lines")
+
+
+def main(arguments):
+    if len(arguments) not in (0, 2):
+        print("usage: python3 tests/test_blocks.py [HEADER NETLIST]", file=sys.stderr)
+        return 2
+    results = []
+
+    def case(name, check, *values):
+        try:
+            check(*values)
+        except (Failure, blocks.BlockError, OSError) as error:
+            print(f"FAIL {name}: {error}", flush=True)
+            results.append(False)
+        else:
+            print(f"pass {name}", flush=True)
+            results.append(True)
+
+    with tempfile.TemporaryDirectory(prefix="blocks_") as scratch:
+        case("parameter file round trip", check_round_trip, scratch)
+        case("parameter reader rejects bad files", check_reader_rejects, scratch)
+        case("printed values", check_printed)
+        case("ngspice log", check_log)
+        case("data tables", check_table, scratch)
+        case("noise table", check_noise_table, scratch)
+        case("core fit", check_core_fit)
+        case("model operating point", check_solver)
+        case("filter pole", check_filter)
+        case("header and kit", check_header, scratch)
+        case("supply ramp", check_trise, scratch)
+    if arguments:
+        print(f"running the block runs into {END_TO_END_FOLDER}", flush=True)
+        case("block runs end to end", end_to_end, *arguments)
+
+    passed = results.count(True)
+    print(f"{passed} passed, {len(results) - passed} failed")
+    return 0 if passed == len(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
