@@ -34,7 +34,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
-# core fixture: coarse currents, then voltages around the operating point
+# Force coarse currents, then voltages near the operating point
 COARSE_LOW_A = 0.5e-6
 COARSE_CURRENTS_A = (5.5e-6, 8e-6)
 RESISTOR_VOLTAGES_V = (0.1, 0.2)
@@ -42,12 +42,12 @@ FIT_STEP_V = 0.003
 FIT_CHECK_V = 5e-5
 LINEARITY_LIMIT = 5e-3
 
-# solver bracket in Q1 current, as shares of iref
+# Bracket the solver in shares of iref
 BRACKET_SHARE = 100.0
 OUTER_STEPS = 100
 INNER_STEPS = 120
 
-# mirror, amplifier, filter fixtures
+# Size the mirror, amplifier and filter fixtures
 DRAIN_STEP_V = 0.02
 AMP_SERVO_GAIN = 100
 AMP_SERVO_SWING_V = 0.05
@@ -57,7 +57,7 @@ FILTER_AC_POINTS = 40
 FILTER_AGREEMENT = 0.03
 RES_RS_AGREEMENT = 1e-3
 
-# accepted ranges of every figure
+# Bound every figure
 RANGES = {
     "n": (0.9, 1.3),
     "veb1_v": (0.3, 1.0),
@@ -91,10 +91,13 @@ RANGES = {
 
 # Gmin stepping that ends in a solution is counted but accepted, because the amplifier needs it
 # at nearly every point and every figure is checked after the run. The transient fallback is not
-# accepted, since it can settle in any state.
+# accepted, since it can settle in any state. A Newton step that overflows a res_xhigh_po body is
+# accepted only when gmin stepping follows it, for the same reason.
 LOG_FAILURES = re.compile(r"\berror\b|timestep too small|no convergence|aborted|iteration limit|not converge|"
                           r"transient op|source stepping failed", re.IGNORECASE)
 GMIN_STARTED = re.compile(r"starting (dynamic |true )?gmin stepping", re.IGNORECASE)
+EXCURSION = re.compile(r"^\s*error: \S+, \S+ out of range for \^\s*$", re.IGNORECASE)
+EXCURSION_WHERE = re.compile(r"^\s*in line b\.\S*brbody\s*$", re.IGNORECASE)
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
@@ -142,13 +145,21 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-# Reading ngspice output
+# Read ngspice output
 
 def check_log(text, name):
-    for line in text.splitlines():
-        if LOG_FAILURES.search(line):
+    lines = text.splitlines()
+    excursions = 0
+    for index, line in enumerate(lines):
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if EXCURSION.match(line) and EXCURSION_WHERE.match(following):
+            excursions += 1
+        elif LOG_FAILURES.search(line):
             raise BlockError(f"ngspice run {name}: {line.strip()}")
-    return sum(1 for line in text.splitlines() if GMIN_STARTED.search(line))
+    stepped = sum(1 for line in lines if GMIN_STARTED.search(line))
+    if excursions > stepped:
+        raise BlockError(f"ngspice run {name} overflowed a resistor body {excursions} times and stepped gmin {stepped} times")
+    return stepped
 
 
 def read_printed(text, names, name):
@@ -199,7 +210,7 @@ def read_table(path, columns):
     return table
 
 
-# Running ngspice
+# Run ngspice
 
 def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
@@ -233,7 +244,7 @@ def compose(title, header, netlist, fixture, control, extra_cells=()):
     return "\n".join(lines) + "\n"
 
 
-# One operating point with its printed quantities
+# Collect operating points and their printed quantities
 class Steps:
     def __init__(self):
         self.lines = []
@@ -272,7 +283,7 @@ def cell_defined(netlist, cell):
     return bool(pattern.search(pathlib.Path(netlist).read_text()))
 
 
-# Header facts
+# Read the corner, seed and supply of the header
 
 def header_facts(header):
     text = pathlib.Path(header).read_text()
@@ -287,10 +298,10 @@ def header_facts(header):
     facts["vdd"] = spice_number(vdd.group(1))
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
-        title = text.splitlines()[0].split() if text.strip() else []
-        if len(title) != 2 or title[0] != "*":
+        title = re.fullmatch(r"\*\s*(\S+)(\s+sample\s+\d+)?\s*", text.splitlines()[0] if text.strip() else "")
+        if not title:
             raise BlockError(f"SIGNOFF_CORNER is not set and {header} has no '* CORNER' title line")
-        corner = title[1]
+        corner = title.group(1)
     if not re.fullmatch(r"[\w.-]+", corner):
         raise BlockError(f"corner name {corner!r} cannot be written into the parameter file")
     facts["corner"] = corner
@@ -299,7 +310,7 @@ def header_facts(header):
     return facts
 
 
-# Sheet resistance of res_xhigh_po from the parameter file that the header includes
+# Read the res_xhigh_po sheet resistance from the kit file that the header includes
 def read_res_rs(header):
     text = pathlib.Path(header).read_text()
     names = re.findall(r"^\s*\.include\s+(\S*parameters_res_\w+\.spice)", text, re.IGNORECASE | re.MULTILINE)
@@ -321,7 +332,7 @@ def read_res_rs(header):
     return check_range("res_rs", value)
 
 
-# Supply ramp of the start-up bench
+# Read the supply ramp of the start-up bench
 def read_trise(deck=STARTUP_DECK):
     text = pathlib.Path(deck).read_text()
     match = re.search(r"^\s*vsup\s+\S+\s+\S+\s+.*pwl\s*\(\s*0\s+0\s+(\S+)\s+\{vdd\}\s*\)", text,
@@ -331,7 +342,7 @@ def read_trise(deck=STARTUP_DECK):
     return check_range("trise_s", spice_number(match.group(1)))
 
 
-# Core fits
+# Fit the core
 
 def fit_diode(voltages, currents, resistance, iref, temperature):
     low, high = (current - voltage / resistance for voltage, current in zip(voltages, currents))
@@ -367,7 +378,7 @@ def branch1_current(core, voltage, temperature):
     return voltage / core["r2_ohm"] + core["iref_a"] * math.exp((voltage - core["veb1_v"]) / slope)
 
 
-# Emitter current of the 8-unit Q2 under R1, by bisection on its logarithm
+# Solve for the emitter current of the 8-unit Q2 under R1
 def branch2_emitter(core, voltage, temperature):
     slope = core["n"] * thermal_voltage(temperature)
     low, high = math.log(1e-18), math.log(voltage / core["r1_ohm"])
@@ -386,7 +397,7 @@ def branch2_current(core, voltage, temperature):
     return voltage / core["r2p_ohm"] + branch2_emitter(core, voltage, temperature)
 
 
-# Operating point of the model equations at one temperature
+# Solve the model equations at one temperature
 def solve_core(core, temperature, amp_vos=0.0, k2_ref=1.0, k2_dvd=0.0):
     def residual(v1):
         v2 = (core["tap1"] * v1 - amp_vos) / core["tap2"]
@@ -421,7 +432,7 @@ def interpolate(points, values, at):
     return values[0]
 
 
-# Full model at one temperature and supply, for the self-check
+# Evaluate the full model at one temperature and supply
 def model_tap(block, vdd, code, vdds):
     temperature = block["temp"]
     k2 = interpolate(vdds, [row[1] for row in block["vdd"]], vdd)
@@ -433,7 +444,7 @@ def model_tap(block, vdd, code, vdds):
     return k3 * point["i1"] * block["rtap_ohm"][code]
 
 
-# iq_core, coarse run by forced currents
+# Run iq_core coarsely on forced currents
 
 CORE_FIXTURE = """\
 xcore v1 v2 s1 s2 su 0 iq_core
@@ -472,7 +483,7 @@ def coarse_core(header, netlist, folder, temps):
     return cores
 
 
-# iq_core, fine run by forced voltages around the operating point
+# Run iq_core on forced voltages around the operating point
 
 def fine_core(header, netlist, folder, temps, bias, iref):
     steps = Steps()
@@ -499,7 +510,7 @@ def fine_core(header, netlist, folder, temps, bias, iref):
 def fit_core(point, iref, temperature):
     where = f" at {temperature} C"
 
-    # Resistors and taps with both PNPs off
+    # Fit the resistors with both PNPs off
     r2 = (point[1]["v1"] - point[0]["v1"]) / (point[1]["i1"] - point[0]["i1"])
     r2p = (point[1]["v2"] - point[0]["v2"]) / (point[1]["i2"] - point[0]["i2"])
     for name, value, voltage, current in (("R2", r2, point[1]["v1"], point[1]["i1"]),
@@ -508,12 +519,12 @@ def fit_core(point, iref, temperature):
             raise BlockError(f"{name} at {voltage:.3g} V reads {voltage / current:.6g} Ohm against {value:.6g} Ohm from the slope{where}")
     core = {"iref_a": iref, "r2_ohm": check_range("r2_ohm", r2, where), "r2p_ohm": check_range("r2p_ohm", r2p, where)}
 
-    # Taps where the core operates, since the string's voltage coefficient moves them
+    # Take the taps where the core operates, since the string's voltage coefficient moves them
     core["tap1"] = check_range("tap1", point[4]["s1"] / point[4]["v1"], where)
     core["tap2"] = check_range("tap2", point[4]["s2"] / point[4]["v2"], where)
     core["su_share"] = point[4]["su"] / point[4]["v1"]
 
-    # Q1, then Q2 and R1, each checked on the middle point
+    # Fit Q1, then Q2 and R1, and check each on the middle point
     n, veb1 = fit_diode([point[2]["v1"], point[3]["v1"]], [point[2]["i1"], point[3]["i1"]], r2, iref, temperature)
     core["n"] = check_range("n", n, where)
     core["veb1_v"] = check_range("veb1_v", veb1, where)
@@ -532,7 +543,7 @@ def fit_core(point, iref, temperature):
     return core
 
 
-# iq_trim, 16 codes at the operating I3
+# Run iq_trim over 16 codes at the operating I3
 
 # TOP is held by a voltage source, set to I3 times rtop from a first run of one code. A current
 # source into the string let Newton put hundreds of volts across a step, where the kit's
@@ -588,7 +599,7 @@ def trim_run(header, netlist, folder, temps, bias, vdd):
     return results
 
 
-# iq_mirror, every drain held, VG found where D1 takes I1
+# Run iq_mirror with every drain held and find VG where D1 takes I1
 
 # VG is a plain source. A servo on D1 made Newton fall back to gmin stepping at most steps and
 # once settled with D1 off, so VG is placed from a coarse run and then interpolated.
@@ -622,7 +633,7 @@ def mirror_deck(header, netlist, folder, name, cases, vdd, noise_case=None):
     return steps.results(output, name) if cases else {}
 
 
-# Gate voltage for a current, by the logarithm of the coarse currents
+# Estimate VG for a current from the logarithm of the coarse currents
 def gate_estimate(gates, currents, target, where):
     if any(not current > 0 for current in currents):
         raise BlockError(f"the mirror's D1 current is not positive in the coarse run{where}")
@@ -642,7 +653,7 @@ def mirror_run(header, netlist, folder, temps, bias, vdds, header_vdd):
     supplies = sorted(set(vdds) | {header_vdd})
     middle = vdds[len(vdds) // 2]
 
-    # Coarse gate voltages at each supply
+    # Sweep VG coarsely at each supply
     cases = []
     for ti, temperature in enumerate(temps):
         vd1, vd3 = bias[ti]["vd1"], bias[ti]["vd3"]
@@ -652,7 +663,7 @@ def mirror_run(header, netlist, folder, temps, bias, vdds, header_vdd):
                               "d1": vd1, "d2": vd1, "d3": vd3})
     coarse = mirror_deck(header, netlist, folder, "mirror_probe", cases, header_vdd)
 
-    # Two gate voltages around the estimate for every drain setting
+    # Place two gate voltages around the estimate for every drain setting
     estimates = {}
     cases = []
     for ti, temperature in enumerate(temps):
@@ -722,7 +733,7 @@ def mirror_noise(header, netlist, folder, noise_bias, vdd):
     return noise_table(folder / "mirror_noise.data", "onoise_spectrum", "mirror_in3")
 
 
-# iq_erramp at its operating VG, loaded by a mirror as in the circuit
+# Run iq_erramp at its operating VG, loaded as in the circuit
 
 # The start-up is placed on OUT with SENSE and INJ held at their operating levels, because its
 # standing pull on VG is carried by the second stage and moves the offset by about 30 uV, which
@@ -811,7 +822,7 @@ def noise_table(path, vector, name):
     return list(zip(expected, table[vector]))
 
 
-# iq_filter, resistance by DC and time constant by AC under the regulator's gate load
+# Run iq_filter for its resistance by DC and its pole by AC, under the regulator's gate load
 
 FILTER_FIXTURE = """\
 vin in 0 dc {level} ac 1
@@ -845,7 +856,7 @@ def filter_run(header, netlist, folder, temperature, level):
     return resistance, tau, values["up_sheet"]
 
 
-# Pole from the -3 dB point, checked against the 45 degree point
+# Take the pole from the -3 dB point and check it at 45 degrees
 def filter_tau(frequency, magnitude, phase):
     if len(frequency) < 3 or any(not later > earlier for earlier, later in zip(frequency, frequency[1:])):
         raise BlockError("the filter's AC run does not hold rising frequencies")
@@ -867,7 +878,7 @@ def filter_tau(frequency, magnitude, phase):
     return check_range("filter_tau_s", 1 / (2 * math.pi * corner))
 
 
-# Parameter file
+# Write and read the parameter file
 
 def format_parameters(parameters):
     lines = [f"iq_vref_params {FORMAT_VERSION}",
@@ -970,7 +981,7 @@ def read_parameters(path):
     return parameters
 
 
-# Bias helpers
+# Bias the blocks
 
 def bias_points(cores, temps, iref=None):
     points = []
@@ -1008,7 +1019,7 @@ def write_parameters(header, netlist, folder, temps, vdds, noise=True):
         raise BlockError(f"the header's vdd {vdd} V lies outside the supply grid")
     progress(f"corner {facts['corner']}, seed {facts['seed']}, vdd {vdd} V, {len(temps)} temperatures, {len(vdds)} supplies")
 
-    # Core, coarse then fine, with one reference current for every temperature
+    # Fit the core coarsely, then finely, with one reference current for all temperatures
     progress("iq_core coarse run")
     coarse = coarse_core(header, netlist, folder, temps)
     rough = bias_points(coarse, temps)
@@ -1020,7 +1031,7 @@ def write_parameters(header, netlist, folder, temps, vdds, noise=True):
     progress("core fits miss the middle points by at most "
              f"{max(core['miss_v'] for core in cores) * 1e6:.1f} uV")
 
-    # Operating point with ideal mirror and amplifier, to bias the other blocks
+    # Solve with an ideal mirror and amplifier to bias the other blocks
     bias = bias_points(cores, temps)
     for point in bias:
         point["i3"] = point["i1"]
@@ -1051,7 +1062,7 @@ def write_parameters(header, netlist, folder, temps, vdds, noise=True):
     progress("iq_erramp run" + (", with noise" if noise else ""))
     offsets, amp_noise = erramp_run(header, netlist, folder, temps, bias, vdd, noise_bias)
 
-    # Filter at the reference temperature, driven near the mid-code tap
+    # Run the filter at the reference temperature, driven near the mid-code tap
     progress("iq_filter run")
     level = bias[reference]["i3"] * trims[reference]["rtap_ohm"][MID_CODE]
     filter_r, filter_tau, sheet = filter_run(header, netlist, folder, NOISE_TEMP_C, level)

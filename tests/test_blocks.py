@@ -41,7 +41,7 @@ def raises(call, *arguments, mentions=None):
     raise Failure(f"{call.__name__} accepted a bad input")
 
 
-# Synthetic parameter set
+# Build a synthetic parameter set
 
 def sample_parameters(noise=True):
     block = {"temp": 27.0, "core": dict(CORE), "amp_vos_v": -1.57e-4, "vd1_ref_v": 0.7606, "vd3_ref_v": 0.6462,
@@ -123,8 +123,14 @@ def check_printed():
 
 
 def check_log():
-    if blocks.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "probe") != 1:
+    recovered = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    if blocks.check_log(recovered, "probe") != 1:
         raise Failure("a recovered gmin step is not counted")
+    excursion = "Error: 6.5e+183, 2 out of range for ^\n    in line b.xtrim.xbottom2.brbody\n"
+    if blocks.check_log(excursion + recovered, "probe") != 1:
+        raise Failure("a resistor overflow followed by gmin stepping is not accepted")
+    raises(blocks.check_log, excursion, "probe", mentions="overflowed")
+    raises(blocks.check_log, excursion.replace("b.xtrim", "m.xtrim") + recovered, "probe")
     for line in ("doAnalyses: iteration limit reached", "Note: Transient op started",
                  "Warning: source stepping failed", "Error: no such vector t0_v1", "op simulation(s) aborted",
                  "doAnalyses: TRAN:  Timestep too small"):
@@ -155,7 +161,7 @@ def check_noise_table(folder):
     raises(blocks.noise_table, high, "inoise_spectrum", "amp_en", mentions="outside")
 
 
-# Core fits and the model equations
+# Check the core fits and the model equations
 
 def synthetic_point(core, temperature, v1, v2):
     return {"v1": v1, "v2": v2, "i1": blocks.branch1_current(core, v1, temperature),
@@ -195,7 +201,7 @@ def check_solver():
     dead = dict(CORE, dveb_v=-0.05)
     raises(blocks.solve_core, dead, temperature, mentions="not inside")
 
-    # Tap from the full model against the hand formula with ideal mirror slopes
+    # Compare the full model's tap with the hand formula at flat mirror slopes
     block = sample_parameters()["temps"][1]
     block.update(k2_dvd=0.0, k3_dvd3=0.0, k3_dvd1=0.0)
     tap = blocks.model_tap(block, 1.8, blocks.MID_CODE, [1.62, 1.8, 1.98])
@@ -215,7 +221,7 @@ def check_filter():
     raises(blocks.filter_tau, frequencies[:10], magnitude[:10], phase[:10], mentions="never falls")
 
 
-# Header, kit and start-up deck
+# Check the header, the kit and the start-up deck
 
 def check_header(folder):
     folder = pathlib.Path(folder)
@@ -227,6 +233,11 @@ def check_header(folder):
     facts = blocks.header_facts(header)
     if (facts["corner"], facts["seed"], facts["vdd"]) != ("slow_cold", 7, 1.62):
         raise Failure(f"header facts {facts}")
+    sample = blocks.header_facts(written(folder, text.replace("* slow_cold", "* slow_cold sample 3"), "sample.spice"))
+    if sample["corner"] != "slow_cold":
+        raise Failure(f"a sample header reads as corner {sample['corner']}")
+    raises(blocks.header_facts, written(folder, text.replace("* slow_cold", "* slow cold"), "title.spice"),
+           mentions="title")
     raises(blocks.read_res_rs, written(folder, text.replace(str(fake), str(folder / "parameters_res_gone.spice")),
                                        "gone.spice"), mentions="does not exist")
     raises(blocks.read_res_rs, written(folder, text.replace(f".include {fake}\n", ""), "none.spice"),
@@ -246,7 +257,7 @@ def check_trise(folder):
     raises(blocks.read_trise, deck, mentions="ramp")
 
 
-# One run at a given header and netlist
+# Run the blocks at a given header and netlist
 
 def end_to_end(header, netlist):
     folder = END_TO_END_FOLDER
