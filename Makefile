@@ -69,6 +69,7 @@ crossings: build
 test: build model-test
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_body_noise.py
+	$(PYTHON) tests/test_blocks.py
 
 # real-number model in Icarus
 model-test:
