@@ -18,7 +18,7 @@ set wr_vecnames
 
 * one run through every code
 save v(vref) i(vsup)
-tran 1u 9.6m 0 0.5u
+tran 1u 9.6m 0 0.5u uic
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

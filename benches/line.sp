@@ -14,7 +14,7 @@ set wr_vecnames
 
 * one transient through the supply range
 save v(vref) i(vsup) v(vsrc) v(vdd) v(xdut.xloop.xamp.tail)
-tran 1u 3050u 0 0.5u
+tran 1u 3050u 0 0.5u uic
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

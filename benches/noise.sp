@@ -19,7 +19,7 @@ set wr_vecnames
 
 * settle from the supply ramp
 save v(vref) i(vsup)
-tran 1u 500u 0 0.5u
+tran 1u 500u 0 0.5u uic
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

@@ -11,8 +11,10 @@ set wr_singlescale
 set wr_vecnames
 
 * ramp, with the injection current into V1 and the start-up's HOLD
+* Start from every node at zero (uic), as at power-up. The operating point at zero supply can
+* land in a false state of the kit's res_xhigh_po, with V2 near -2250 V at ss with low resistors and 10 C.
 save v(vref) i(vsup) v(vdd) v(xdut.xloop.hold) @m.xdut.xloop.xstartup.xmj.msky130_fd_pr__pfet_01v8[id]
-tran 1u 1000u 0 0.5u
+tran 1u 1000u 0 0.5u uic
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd

@@ -16,8 +16,10 @@ set wr_vecnames
 save v(vref) v(xdut.xloop.tap) i(vsup)
 
 * settle at 27 C, VREF against the tap
+* Start from every node at zero (uic), as at power-up. The operating point at zero supply can
+* land in a false state of the kit's res_xhigh_po, with V2 near -2250 V at ss with low resistors and 10 C.
 option temp=27
-tran 1u 1200u 0 0.5u
+tran 1u 1200u 0 0.5u uic
 let vref = v(vref)
 let idd = -i(vsup)
 wrdata settle.data vref idd
@@ -36,7 +38,7 @@ echo "27 $&tap_end $&idd_point $&drift_point" >> tc.data
 * 900 us covers the slowest tap settling, about 830 us to 2 uV at slow_cold and -40 C.
 foreach celsius -40 -10 10 55 85 105
   option temp=$celsius
-  tran 1u 900u 0 0.5u
+  tran 1u 900u 0 0.5u uic
   meas tran tap_end avg v(xdut.xloop.tap) from=870u to=900u
   meas tran tap_before avg v(xdut.xloop.tap) from=840u to=870u
   meas tran idd_end avg i(vsup) from=800u to=900u
