@@ -134,3 +134,7 @@ The table gives the split at fast_hot, before and after, from `noise v(vref) vsu
 | Output | 58.8 | | 41.4 | |
 
 The input pair is now the largest amplifier share. A further cut needs more pair current or a sense tap nearer the top of R2.
+
+## False state at zero supply
+
+`make crossings` failed the `tc` bench at ss with low resistors and 10 C, at both supply ends, with the tap at 0.43 V and 402 uA from the supply, and the `startup` bench failed the same way there while 0 and 20 C were fine. A copy of the startup deck with V1, V2, VG, the taps and the supply current saved showed V2 at -2250 V from the first time point. The operating point that ngspice solves before the ramp, with the supply at zero, had landed in a false state of the kit's `res_xhigh_po`, whose voltage coefficient gives a negative resistance at tens of volts, and the circuit never left it. Every ramp bench now starts its transient from all nodes at zero (`tran ... uic`), which is what a power-up is. With that change the same point starts normally (Vref 0.6041 V, 36.5 uA, 2 HOLD edges), and a schematic run of `vref`, `startup`, `tc` and `iq` at tt, slow_cold and fast_hot moved no figure by more than 0.3 uA or 0.1 us. The crossings' start-up rows of `signoff/iq_crossings.toml` now include 10 C, so that the case is kept.
