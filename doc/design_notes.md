@@ -138,3 +138,25 @@ The input pair is now the largest amplifier share. A further cut needs more pair
 ## False state at zero supply
 
 `make crossings` failed the `tc` bench at ss with low resistors and 10 C, at both supply ends, with the tap at 0.43 V and 402 uA from the supply, and the `startup` bench failed the same way there while 0 and 20 C were fine. A copy of the startup deck with V1, V2, VG, the taps and the supply current saved showed V2 at -2250 V from the first time point. The operating point that ngspice solves before the ramp, with the supply at zero, had landed in a false state of the kit's `res_xhigh_po`, whose voltage coefficient gives a negative resistance at tens of volts, and the circuit never left it. Every ramp bench now starts its transient from all nodes at zero (`tran ... uic`), which is what a power-up is. With that change the same point starts normally (Vref 0.6041 V, 36.5 uA, 2 HOLD edges), and a schematic run of `vref`, `startup`, `tc` and `iq` at tt, slow_cold and fast_hot moved no figure by more than 0.3 uA or 0.1 us. The crossings' start-up rows of `signoff/iq_crossings.toml` now include 10 C, so that the case is kept.
+
+## Crossings
+
+`make crossings` runs every bench once, outside CI, at ff with high resistors and ss with low resistors (1.62 and 1.98 V, -40 and 105 C, with `tc` at both supplies and `line` at both temperatures) and at fast_hot with 1.62 V at both temperature ends, with the core, mirror and pair extracted. Its first run found the false state at zero supply described above. After that fix, the run of `make crossings` at commit 40a6260 (18 minutes) met every limit of the specification at every crossing point, as listed below with the worst point of each.
+
+| Figure | ff, high R | ss, low R | fast_hot, 1.62 V | Limit |
+|---|---|---|---|---|
+| Vref (V) | 0.6006 to 0.6039 | 0.6029 to 0.6034 | 0.6045 to 0.6047 | 0.585 to 0.615 |
+| TC (ppm/C) | 40.9 | 12.8 | 11.1 | 60 |
+| Line (mV) | 0.20 | 0.28 | not run | 1.5 |
+| PSRR at 10 kHz (dB) | 52.5 | 48.7 | 49.7 | at least 45 |
+| Noise (uVrms) | 33.1 | 40.2 | 41.3 | 60 (budget 51) |
+| Supply current (uA) | 29.2 | 37.4 | 36.4 | 40 at tt |
+| Start-up (us) | 395.1 | 239.5 | 240.4 | 500 |
+| Loop phase margin (deg) | 86.2 | 77.3 | 78.7 | at least 50 |
+| Filter tau (us) | 75.0 | 44.0 | 44.0 | 100 |
+| Trim range down, up (%) | 8.61, 7.55 | 8.63, 7.55 | 8.63, 7.55 | at least 7 |
+| Trim step largest, smallest (%) | 1.080, 1.058 | 1.080, 1.079 | 1.080, 1.079 | 0.75 to 1.25 |
+| HOLD edges | 2 | 2 | 2 | exactly 2 |
+| Peak supply current at start-up (uA) | 36.8 | 56.3 | 43.3 | 60 (budget) |
+
+The start-up rows of `signoff/iq_crossings.toml` keep the start-up cases in CI, now at -40, 10 and 105 C. The peak supply current at ss with low resistors, 105 C and 1.62 V is 56.3 uA, 6% under the 60 uA budget, which is less than the 10% margin kept on other rows. Low resistors raise the final current to about 36 uA, and the peak is about 1.5 times that, as at the locked corners, so the figure follows the resistor corner and not a new transient. It is a budget of the architecture, not a limit of the specification, and the row `peak_crossed` holds it in CI. No other block stopped working at a crossing, so nothing was added to `signoff/pending`.
