@@ -97,7 +97,7 @@ signoff: build
 
 pending:
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "nothing is pending"; fi
 
 ci: test signoff pending
 

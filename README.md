@@ -4,7 +4,7 @@ iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and C
 
     Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 8)
 
-The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror` and `iq_pair` are laid out by `layout/draw.py`, and every row of `signoff/iq_vref.toml` simulates their extraction, with the other leaves (`iq_startup`, `iq_trim`, `iq_filter`) and the parent cells on the schematic. The real-number model and the datasheet are still to come (see `signoff/pending`).
+The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror` and `iq_pair` are laid out by `layout/draw.py`, and every row of `signoff/iq_vref.toml` simulates their extraction, with the other leaves (`iq_startup`, `iq_trim`, `iq_filter`) and the parent cells on the schematic. A SystemVerilog real-number model (`model/iq_vref_model.sv`), fitted at each corner from block runs, predicts Vref against temperature, supply and trim code, and picks the trim code of each mismatch sample. The datasheet for a team that integrates the macro is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -74,13 +74,16 @@ The whole `.ci/run` took 15 min 35 s on a clean clone with an empty HOME on 8 co
 | Redraw the layout pictures in `doc/img` | `make images` |
 | The whole circuit at tt, every bench, printing its figures and rows | `make tt` |
 | Every bench at the crossings, outside CI, into `build/crossings` | `make crossings` |
-| The tests: measurement code, body-noise placement, and `signoff run` on every configuration in `signoff/` side by side, then `signoff/pending` | `make ci` |
+| The real-number model's testbench in Icarus Verilog | `make model-test` |
+| The datasheet plots from a run's bench files, installing matplotlib into `build/plot-venv` | `make plots RUN=build/signoff/iq_vref` |
+| The datasheet's characteristics table from a run's figures | `make datasheet RUN=build/signoff/iq_vref` |
+| The tests: measurement code, body-noise placement, the block-run parsers, the model, and `signoff run` on every configuration in `signoff/` side by side, then `signoff/pending` | `make ci` |
 
-`make ci` is what `.ci/run` calls. The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Magic, Netgen, the klayout Python module and the SKY130 kit under `PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each with its reason.
+`make ci` is what `.ci/run` calls. The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Magic, Netgen, Icarus Verilog, the klayout Python module and the SKY130 kit under `PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each with its reason.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/iq_vref.toml` | models | the specification's rows and the project's rows on the whole circuit, with the drawn leaves extracted, and the planted trim fault |
+| `signoff/iq_vref.toml` | models | the specification's rows and the project's rows on the whole circuit and on the model, with the drawn leaves extracted, and two planted trim faults (swapped select lines, a short unit in the trim string) |
 | `signoff/iq_crossings.toml` | models | the start-up at ff with high resistors and ss with low resistors, at both supply and temperature ends |
 | `signoff/iq_core.toml` | analog | DRC and LVS of `iq_core`, the tap balance on mismatch, and the planted layout fault (a Q2 unit left off the emitter net) |
 | `signoff/iq_mirror.toml` | analog | DRC and LVS of `iq_mirror`, and the M3/M1 ratio error on mismatch |
@@ -117,10 +120,29 @@ Every bench is a plain ngspice deck under `benches/` that `signoff` runs with th
 | `loop` | `iq_loop` with the amplifier output apart from VG, the loop opened there for AC, return ratio |
 | `filter` | VREF over the trim tap in the supply's AC run of the whole circuit |
 | `ladder` | one transient through all 16 codes, 500 us each |
+| `model` | a command bench (`benches/model.py`): block runs of `iq_core`, `iq_mirror`, `iq_erramp`, `iq_trim` and `iq_filter` (`benches/blocks.py`), the model from their parameters, and the `tc` deck on the whole circuit, compared at mid code and 1.8 V from -40 to 105 C |
+| `trimmed` | a command bench (`benches/trimmed.py`): the block runs of one mismatch sample at 27 C and 1.8 V, and the model's pick of the 16 codes |
 
 The kit's `res_xhigh_po` body has no thermal noise in ngspice, so `scripts/body_noise.py` reads the netlist that signoff simulates, extracted leaves included, and adds a source of 4kT/R across each body. The noise bench fails unless every body that ngspice built carries exactly one source. ngspice also drops that resistor's temperature coefficient, which the design notes take into account for the start-up time.
 
 The temperature and line benches use transients, because a DC sweep here can jump into the false states that the kit's `res_xhigh_po` model admits once gmin stepping starts (see `doc/design_notes.md`).
+
+## Model
+
+`model/iq_vref_model.sv` solves the core in real numbers. Q1 follows VEB1(I) = VEB1(Iref) + n VT ln(I/Iref), and the eight Q2 units the same law less delta-VEB. The amplifier holds the taps S1 and S2 apart by its offset, the mirror sets I2 = k2 I1 and I3 = k3 I1 with ratios that move with the drain voltages, and Vref at a code is I3 times the resistance from that tap to ground. The solve bisects V1 from the top of its range downward, so it lands on the working state and never on the zero-current one. The model also gives the filter pole, the start-up delay and an estimate of the output noise density.
+
+Its parameters come from block runs at the same corner and sample, never from the whole circuit. `benches/blocks.py` runs them on the cells of the simulated netlist, so the drawn leaves enter as extracted.
+
+| Block run | Parameters |
+|---|---|
+| `iq_core`, V1 and V2 forced | VEB1, n, delta-VEB, R1, R2, R2', tap fractions of S1 and S2, at seven temperatures |
+| `iq_mirror`, VG set for the branch current | k2 and k3 at each supply, and their slopes against the drain voltages |
+| `iq_erramp` with the start-up on its output | input offset at the operating VG |
+| `iq_trim`, TOP held at the operating voltage | resistance from each of the 16 taps to ground |
+| `iq_filter` | Rf and the RC pole |
+| `.noise` of `iq_erramp` and `iq_mirror` | input noise density and M3 drain noise current |
+
+The option `+silicon_tc` applies the kit's body temperature coefficient of `res_xhigh_po` (tc1 = -1.47e-3 - 5e-7 Rs, tc2 = 2.7e-6, about 25 C), which ngspice drops, to every resistor of the model. The datasheet gives its TC and tau beside the simulated ones. `model/iq_vref_model.py` compiles the model with Icarus Verilog and reads its report, and `model/tb_iq_vref_model.sv` checks it against the closed-form solution and checks that a missing, short or garbled parameter file stops the run.
 
 ## Layout
 
@@ -140,5 +162,6 @@ The temperature and line benches use transients, because a DC sweep here can jum
 
 ## Documents
 
+- `doc/datasheet.md` is the user guide for integrating the macro, with its characteristics, trim procedure and plots.
 - `doc/design_review.rst` lists every finding of the design reviews with the test or run that covers it.
 - `doc/design_notes.md` records each design failure met so far, with its cause and fix, and the crossing results.
