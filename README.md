@@ -129,13 +129,13 @@ The temperature and line benches use transients, because a DC sweep here can jum
 
 ## Model
 
-`model/iq_vref_model.sv` solves the core in real numbers. Q1 follows VEB1(I) = VEB1(Iref) + n VT ln(I/Iref), and the eight Q2 units the same law less delta-VEB. The amplifier holds the taps S1 and S2 apart by its offset, the mirror sets I2 = k2 I1 and I3 = k3 I1 with ratios that move with the drain voltages, and Vref at a code is I3 times the resistance from that tap to ground. The solve bisects V1 from the top of its range downward, so it lands on the working state and never on the zero-current one. The model also gives the filter pole, the start-up delay and an estimate of the output noise density.
+`model/iq_vref_model.sv` solves the core in real numbers. Q1 follows VEB1(I) = VEB1(Iref) + n VT ln(I/Iref), and the eight Q2 units the same law less delta-VEB. The amplifier holds the taps S1 and S2 apart by its offset, the mirror sets I2 = k2 I1 and I3 = k3 I1 with ratios that move with the drain voltages, and Vref at a code is I3 times the resistance from that tap to ground. The solve scans V1 down from the top of its range and bisects the first root it meets, so it lands on the working state and never on the zero-current one. The model also gives the filter pole, the start-up delay and an estimate of the output noise density.
 
 Its parameters come from block runs at the same corner and sample, never from the whole circuit. `benches/blocks.py` runs them on the cells of the simulated netlist, so the drawn leaves enter as extracted.
 
 | Block run | Parameters |
 |---|---|
-| `iq_core`, V1 and V2 forced | VEB1, n, delta-VEB, R1, R2, R2', tap fractions of S1 and S2, at seven temperatures |
+| `iq_core`, V1 and V2 forced | VEB1, n, delta-VEB, R1, R2, R2', tap fractions of S1 and S2, at each temperature of the run |
 | `iq_mirror`, VG set for the branch current | k2 and k3 at each supply, and their slopes against the drain voltages |
 | `iq_erramp` with the start-up on its output | input offset at the operating VG |
 | `iq_trim`, TOP held at the operating voltage | resistance from each of the 16 taps to ground |
