@@ -96,6 +96,14 @@ def main():
         for temp in TEMPS:
             rows.append((temp, model["vref"][(temp, VDD, MID_CODE)], taps[temp],
                          silicon["vref"][(temp, VDD, MID_CODE)]))
+
+        # Box TC as simulated and with the resistors' TC
+        temps = [row[0] for row in rows]
+        tc_model, _ = iqmeasure.box_tc(temps, [row[1] for row in rows])
+        tc_silicon, _ = iqmeasure.box_tc(temps, [row[3] for row in rows])
+
+        # Filter pole and start-up at -40 C with the resistors' TC
+        cold = iq_vref_model.run(params, folder / "model_cold", silicon_tc=True, ref_temp=-40)
     except (BenchError, blocks.BlockError, iq_vref_model.ModelError, iqmeasure.MeasureError, KeyError, OSError) as error:
         print(f"model: error: {error!r}", file=sys.stderr)
         return 1
@@ -108,9 +116,6 @@ def main():
 
     errors = {temp: abs(vref_model - vref_circuit) * 1e3 for temp, vref_model, vref_circuit, _ in rows}
     model_27 = model["vref"][(27, VDD, MID_CODE)]
-    temps = [row[0] for row in rows]
-    tc_model, _ = iqmeasure.box_tc(temps, [row[1] for row in rows])
-    tc_silicon, _ = iqmeasure.box_tc(temps, [row[3] for row in rows])
     figures = [
         ("vref_err_mv", max(errors.values())),
         ("vref_err_27c_mv", errors[27]),
@@ -118,18 +123,13 @@ def main():
         ("tc_model_ppm", tc_model),
         ("tc_silicon_ppm", tc_silicon),
         ("tau_model_us", model["tau"][MID_CODE] * 1e6),
-        ("tau_silicon_m40c_us", silicon_tau(params, folder) * 1e6),
         ("startup_model_us", model["startup"] * 1e6),
+        ("tau_silicon_m40c_us", cold["tau"][MID_CODE] * 1e6),
+        ("startup_silicon_m40c_us", cold["startup"] * 1e6),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
-
-
-# Filter tau at -40 C with the resistors' temperature coefficient
-def silicon_tau(params, folder):
-    cold = iq_vref_model.run(params, folder / "model_cold", silicon_tc=True, ref_temp=-40)
-    return cold["tau"][MID_CODE]
 
 
 if __name__ == "__main__":

@@ -33,11 +33,12 @@ xqd14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* R1, two units of 15.37 kOhm
+* R1, two units of 15.50 kOhm
 * Units are 5.73 um wide because the taps turn any ratio error of R2 and R2' into V1 - V2.
-* R2/R1 = 7.68 sits just under the simulated zero-TC ratio (7.75), toward the one with the kit's resistor TC
-xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.5
-xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.5
+* R2/R1 = 7.62 balances the box TC as simulated against the model's estimate with the kit's resistor TC,
+* which ngspice drops and which tilts Vref upward with temperature
+xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.87
+xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.87
 
 * R2, fifteen units, tap S1 eleven units up and start-up tap SU eight units up
 * The tap at 0.73 of the height keeps the pair tail out of triode at 1.62 V and -40 C,

@@ -74,7 +74,7 @@ PNP_PITCH = 3.72
 # core resistor units
 UNIT_W = 5.73
 R2_L = 44.54
-R1_L = 43.5
+R1_L = 43.87
 HEAD = 2.08
 UNIT_GAP = 0.6
 UNIT_PITCH = UNIT_W + UNIT_GAP
