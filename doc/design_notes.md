@@ -160,3 +160,18 @@ The input pair is now the largest amplifier share. A further cut needs more pair
 | Peak supply current at start-up (uA) | 36.8 | 56.3 | 43.3 | 60 (budget) |
 
 The start-up rows of `signoff/iq_crossings.toml` keep the start-up cases in CI, now at -40, 10 and 105 C. The peak supply current at ss with low resistors, 105 C and 1.62 V is 56.3 uA, 6% under the 60 uA budget, which is less than the 10% margin kept on other rows. Low resistors raise the final current to about 36 uA, and the peak is about 1.5 times that, as at the locked corners, so the figure follows the resistor corner and not a new transient. It is a budget of the architecture, not a limit of the specification, and the row `peak_crossed` holds it in CI. No other block stopped working at a crossing, so nothing was added to `signoff/pending`.
+
+## Block runs for the model
+
+The model's parameters come from block runs of the cells in the simulated netlist, through their ports only, because the drawn leaves are extracted and their inner nodes renamed. Four fixtures failed first:
+
+- The VEB fit of Q1 over V1 forced at 15 mV either side of the operating point missed the middle point by 0.25 mV, because R2's current and the exponential do not separate cleanly that far out. The fit now uses 3 mV either side, and a third point checks it to 11 uV or less.
+- A servo that set VG from the current into D1 sent Newton into gmin stepping and once settled with D1 off. VG is now a plain source, found from a coarse sweep and two close points, and the ratios are interpolated to the branch current.
+- Forcing the branch current into the top of `iq_trim` let a Newton step overflow a `res_xhigh_po` body. TOP is now held at the operating voltage and the tap resistances are read from its current.
+- The amplifier's offset read alone left the model 0.16 mV low at the tap. In the circuit the start-up's standing pull on VG loads the amplifier's output, and that moves the offset by about 30 uV, which is 0.22 mV at the tap. The offset fixture now carries `iq_startup` on the amplifier's output, held at its operating levels.
+
+The amplifier's operating points still need gmin stepping, which `benches/blocks.py` counts, prints and accepts only when the operating point completes and its figures pass their range checks. A transient fallback or a failed source stepping fails the run.
+
+## Filter pole in the model
+
+The model's filter pole is (Rf + R3 tap) Cf, the pole that the mirror current sees, so it reads 63.2 us at tt where the `filter` row reads 58.3 us. The row takes VREF over the trim tap, which leaves out the tap's own resistance. The model uses its pole for the start-up estimate and the noise density, where that resistance is in the path.
