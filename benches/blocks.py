@@ -559,6 +559,61 @@ vb0 b0 0 dc 0
 .nodeset v(out)=0.6
 """
 TRIM_PROBE_V = 0.6
+STRING_BODY = "sky130_fd_pr__res_xhigh_po"
+
+
+# Nodesets for every node inside the trim string, at its share of TOP as the units' L/W divide it.
+# With only OUT set, Newton found the kit's negative-resistance state in one code of one
+# mismatch sample (design notes, false state of the trim string's block run).
+def string_nodesets(netlist, top_v):
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(r"^\s*\.subckt\s+iq_trim\s+(.*?)$(.*?)^\s*\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BlockError(f"{netlist} defines no iq_trim")
+    ports = match.group(1).lower().split()
+    if len(ports) != 8:
+        raise BlockError(f"iq_trim has {len(ports)} ports, not 8")
+    vss, top = ports[1], ports[2]
+    conductances = []
+    for line in match.group(2).splitlines():
+        fields = line.lower().split()
+        if len(fields) < 5 or not fields[0].startswith("x") or fields[4] != STRING_BODY:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[5:] if "=" in field)
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            raise BlockError(f"cannot read w and l of {fields[0]} in iq_trim") from None
+        conductances.append((fields[1], fields[2], width / length))
+    if not conductances:
+        raise BlockError(f"iq_trim holds no {STRING_BODY}")
+
+    # Solve the string's node voltages with TOP driven and VSS at zero
+    fixed = {top: top_v, vss: 0.0}
+    nodes = sorted({node for a, b, _ in conductances for node in (a, b)} - set(fixed))
+    index = {node: i for i, node in enumerate(nodes)}
+    size = len(nodes)
+    matrix = [[0.0] * (size + 1) for _ in range(size)]
+    for a, b, g in conductances:
+        for here, there in ((a, b), (b, a)):
+            if here not in index:
+                continue
+            row = matrix[index[here]]
+            row[index[here]] += g
+            if there in index:
+                row[index[there]] -= g
+            else:
+                row[size] += g * fixed[there]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if matrix[pivot][column] == 0:
+            raise BlockError(f"the trim string leaves node {nodes[column]} without a path to TOP or VSS")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(size):
+            if row != column:
+                factor = matrix[row][column] / matrix[column][column]
+                matrix[row] = [x - factor * y for x, y in zip(matrix[row], matrix[column])]
+    return [f".nodeset v(xtrim.{node})={number(matrix[i][size] / matrix[i][i])}" for i, node in enumerate(nodes)]
 
 
 def trim_deck(header, netlist, folder, name, temps, voltages, codes, vdd):
@@ -569,7 +624,8 @@ def trim_deck(header, netlist, folder, name, temps, voltages, codes, vdd):
             bits = [(f"vb{bit}", vdd if code >> bit & 1 else 0.0) for bit in (3, 2, 1, 0)]
             steps.op(label, temperature, [("vtop", voltages[ti])] + bits,
                      {"top": "v(top)", "out": "v(out)", "i": "-i(vtop)"})
-    output = ngspice(folder, name, compose("iq_trim block run", header, netlist, TRIM_FIXTURE, steps.lines))
+    fixture = TRIM_FIXTURE + "\n".join(string_nodesets(netlist, sum(voltages) / len(voltages))) + "\n"
+    output = ngspice(folder, name, compose("iq_trim block run", header, netlist, fixture, steps.lines))
     return steps.results(output, name)
 
 

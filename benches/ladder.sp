@@ -11,7 +11,10 @@ vt2 t2 0 pulse(0 {vdd} 2.6m 100n 100n 1.9999m 4m 2)
 vt1 t1 0 pulse(0 {vdd} 1.6m 100n 100n 0.9999m 2m 4)
 vt0 t0 0 pulse(0 {vdd} 1.1m 100n 100n 0.4999m 1m 8)
 
-.options num_threads=1 method=gear
+* chgtol at 1e-16 C, because the kit's resistor ends carry only femtofarads: with the default
+* 1e-14 C a code change let one step land the filter string's nodes at -1300 V, in the kit's
+* negative-resistance state (design notes, filter string runaway at a code change)
+.options num_threads=1 method=gear chgtol=1e-16
 .control
 set wr_singlescale
 set wr_vecnames

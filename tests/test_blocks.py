@@ -257,6 +257,26 @@ def check_trise(folder):
     raises(blocks.read_trise, deck, mentions="ramp")
 
 
+# Nodesets of the trim string: the bottom of eight 38.22 um units and 15 steps of four 14.4 um units
+def check_string_nodesets(folder):
+    lines = blocks.string_nodesets(ROOT / "cells" / "iq_trim.spice", 1.0)
+    values = {}
+    for line in lines:
+        node, value = line.removeprefix(".nodeset v(xtrim.").split(")=")
+        values[node] = float(value)
+    if sorted(values) != sorted([f"tap{k}" for k in range(15)] + [f"bottom{k}" for k in range(1, 8)]):
+        raise Failure(f"nodesets on {sorted(values)}")
+    bottom = 8 * (38.22 / 5.73)
+    step = (14.4 / 5.73) / 4
+    total = bottom + 15 * step
+    near(values["tap8"], (bottom + 8 * step) / total, relative=1e-6)
+    near(values["bottom4"], 4 * (38.22 / 5.73) / total, relative=1e-6)
+    broken = written(folder, ".subckt iq_trim VDD VSS TOP OUT B3 B2 B1 B0\nxr1 TOP VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=2\nxr2 island1 island2 VSS sky130_fd_pr__res_xhigh_po w=1 l=2\n.ends\n",
+                     "broken.spice")
+    raises(blocks.string_nodesets, broken, 1.0, mentions="without a path")
+    raises(blocks.string_nodesets, written(folder, "* empty\n", "empty.spice"), 1.0, mentions="no iq_trim")
+
+
 # Run the blocks at a given header and netlist
 
 def end_to_end(header, netlist):
@@ -303,6 +323,7 @@ def main(arguments):
         case("filter pole", check_filter)
         case("header and kit", check_header, scratch)
         case("supply ramp", check_trise, scratch)
+        case("trim string nodesets", check_string_nodesets, scratch)
     if arguments:
         print(f"running the block runs into {END_TO_END_FOLDER}", flush=True)
         case("block runs end to end", end_to_end, *arguments)

@@ -179,3 +179,11 @@ The model's filter pole is (Rf + R3 tap) Cf, the pole that the mirror current se
 ## TC with the resistors' temperature coefficient
 
 The first `model` runs, with R2/R1 at 7.68, gave a box TC of 25.9, 41.7 and 12.9 ppm/C at tt, slow_cold and fast_hot as simulated, but 43.9, 28.9 and 64.0 ppm/C with the kit's TC of `res_xhigh_po` applied in the model (`signoff sim signoff/iq_vref.toml model --corner C --samples 0`). The estimate at fast_hot was over the specification's 60 ppm/C. The resistor TC cancels in R3/R2 and R2/R1, but a lower R1 at high temperature raises the emitter currents, and VEB rises by VT ln of that ratio, so Vref tilts upward by about 6 mV over the range at every corner. A sweep of R1 in the model's parameter files showed that 1% on R1 moves the box TC by about 11 ppm/C, in opposite directions in the two views, and that about +0.85% balances them. R1 is now two units of l = 43.87 um (R2/R1 = 7.62). The `model` and `tc` runs at the three corners then gave 35.4, 52.1 and 15.5 ppm/C as simulated and 31.5, 16.7 and 51.5 ppm/C with the resistor TC, and the model still agreed with the transistors within 0.115 mV. The slow_cold figure as simulated keeps 13% margin on the `tc` row. `iq_core` passed its DRC, LVS and balance row again with the longer units (`signoff run signoff/iq_core.toml`).
+
+## False state in the trim string's block run
+
+The clean-clone CI run at commit 8f845a4 failed the `trimmed` row with no value at tt, sample 18: in the `iq_trim` block run, code 10 came out with OUT at 1.47 V and 21.6 mA flowing back into the source on TOP, while the other 15 codes took I3 within 1e-6 of each other. The same deck cut down to code 10 alone converged normally, so Newton had started from the previous code's solution and, with only OUT given a nodeset, walked into the negative-resistance state of `res_xhigh_po`. The fixture now gives every node of the string a nodeset at its share of TOP, computed from the units' L/W in the simulated netlist (`string_nodesets` in `benches/blocks.py`). The trim decks of all 60 samples of that run (20 at each corner) were run again with the nodesets, and every code took the same current within 4e-7 of each other at every sample.
+
+## Filter string runaway at a code change
+
+In the same CI run the planted fault `trim_select_swapped` gave no value at slow_cold, because the `ladder` transient of the faulted copy ended with VREF at 3.4 x 10^5 V. A copy of that deck with the filter and multiplexer nodes saved from 4.59 to 4.61 ms showed that at the code change from 7 to 8, within one 6 ns step, the filter string's nodes went to -1305 V, 171 V and 7.8 V and the tap to 16 V, while the supply current stayed at 26.46 uA. The string had landed in the kit's negative-resistance state, which no supply can feed, so the step was a numerical one. The kit's resistor ends carry only femtofarads, and with the default `chgtol` of 1e-14 C the step control did not see the jump. On that copy, trapezoidal integration, 1 us trim edges and `chgtol` at 1e-16 C each removed it. The `ladder` bench now sets `chgtol=1e-16`, which makes the step control see the femtofarad nodes and leaves the stimulus and the integration method as they were. With it the faulted copy's whole ladder at slow_cold stayed under 0.65 V and gave a ladder that is not monotonic, as the fault intends, in 92 s. The product's `ladder` at tt, slow_cold and fast_hot (`signoff sim signoff/iq_vref.toml ladder --corner tt,slow_cold,fast_hot --samples 0`) gave the same range and step figures as before to within 1e-5 %.
