@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan, and a second reading of the plan added case C1. The first transistor cut was then reviewed from its netlists and its start-up, noise and bench waveforms (F1 to F9), and the revised plan was reviewed again (V1 to V5, where V3 and V5 are F8 and F9). Each finding is listed below with the fix in the circuit or the benches and the test or run that covers it. The rows and benches named here are those of ``signoff/iq_vref.toml`` and ``signoff/iq_crossings.toml`` unless another configuration is named.
+The plan was reviewed before design by reviewers who had only the specification and the plan, and a second reading of the plan added case C1. The first transistor cut was then reviewed from its netlists and its start-up, noise and bench waveforms (F1 to F9), and the revised plan was reviewed again (V1 to V5, where V3 and V5 are F8 and F9). CI1 and CI2 are failures that CI met once the model's rows ran. Each finding is listed below with the fix in the circuit or the benches and the test or run that covers it. The rows and benches named here are those of ``signoff/iq_vref.toml`` and ``signoff/iq_crossings.toml`` unless another configuration is named.
 
 .. list-table::
    :header-rows: 1
@@ -40,18 +40,18 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R6
      - The zero-TC ratio differs with and without the kit's resistor TC, which ngspice drops.
      - Costs TC margin
-     - R2/R1 is 7.68, just under the simulated zero-TC ratio of 7.75 with the W0p68L0p68 unit, toward the ratio with the resistor TC. The estimate with that TC belongs to the model, which is not built yet.
-     - ``tc`` row at every corner; the model rows are pending.
+     - The real-number model carries the kit's resistor TC as an option. With R2/R1 at 7.68 its estimate at fast_hot was 64.0 ppm/C, so R2/R1 is now 7.62, which balances the simulated TC against the estimate (design notes, TC with the resistors' temperature coefficient).
+     - ``tc`` row at every corner (52.1 ppm/C worst, at slow_cold); the ``model`` bench prints ``tc_silicon_ppm`` (51.5 ppm/C worst, at fast_hot) in the clean-clone CI run at commit 9735a2c; the datasheet's silicon estimate.
    * - R7
      - M3's drain does not follow M1 and M2 over temperature, so a single mirror ratio misses the model agreement.
      - Blocks model_agreement
-     - Mirror L is 10 um. The model is to take the mirror ratio from an ``iq_mirror`` block run as a function of its drain voltages.
-     - ``tc`` row; ``model_agreement`` is pending until the model exists.
+     - Mirror L is 10 um. The model takes the M2/M1 and M3/M1 ratios from ``iq_mirror`` block runs as functions of their drain voltages.
+     - ``model_agreement`` row at every corner, 0.115 mV worst in the clean-clone CI run at commit 9735a2c.
    * - R8
      - The untrimmed sigma budget is spent by the input pair alone.
      - Costs margin
-     - Resistors are 5.73 um wide in the core and the trim, the pair is 400 um2 a side, the mirror is 200 um2 a branch and the loads 160 um2. The 20 tc samples at tt give a sigma of 8.8 mV at 27 C, inside the 10 mV budget.
-     - ``tc_mismatch`` stretch row; ``trimmed`` is pending until the model exists.
+     - Resistors are 5.73 um wide in the core and the trim, the pair is 400 um2 a side, the mirror is 200 um2 a branch and the loads 160 um2. The 20 tc samples at tt give a sigma of 6.1 mV at 27 C in the clean-clone CI run at commit 9735a2c, inside the 10 mV budget.
+     - ``tc_mismatch`` stretch row; ``trimmed`` row (20 samples at each corner, 3.23 mV worst) and ``ladder_trimmed`` row (5 samples at tt, 2.33 mV worst) in the same run.
    * - R9
      - The W3p40L3p40 unit's flicker alone gives about 440 nV/rtHz at VREF at 1 kHz.
      - Costs margin on a stretch row
@@ -100,8 +100,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F8, V3
      - ngspice drops the TC of ``res_xhigh_po``, so the output time constants are about 18% longer at -40 C in silicon than simulated.
      - Costs margin, invisible in CI
-     - Start-up at slow_cold and -40 C held to 425 us as simulated. The model's silicon estimate goes into the datasheet.
-     - Project row ``startup_cold``.
+     - Start-up at slow_cold and -40 C held to 425 us as simulated. The model's estimate with the resistor TC is 96.0 us for its filter pole (81.3 us as simulated) and 452 us for the start-up at slow_cold and -40 C, and the datasheet gives it beside the simulated figures.
+     - Project row ``startup_cold`` (388.9 us); the ``model`` bench prints ``tau_silicon_m40c_us`` and ``startup_silicon_m40c_us``, clean-clone CI run at commit 9735a2c.
    * - F9, V5
      - CI time: 13 transients a ``tc`` run with 20 mismatch samples, the start-up samples, extraction and three more configurations.
      - Costs the 30 minute aim
@@ -110,8 +110,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - V1
      - The ``trimmed`` row can pass on the model while the transistors miss, because only about 0.6 mV is left for model error.
      - Misleads verification
-     - Model error budget of 0.5 mV at 27 C, and the ``ladder`` bench's best code on the transistors.
-     - Comes with the model (``signoff/pending``).
+     - Model error budget of 0.5 mV at 27 C, and the ``ladder`` bench's best code on the transistors. The block runs draw other mismatch than the whole circuit of the same seed, so the model's and the transistors' picks are compared as populations (design notes, model and transistors on the same mismatch samples).
+     - Project rows ``model_27c`` (0.089 mV worst) and ``ladder_trimmed`` (2.33 mV worst), clean-clone CI run at commit 9735a2c; planted fault ``trim_bottom_unit_length``, which the ``trimmed`` row catches.
    * - V2
      - With ``iq_core`` extracted the body-noise pairs sit on new nodes with no DC path.
      - Blocks the noise row once drawn
@@ -122,3 +122,13 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Costs margin
      - The noise was budgeted from ngspice's per-device split, as F3.
      - As F3.
+   * - CI1
+     - In the ``iq_trim`` block run, one code of one mismatch sample settled in the kit's negative-resistance state, so the ``trimmed`` row had no value for that sample.
+     - Blocks the trimmed row
+     - Every node of the trim string gets a nodeset at its share of TOP from the units' L/W (design notes, false state in the trim string's block run).
+     - ``trimmed`` row, 60 samples, in the clean-clone CI run at commit 9735a2c; test ``trim string nodesets`` in ``tests/test_blocks.py``.
+   * - CI2
+     - A code change in the ``ladder`` transient could land the filter string in the kit's negative-resistance state, which left the planted fault ``trim_select_swapped`` with no value at slow_cold.
+     - Misleads verification
+     - The ``ladder`` bench sets ``chgtol`` to 1e-16 C, so the step control sees the femtofarad nodes of the resistor ends (design notes, filter string runaway at a code change).
+     - Fault ``trim_select_swapped`` caught at all three corners (``trim_step_min`` -1.08 % worst) in the clean-clone CI run at commit 9735a2c, whose four ``ladder`` range and step rows equal, to four digits, those of the CI run at commit 40a6260.

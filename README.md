@@ -33,38 +33,40 @@ The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so tha
 
 ## Results
 
-The table gives each row of `signoff/iq_vref.toml` at each locked corner, on the schematic and with `iq_core`, `iq_mirror` and `iq_pair` extracted, with the worst figure where a row has several conditions or samples. The extracted figures come from the `signoff run signoff/iq_vref.toml` of the clean-clone CI run at commit 40a6260. The schematic figures come from `signoff sim signoff/iq_vref.toml vref iq tc line psrr noise startup loop filter ladder --corner tt,slow_cold,fast_hot --schematic --samples 0` at the same commit, which runs no mismatch samples ("not run"). The margin is the worst extracted figure's distance to the limit, in percent of the limit. Signoff labels every row "on the schematic" in its own log, because three leaves have no layout, but the extracted columns do simulate the three drawn leaves from their extraction.
+The table gives each row of `signoff/iq_vref.toml` at each locked corner, on the schematic and with `iq_core`, `iq_mirror` and `iq_pair` extracted, with the worst figure where a row has several conditions or samples. The extracted figures come from the `signoff run signoff/iq_vref.toml` of the clean-clone CI run at commit 9735a2c. The schematic figures come from `signoff sim signoff/iq_vref.toml vref iq tc line psrr noise startup loop filter ladder --corner tt,slow_cold,fast_hot --schematic --samples 0` at the same commit, which runs no mismatch samples and no command benches ("not run"). The margin is the worst extracted figure's distance to the limit, in percent of the limit. Signoff labels every row "on the schematic" in its own log, because three leaves have no layout, but the extracted columns do simulate the three drawn leaves from their extraction.
 
 | Row | Limit | tt sch. | tt ext. | slow_cold sch. | slow_cold ext. | fast_hot sch. | fast_hot ext. | Margin | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | at least 0.585 and at most 0.615 V | 0.6036 | 0.6037 | n/a | n/a | n/a | n/a | 1.8% | met |
-| vref | at least 0.585 and at most 0.615 V | 0.6036 | 0.6037 | 0.6023 | 0.6023 | 0.6053 | 0.6053 | 1.6% | met |
-| tc | at most 60 ppm/C | 25.86 | 25.86 | 41.68 | 41.69 | 12.87 | 12.86 | 30.5% | met |
-| line | at most 1.5 mV | 0.2383 | 0.2383 | 0.1915 | 0.1919 | 0.2987 | 0.2986 | 80.1% | met |
-| psrr | at least 45 dB | 54.06 | 54.03 | 52.38 | 52.37 | 53.39 | 53.36 | 16.4% | met |
-| noise | at most 60 uVrms | 31.21 | 31.21 | 24.04 | 24.04 | 41.37 | 41.36 | 31.1% | met |
-| iq | at most 40 uA | 31.47 | 31.47 | n/a | n/a | n/a | n/a | 21.3% | met |
-| startup | at most 500 us | 305.2 | 305.3 | 394.1 | 394.3 | 231.4 | 231.3 | 21.1% | met |
-| loop_pm | at least 50 deg | 86.52 | 85.13 | 86.96 | 85.14 | 85.58 | 84.54 | 69.1% | met |
+| function_tt | at least 0.585 and at most 0.615 V | 0.6016 | 0.6016 | n/a | n/a | n/a | n/a | 2.2% | met |
+| vref | at least 0.585 and at most 0.615 V | 0.6016 | 0.6016 | 0.6003 | 0.6003 | 0.6033 | 0.6033 | 1.9% | met |
+| tc | at most 60 ppm/C | 35.43 | 35.43 | 52.07 | 52.07 | 15.48 | 15.48 | 13.2% | met |
+| line | at most 1.5 mV | 0.2372 | 0.2372 | 0.1909 | 0.1913 | 0.2968 | 0.2967 | 80.2% | met |
+| psrr | at least 45 dB | 54.07 | 54.05 | 52.42 | 52.4 | 53.4 | 53.38 | 16.5% | met |
+| noise | at most 60 uVrms | 31.08 | 31.08 | 23.95 | 23.95 | 41.18 | 41.17 | 31.4% | met |
+| iq | at most 40 uA | 31.37 | 31.37 | n/a | n/a | n/a | n/a | 21.6% | met |
+| startup | at most 500 us | 305.2 | 305.3 | 394.1 | 394.3 | 231.3 | 231.3 | 21.1% | met |
+| loop_pm | at least 50 deg | 86.42 | 85.02 | 86.82 | 84.99 | 85.48 | 84.44 | 68.9% | met |
 | filter_tau | at most 100 us | 58.34 | 58.34 | 75.01 | 75.01 | 44.01 | 44.01 | 25.0% | met |
 | trim_down | at least 7 % | 8.634 | 8.634 | 8.615 | 8.615 | 8.633 | 8.633 | 23.1% | met |
 | trim_up | at least 7 % | 7.558 | 7.558 | 7.556 | 7.556 | 7.554 | 7.554 | 7.9% | met |
 | trim_step_max | at most 1.25 % | 1.08 | 1.08 | 1.079 | 1.079 | 1.079 | 1.079 | 13.6% | met |
 | trim_step_min | at least 0.75 % | 1.076 | 1.076 | 1.059 | 1.059 | 1.079 | 1.079 | 41.2% | met |
-| model_agreement | at most 2 mV | not run | no figure | not run | no figure | not run | no figure | n/a | pending |
-| trimmed | at most 4 mV | not run | no figure | not run | no figure | not run | no figure | n/a | pending |
-| spot_noise | at most 300 nV/rtHz | 600.1 | 600.1 | 533 | 533.1 | 678 | 677.8 | -125.9% | missed, stretch |
-| tc_mismatch | at most 100 ppm/C | not run | 61.96 | n/a | n/a | n/a | n/a | 38.0% | met, stretch |
+| model_agreement | at most 2 mV | not run | 0.05683 | not run | 0.04034 | not run | 0.1146 | 94.3% | met |
+| trimmed | at most 4 mV | not run | 3.229 | not run | 3.214 | not run | 2.669 | 19.3% | met |
+| spot_noise | at most 300 nV/rtHz | 597.7 | 597.7 | 531.1 | 531.2 | 675 | 674.8 | -124.9% | missed, stretch |
+| tc_mismatch | at most 100 ppm/C | not run | 89.27 | n/a | n/a | n/a | n/a | 10.7% | met, stretch |
 | startup_cold | at most 425 us | n/a | n/a | 388.7 | 388.9 | n/a | n/a | 8.5% | met |
-| tap_offset | at most 5 uV | 0 | 0 | 0 | 0 | 0 | 0 | 100.0% | met |
-| startup_mismatch | at most 500 us | n/a | n/a | not run | 389.2 | not run | 231.4 | 22.2% | met |
+| tap_offset | at most 5 uV | 0 | 0 | 1 | 0 | 0 | 0 | 100.0% | met |
+| startup_mismatch | at most 500 us | n/a | n/a | not run | 389.1 | not run | 231.4 | 22.2% | met |
 | startup_edges | at least 2 and at most 2 | 2 | 2 | 2 | 2 | 2 | 2 | 0.0% | met |
 | startup_edges_mismatch | at least 2 and at most 2 | n/a | n/a | not run | 2 | not run | 2 | 0.0% | met |
-| startup_peak | at most 60 uA | 36.4 | 37.49 | 34.02 | 34.02 | 46.99 | 48.12 | 19.8% | met |
+| startup_peak | at most 60 uA | 36.31 | 37.48 | 34.08 | 34.11 | 46.89 | 50.06 | 16.6% | met |
+| ladder_trimmed | at most 4 mV | not run | 2.328 | n/a | n/a | n/a | n/a | 41.8% | met |
+| model_27c | at most 0.5 mV | not run | 0.05469 | not run | 0.005681 | not run | 0.08886 | 82.2% | met |
 
-`startup_cold` keeps 8.5% because it is set at 425 us to keep the silicon start-up under 500 us (see the design notes on the resistors' temperature coefficient), and `trim_up` keeps 7.9% for the reason given in the design notes on the upward trim range. `startup_edges` counts edges, so its only passing value is exactly 2. The stretch row `spot_noise` gates nothing and is printed as missed. The model's rows `model_agreement` and `trimmed` are pending in `signoff/pending`.
+`startup_cold` keeps 8.5% because it is set at 425 us to keep the silicon start-up under 500 us (see the design notes on the resistors' temperature coefficient), and `trim_up` keeps 7.9% for the reason given in the design notes on the upward trim range. `tc` keeps 13.2% at slow_cold, where R2/R1 = 7.62 leaves it to balance the model's silicon estimate at fast_hot (51.5 ppm/C). `startup_edges` counts edges, so its only passing value is exactly 2. The model's rows `model_agreement`, `trimmed` and `model_27c` and the transistors' trim row `ladder_trimmed` are met, and `signoff/pending` is empty. The stretch row `spot_noise` gates nothing and is printed as missed, and the stretch row `tc_mismatch` is met with 10.7% margin (89.3 ppm/C at tt, sample 18). Both planted faults were caught: `trim_select_swapped` by `trim_step_min` at all three corners and `trim_bottom_unit_length` by `trimmed` in 57 of its 60 samples.
 
-The whole `.ci/run` took 15 min 35 s on a clean clone with an empty HOME on 8 cores (74 CPU-minutes), of which the five configurations, run side by side, took 925 s. `make crossings` ran on the same machine at the same time.
+The whole `.ci/run` took 18 min 31 s on a clean clone with an empty HOME on 8 cores (112 CPU-minutes), of which the five configurations, run side by side, took 1102 s. The schematic run ran on the same machine at the same time.
 
 ## Commands
 

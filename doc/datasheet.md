@@ -76,6 +76,8 @@ The step is the tap spacing of R3 read by the `ladder` bench, about 1.08% of Vre
 
 After trim, the residual error is at most half a step (about 3.2 mV) plus the mismatch of the R3 taps and the error of your measurement.
 
+In the clean-clone CI run at commit 9735a2c, the best code left at most 3.23 mV on the 20 mismatch samples of each corner, as the model picks it from each sample's block runs (row `trimmed`, source: model), and at most 2.33 mV on the first five mismatch samples at tt, as the `ladder` bench reads the whole circuit through the 16 codes (row `ladder_trimmed`, source: extraction). The model's Vref at 27 C was within 0.09 mV of the transistors at every corner (row `model_27c`).
+
 ## Electrical characteristics
 
 Unless a row says otherwise, each figure is taken at mid code with the load above, at each of the three sign-off corners, and Min, Typ and Max are taken over those corners and the row's conditions. Typ is the figure at the typical corner, or the worst of its figures there where the row has several conditions.
@@ -92,26 +94,26 @@ The Limit column gives the specification's bound. The Margin column gives the di
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|---|---|
-| Vref before trim, typical corner | 27 C, 1.8 V, tt only | 0.6036 | 0.6036 | 0.6036 | V | at least 0.585 and at most 0.615 V | 1.8% | schematic |
-| Vref before trim | 27 C, 1.8 V | 0.6023 | 0.6036 | 0.6053 | V | at least 0.585 and at most 0.615 V | 1.6% | schematic |
-| Temperature coefficient, box method | every corner | 12.87 | 25.86 | 41.68 | ppm/C | at most 60 ppm/C | 30.5% | schematic |
-| Line regulation, 1.62 to 1.98 V | -40 and 105 C | 0.01529 | 0.2383 | 0.2987 | mV | at most 1.5 mV | 80.1% | schematic |
-| PSRR at 10 kHz | every corner | 52.38 | 54.06 | 54.06 | dB | at least 45 dB | 16.4% | schematic |
-| Output noise, 1 kHz to 1 MHz | every corner | 24.04 | 31.21 | 41.37 | uVrms | at most 60 uVrms | 31.1% | schematic |
-| Supply current | tt only | 31.47 | 31.47 | 31.47 | uA | at most 40 uA | 21.3% | schematic |
-| Start-up time to 1% of final Vref | -40 and 105 C | 228.9 | 305.2 | 394.1 | us | at most 500 us | 21.2% | schematic |
-| Loop phase margin | every corner | 85.58 | 86.52 | 86.96 | deg | at least 50 deg | 71.2% | schematic |
-| Output filter time constant | every corner | 44.01 | 58.34 | 75.01 | us | at most 100 us | 25.0% | schematic |
-| Trim range below mid code | every corner | 8.615 | 8.634 | 8.634 | % | at least 7 % | 23.1% | schematic |
-| Trim range above mid code | every corner | 7.554 | 7.558 | 7.558 | % | at least 7 % | 7.9% | schematic |
-| Largest trim step | every corner | 1.079 | 1.08 | 1.08 | % | at most 1.25 % | 13.6% | schematic |
-| Smallest trim step | every corner | 1.059 | 1.076 | 1.079 | % | at least 0.75 % | 41.2% | schematic |
-| Model against transistors, -40 to 105 C | every corner |  |  |  | mV | at most 2 mV | open | not run yet |
-| Vref error after trim | 27 C, 1.8 V, 20 mismatch samples |  |  |  | mV | at most 4 mV | open | not run yet |
-| Noise density at 1 kHz (goal) | every corner | 533 | 600.1 | 678 | nV/rtHz | at most 300 nV/rtHz | -126.0% | schematic |
-| Temperature coefficient with mismatch (goal) | 20 mismatch samples, tt only |  |  |  | ppm/C | at most 100 ppm/C | open | not run yet |
+| Vref before trim, typical corner | 27 C, 1.8 V, tt only | 0.6016 | 0.6016 | 0.6016 | V | at least 0.585 and at most 0.615 V | 2.2% | extraction |
+| Vref before trim | 27 C, 1.8 V | 0.6003 | 0.6016 | 0.6033 | V | at least 0.585 and at most 0.615 V | 1.9% | extraction |
+| Temperature coefficient, box method | every corner | 15.48 | 35.43 | 52.07 | ppm/C | at most 60 ppm/C | 13.2% | extraction |
+| Line regulation, 1.62 to 1.98 V | -40 and 105 C | 0.01447 | 0.2372 | 0.2967 | mV | at most 1.5 mV | 80.2% | extraction |
+| PSRR at 10 kHz | every corner | 52.4 | 54.05 | 54.05 | dB | at least 45 dB | 16.5% | extraction |
+| Output noise, 1 kHz to 1 MHz | every corner | 23.95 | 31.08 | 41.17 | uVrms | at most 60 uVrms | 31.4% | extraction |
+| Supply current | tt only | 31.37 | 31.37 | 31.37 | uA | at most 40 uA | 21.6% | extraction |
+| Start-up time to 1% of final Vref | -40 and 105 C | 229 | 305.3 | 394.3 | us | at most 500 us | 21.1% | extraction |
+| Loop phase margin | every corner | 84.44 | 85.02 | 85.02 | deg | at least 50 deg | 68.9% | extraction |
+| Output filter time constant | every corner | 44.01 | 58.34 | 75.01 | us | at most 100 us | 25.0% | extraction |
+| Trim range below mid code | every corner | 8.615 | 8.634 | 8.634 | % | at least 7 % | 23.1% | extraction |
+| Trim range above mid code | every corner | 7.554 | 7.558 | 7.558 | % | at least 7 % | 7.9% | extraction |
+| Largest trim step | every corner | 1.079 | 1.08 | 1.08 | % | at most 1.25 % | 13.6% | extraction |
+| Smallest trim step | every corner | 1.059 | 1.076 | 1.079 | % | at least 0.75 % | 41.2% | extraction |
+| Model against transistors, -40 to 105 C | every corner | 0.04034 | 0.05683 | 0.1146 | mV | at most 2 mV | 94.3% | model |
+| Vref error after trim | 27 C, 1.8 V, 20 mismatch samples | 0.006924 | 3.229 | 3.229 | mV | at most 4 mV | 19.3% | model |
+| Noise density at 1 kHz (goal) | every corner | 531.2 | 597.7 | 674.8 | nV/rtHz | at most 300 nV/rtHz | -124.9% | extraction |
+| Temperature coefficient with mismatch (goal) | 20 mismatch samples, tt only | 16.34 | 89.27 | 89.27 | ppm/C | at most 100 ppm/C | 10.7% | extraction |
 
-Figures come from the schematic run of every bench at tt, slow_cold and fast_hot (`signoff sim signoff/iq_vref.toml ... --schematic`, folder `build/schematic`).
+Figures come from the clean-clone CI run at commit 9735a2c (signoff run signoff/iq_vref.toml, with iq_core, iq_mirror and iq_pair extracted).
 <!-- end characteristics -->
 
 The table is generated by `scripts/datasheet_table.py` from the `values.csv` of a signoff run (`make datasheet RUN=FOLDER RUN_NAME="..."`), and you should not edit it by hand.
@@ -124,35 +126,63 @@ ngspice also drops the temperature coefficient of `res_xhigh_po`. The TC and fil
 
 The kit gives `res_xhigh_po` a body TC of about -2.5e-3 per K, so the body is about 18% higher at -40 C than at 27 C. The TC cancels in R3/R2 and R2/R1, but it raises the PTAT current faster than T and tilts VEB, and it lengthens the filter time constant at -40 C. The real-number model carries the kit's TC as an option and gives the estimate below.
 
-**Open item:** the figures below come from the model's run with the resistor TC switched on, which has not been made yet. They will be filled in from that run, and no other figure stands in for them.
+The figures below come from the `model` bench of the clean-clone CI run at commit 9735a2c (`signoff run signoff/iq_vref.toml`, folder `build/signoff/iq_vref/spec/model`). At each corner the bench fits the model from block runs of that corner's netlist, with `iq_core`, `iq_mirror` and `iq_pair` extracted, and runs it twice: as ngspice simulates, and with the kit's `res_xhigh_po` TC applied to every resistor of the core, the trim string and the filter. Source: model.
 
-| Quantity | Model with resistor TC | Source |
-|---|---|---|
-| Temperature coefficient, -40 to 105 C, mid code | open | model |
-| Filter time constant at slow_cold and -40 C | open | model |
+| Quantity | Corner | As simulated | With resistor TC | Limit |
+|---|---|---|---|---|
+| Temperature coefficient, box method, -40 to 105 C, mid code | tt | 35.5 ppm/C | 31.5 ppm/C | at most 60 ppm/C |
+| | slow_cold | 51.4 ppm/C | 16.7 ppm/C | |
+| | fast_hot | 15.8 ppm/C | 51.5 ppm/C | |
+| Time constant of the filter pole that the mirror current sees, (Rf + R3 tap) Cf | slow_cold, at -40 C | 81.3 us | 96.0 us | |
+| Start-up time to 1% of final Vref | slow_cold, at -40 C | 384.2 us | 452.2 us | at most 500 us |
+| | tt, at -40 C | 300.9 us | 350.9 us | |
+
+The model's pole includes the tap's share of R3, so it is longer than the `filter` row, which takes VREF over the trim tap. Its ratio with the resistor TC at slow_cold, 96.0 / 81.3 = 1.18, applied to that row's 75.0 us at slow_cold gives about 89 us against the 100 us limit. The start-up row `startup_cold` holds the simulated start-up at slow_cold and -40 C to 425 us (388.9 us in the same run) so that the estimate stays under 500 us. The TC as simulated at slow_cold and the estimate at fast_hot are the two figures nearest the limit, and they lean opposite ways because the resistor TC tilts Vref upward at every corner. R2/R1 is set at 7.62 to balance them.
 
 ## Plots
 
-The plots below come from the schematic run of every bench at tt, slow_cold and fast_hot (`signoff sim signoff/iq_vref.toml ... --schematic`, folder `build/schematic`). They are drawn by `scripts/plots.py` (`make plots RUN=build/schematic RUN_NAME="..."`), and each names its run at the bottom left.
+The plots below come from the clean-clone CI run at commit 9735a2c (`signoff run signoff/iq_vref.toml`, folder `build/signoff/iq_vref`), with `iq_core`, `iq_mirror` and `iq_pair` extracted. They are drawn by `scripts/plots.py` (`make plots RUN=build/signoff/iq_vref RUN_NAME="..."`), and each names its run at the bottom left.
 
 ![Vref at the trim tap against temperature](img/vref_temperature.png)
 
-Vref at mid code against temperature, read at the trim tap, which equals VREF at DC under the gate load. Source: schematic.
+Vref at mid code against temperature, read at the trim tap, which equals VREF at DC under the gate load. Source: extraction.
 
 ![Output noise density](img/noise_density.png)
 
-Output noise density at VREF, with the resistor body noise added. The shaded band is the 1 kHz to 1 MHz band of the noise row. Source: schematic.
+Output noise density at VREF, with the resistor body noise added. The shaded band is the 1 kHz to 1 MHz band of the noise row. Source: extraction.
 
 ![PSRR against frequency](img/psrr.png)
 
-Rejection of ripple at the supply source. Source: schematic.
+Rejection of ripple at the supply source. Source: extraction.
 
 ![Start-up](img/startup.png)
 
-VREF and the supply current after a 10 us supply ramp, at both temperature ends of each corner. Source: schematic.
+VREF and the supply current after a 10 us supply ramp, at both temperature ends of each corner. Source: extraction.
 
 ![Vref at the 16 trim codes](img/trim_codes.png)
 
-Vref at each trim code, read at the trim tap. Source: schematic.
+Vref at each trim code, read at the trim tap. Source: extraction.
 
-The error after trim on the mismatch samples (`trimmed_error.png`) and the model against the transistors over temperature (`model_tc.png`) are drawn by the same script once the model's runs exist.
+![Error after trim on the mismatch samples](img/trimmed_error.png)
+
+For each of the 20 mismatch samples at each corner, the distance from 0.600 V of the model's Vref at the code that the model picks, against that sample's untrimmed Vref in the model. Source: model, fitted from each sample's block runs.
+
+![Model and transistors against temperature](img/model_tc.png)
+
+Vref at mid code and 1.8 V against temperature: the model (lines), the whole circuit (dots) and the model with the kit's resistor TC (dotted), at each corner. Source: model and extraction.
+
+## Layout
+
+The three matched leaves are drawn by `layout/draw.py`, and the pictures are made from the drawn GDS by `layout/snapshot.py` (`make images`); these come from the GDS of the same CI run. `iq_startup`, `iq_trim` and `iq_filter` have no layout yet.
+
+![iq_core](img/iq_core.png)
+
+`iq_core`, 243.21 x 57.92 um: the 5 x 5 PNP array with Q1 at the centre, the eight Q2 units around it and 16 dummies on the outer ring, and R2 and R2' interleaved with dummy ends, with R1 beside them in the same orientation.
+
+![iq_mirror](img/iq_mirror.png)
+
+`iq_mirror`, 83.98 x 15.89 um: the M1, M2 and M3 units in a common-centroid row with end dummies.
+
+![iq_pair](img/iq_pair.png)
+
+`iq_pair`, 71.58 x 22.83 um: the amplifier's input pair split into fingers in a common centroid with dummies.

@@ -178,7 +178,7 @@ The model's filter pole is (Rf + R3 tap) Cf, the pole that the mirror current se
 
 ## TC with the resistors' temperature coefficient
 
-The first `model` runs, with R2/R1 at 7.68, gave a box TC of 25.9, 41.7 and 12.9 ppm/C at tt, slow_cold and fast_hot as simulated, but 43.9, 28.9 and 64.0 ppm/C with the kit's TC of `res_xhigh_po` applied in the model (`signoff sim signoff/iq_vref.toml model --corner C --samples 0`). The estimate at fast_hot was over the specification's 60 ppm/C. The resistor TC cancels in R3/R2 and R2/R1, but a lower R1 at high temperature raises the emitter currents, and VEB rises by VT ln of that ratio, so Vref tilts upward by about 6 mV over the range at every corner. A sweep of R1 in the model's parameter files showed that 1% on R1 moves the box TC by about 11 ppm/C, in opposite directions in the two views, and that about +0.85% balances them. R1 is now two units of l = 43.87 um (R2/R1 = 7.62). The `model` and `tc` runs at the three corners then gave 35.4, 52.1 and 15.5 ppm/C as simulated and 31.5, 16.7 and 51.5 ppm/C with the resistor TC, and the model still agreed with the transistors within 0.115 mV. The slow_cold figure as simulated keeps 13% margin on the `tc` row. `iq_core` passed its DRC, LVS and balance row again with the longer units (`signoff run signoff/iq_core.toml`).
+The first `model` runs, with R2/R1 at 7.68, gave a box TC of 25.9, 41.7 and 12.9 ppm/C at tt, slow_cold and fast_hot as simulated, but 43.9, 28.9 and 64.0 ppm/C with the kit's TC of `res_xhigh_po` applied in the model (`signoff sim signoff/iq_vref.toml model --corner C --samples 0`). The estimate at fast_hot was over the specification's 60 ppm/C. The resistor TC cancels in R3/R2 and R2/R1, but a lower R1 at high temperature raises the emitter currents, and VEB rises by VT ln of that ratio, so Vref tilts upward by about 6 mV over the range at every corner. A sweep of R1 in the model's parameter files showed that 1% on R1 moves the box TC by about 11 ppm/C, in opposite directions in the two views, and that about +0.85% balances them. R1 is now two units of l = 43.87 um (R2/R1 = 7.62). The `model` and `tc` runs at the three corners then gave 35.4, 52.1 and 15.5 ppm/C as simulated and 31.5, 16.7 and 51.5 ppm/C with the resistor TC, and the model still agreed with the transistors within 0.115 mV. The slow_cold figure as simulated keeps 13% margin on the `tc` row. `iq_core` passed its DRC, LVS and balance row again with the longer units (`signoff run signoff/iq_core.toml`). The worst mismatch sample of the `tc_mismatch` stretch row at tt rose from 62.0 ppm/C (CI run at commit 40a6260) to 89.3 ppm/C (sample 18, CI run at commit 9735a2c), under its 100 ppm/C goal, because the typical TC rose by 9.6 ppm/C and the samples spread about it.
 
 ## False state in the trim string's block run
 
@@ -187,3 +187,17 @@ The clean-clone CI run at commit 8f845a4 failed the `trimmed` row with no value 
 ## Filter string runaway at a code change
 
 In the same CI run the planted fault `trim_select_swapped` gave no value at slow_cold, because the `ladder` transient of the faulted copy ended with VREF at 3.4 x 10^5 V. A copy of that deck with the filter and multiplexer nodes saved from 4.59 to 4.61 ms showed that at the code change from 7 to 8, within one 6 ns step, the filter string's nodes went to -1305 V, 171 V and 7.8 V and the tap to 16 V, while the supply current stayed at 26.46 uA. The string had landed in the kit's negative-resistance state, which no supply can feed, so the step was a numerical one. The kit's resistor ends carry only femtofarads, and with the default `chgtol` of 1e-14 C the step control did not see the jump. On that copy, trapezoidal integration, 1 us trim edges and `chgtol` at 1e-16 C each removed it. The `ladder` bench now sets `chgtol=1e-16`, which makes the step control see the femtofarad nodes and leaves the stimulus and the integration method as they were. With it the faulted copy's whole ladder at slow_cold stayed under 0.65 V and gave a ladder that is not monotonic, as the fault intends, in 92 s. The product's `ladder` at tt, slow_cold and fast_hot (`signoff sim signoff/iq_vref.toml ladder --corner tt,slow_cold,fast_hot --samples 0`) gave the same range and step figures as before to within 1e-5 %.
+
+## Model and transistors on the same mismatch samples
+
+The block runs of a sample do not draw the same mismatch as the whole circuit of the same seed. ngspice draws each `AGAUSS` in netlist order, and a block run's deck holds one leaf and its fixture, so the same seed lands on other devices. The picks of the two do not line up sample by sample. In the clean-clone CI run at commit 9735a2c, samples 1 to 5 at tt, the model picked codes 8, 9, 8, 8 and 7 from each sample's block runs, and the `ladder` bench picked 7, 7, 9, 7 and 8 on the whole circuit. The whole-circuit benches do share their draws: the `ladder` bench's Vref at code 8 for those samples (608.2, 607.9, 595.5, 608.9 and 602.1 mV) equals the `tc` bench's Vref at 27 C for the same samples, and the datasheet's trim formula applied to those values gives the `ladder` bench's picks.
+
+The two populations are compared instead, at tt, 27 C and 1.8 V, mid code, from the same run:
+
+| Population | Samples | Mean | Sigma | Range |
+|---|---|---|---|---|
+| Model, from each sample's block runs (`trimmed` bench, `vref_mid_v`) | 20 | 601.69 mV | 6.13 mV | 591.8 to 611.7 mV |
+| Whole circuit (`tc` bench, Vref at 27 C) | 20 | 603.05 mV | 6.08 mV | 593.8 to 614.2 mV |
+| Whole circuit without mismatch (`tc` bench) | 1 | 601.63 mV | | |
+
+The sigmas agree within 1%. The means differ by 1.36 mV, which is one standard error of a 20-sample mean (6.1 mV / sqrt(20) = 1.4 mV), and the model's mean lies within 0.06 mV of the circuit without mismatch. The error after trim was at most 3.23 mV on the model's 60 samples (`trimmed`) and at most 2.33 mV on the transistors' five (`ladder_trimmed`), both under half a trim step (1.08% of 0.600 V over two, 3.24 mV).
