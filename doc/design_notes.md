@@ -178,7 +178,7 @@ The model's filter pole is (Rf + R3 tap) Cf, the pole that the mirror current se
 
 ## TC with the resistors' temperature coefficient
 
-The first `model` runs, with R2/R1 at 7.68, gave a box TC of 25.9, 41.7 and 12.9 ppm/C at tt, slow_cold and fast_hot as simulated, but 43.9, 28.9 and 64.0 ppm/C with the kit's TC of `res_xhigh_po` applied in the model (`signoff sim signoff/iq_vref.toml model --corner C --samples 0`). The estimate at fast_hot was over the specification's 60 ppm/C. The resistor TC cancels in R3/R2 and R2/R1, but a lower R1 at high temperature raises the emitter currents, and VEB rises by VT ln of that ratio, so Vref tilts upward by about 6 mV over the range at every corner. A sweep of R1 in the model's parameter files showed that 1% on R1 moves the box TC by about 11 ppm/C, in opposite directions in the two views, and that about +0.85% balances them. R1 is now two units of l = 43.87 um (R2/R1 = 7.62). The `model` and `tc` runs at the three corners then gave 35.4, 52.1 and 15.5 ppm/C as simulated and 31.5, 16.7 and 51.5 ppm/C with the resistor TC, and the model still agreed with the transistors within 0.115 mV. The slow_cold figure as simulated keeps 13% margin on the `tc` row. `iq_core` passed its DRC, LVS and balance row again with the longer units (`signoff run signoff/iq_core.toml`). The worst mismatch sample of the `tc_mismatch` stretch row at tt rose from 62.0 ppm/C (CI run at commit 40a6260) to 89.3 ppm/C (sample 18, CI run at commit 9735a2c), under its 100 ppm/C goal, because the typical TC rose by 9.6 ppm/C and the samples spread about it.
+The first `model` runs, with R2/R1 at 7.68, gave a box TC of 25.9, 41.7 and 12.9 ppm/C at tt, slow_cold and fast_hot as simulated, but 43.9, 28.9 and 64.0 ppm/C with the kit's TC of `res_xhigh_po` applied in the model (`signoff sim signoff/iq_vref.toml model --corner C --samples 0`). The estimate at fast_hot was over the specification's 60 ppm/C. The resistor TC cancels in R3/R2 and R2/R1, but a lower R1 at high temperature raises the emitter currents, and VEB rises by VT ln of that ratio, so Vref tilts upward by about 6 mV over the range at every corner. A sweep of R1 in the model's parameter files showed that 1% on R1 moves the box TC by about 11 ppm/C, in opposite directions in the two views, and that about +0.85% balances them. R1 is now two units of l = 43.87 um (R2/R1 = 7.62). The `model` and `tc` runs at the three corners then gave 35.4, 52.1 and 15.5 ppm/C as simulated and 31.5, 16.7 and 51.5 ppm/C with the resistor TC, and the model still agreed with the transistors within 0.115 mV. The slow_cold figure as simulated keeps 13% margin on the `tc` row. `iq_core` passed its DRC, LVS and balance row again with the longer units (`signoff run signoff/iq_core.toml`). The worst mismatch sample of the `tc_mismatch` stretch row at tt rose from 62.0 ppm/C (CI run at commit 40a6260) to 89.3 ppm/C (sample 18, CI run at commit 9735a2c), under its 100 ppm/C goal, while the TC without mismatch at tt rose by 9.6 ppm/C (25.9 to 35.4 ppm/C). Whether other samples moved as much was not read.
 
 ## False state in the trim string's block run
 
