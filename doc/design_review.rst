@@ -91,7 +91,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Only the start-up bench ran at the crossings.
      - Untested cases
      - ``make crossings`` runs every bench at ff with high resistors and ss with low resistors (both supply and temperature ends) and at fast_hot with 1.62 V.
-     - ``make crossings``, outside CI, with its results in the design notes (crossings, and the false state at zero supply that it found at ss with low resistors and 10 C); start-up rows of ``signoff/iq_crossings.toml`` at -40, 10 and 105 C in CI.
+     - ``make crossings``, outside CI, run at commits 40a6260 and 3879a72 (every limit met at every crossing point in both), with its results in the design notes (crossings, and the false state at zero supply that it found at ss with low resistors and 10 C); start-up rows of ``signoff/iq_crossings.toml`` at -40, 10 and 105 C in CI.
    * - F7
      - The top cell included every leaf, so a schematic copy could be simulated beside a drawn leaf's extraction.
      - Misleads verification once drawn

@@ -141,23 +141,26 @@ The input pair is now the largest amplifier share. A further cut needs more pair
 
 ## Crossings
 
-`make crossings` runs every bench once, outside CI, at ff with high resistors and ss with low resistors (1.62 and 1.98 V, -40 and 105 C, with `tc` at both supplies and `line` at both temperatures) and at fast_hot with 1.62 V at both temperature ends, with the core, mirror and pair extracted. Its first run found the false state at zero supply described above. After that fix, the run of `make crossings` at commit 40a6260 (18 minutes) met every limit of the specification at every crossing point, as listed below with the worst point of each.
+`make crossings` runs every bench once, outside CI, at ff with high resistors and ss with low resistors (1.62 and 1.98 V, -40 and 105 C, with `tc` at both supplies and `line` at both temperatures) and at fast_hot with 1.62 V at both temperature ends, with the core, mirror and pair extracted. Its first run found the false state at zero supply described above. After that fix, the run of `make crossings` at commit 40a6260 (18 minutes, R2/R1 = 7.68) met every limit of the specification at every crossing point. After the R1 change (R2/R1 = 7.62, see the TC note below), `make crossings` was run again on a clean clone of commit 3879a72 (10 minutes, exit 0), and it met every limit of the specification at every crossing point, as listed below with the worst point of each. The stretch row `spot_noise` is missed there as at the locked corners (673.6 nV/rtHz at fast_hot, 105 C, 1.62 V).
 
 | Figure | ff, high R | ss, low R | fast_hot, 1.62 V | Limit |
 |---|---|---|---|---|
-| Vref (V) | 0.6006 to 0.6039 | 0.6029 to 0.6034 | 0.6045 to 0.6047 | 0.585 to 0.615 |
-| TC (ppm/C) | 40.9 | 12.8 | 11.1 | 60 |
+| Vref (V) | 0.5980 to 0.6023 | 0.6006 to 0.6017 | 0.6020 to 0.6029 | 0.585 to 0.615 |
+| TC (ppm/C) | 51.1 | 17.8 | 17.5 | 60 |
 | Line (mV) | 0.20 | 0.28 | not run | 1.5 |
-| PSRR at 10 kHz (dB) | 52.5 | 48.7 | 49.7 | at least 45 |
-| Noise (uVrms) | 33.1 | 40.2 | 41.3 | 60 (budget 51) |
-| Supply current (uA) | 29.2 | 37.4 | 36.4 | 40 at tt |
-| Start-up (us) | 395.1 | 239.5 | 240.4 | 500 |
-| Loop phase margin (deg) | 86.2 | 77.3 | 78.7 | at least 50 |
+| PSRR at 10 kHz (dB) | 52.6 | 48.7 | 49.8 | at least 45 |
+| Noise (uVrms) | 32.9 | 40.1 | 41.1 | 60 (budget 51) |
+| Supply current (uA) | 29.1 | 37.4 | 36.3 | 40 at tt |
+| Start-up (us) | 395.1 | 239.5 | 240.3 | 500 |
+| Loop phase margin (deg) | 86.0 | 77.2 | 78.5 | at least 50 |
 | Filter tau (us) | 75.0 | 44.0 | 44.0 | 100 |
 | Trim range down, up (%) | 8.61, 7.55 | 8.63, 7.55 | 8.63, 7.55 | at least 7 |
 | Trim step largest, smallest (%) | 1.080, 1.058 | 1.080, 1.079 | 1.080, 1.079 | 0.75 to 1.25 |
+| Best code's error, no mismatch (mV) | 2.30 | 1.68 | 2.91 | 4 (row on mismatch samples at tt) |
 | HOLD edges | 2 | 2 | 2 | exactly 2 |
-| Peak supply current at start-up (uA) | 36.8 | 56.3 | 43.3 | 60 (budget) |
+| Peak supply current at start-up (uA) | 36.7 | 56.3 | 43.2 | 60 (budget) |
+
+The TC at ff with high resistors and 1.62 V rose from 40.9 ppm/C (run at 40a6260) to 51.1 ppm/C (49.0 at 1.98 V), which keeps 14.9% margin on the 60 ppm/C limit. The rise follows the R1 change, which also moved slow_cold from 41.7 to 52.1 ppm/C; ss with low resistors and fast_hot at 1.62 V moved the other way, from 12.8 and 11.1 to 17.8 and 17.5 ppm/C.
 
 The start-up rows of `signoff/iq_crossings.toml` keep the start-up cases in CI, now at -40, 10 and 105 C. The peak supply current at ss with low resistors, 105 C and 1.62 V is 56.3 uA, 6% under the 60 uA budget, which is less than the 10% margin kept on other rows. Low resistors raise the final current to about 36 uA, and the peak is about 1.5 times that, as at the locked corners, so the figure follows the resistor corner and not a new transient. It is a budget of the architecture, not a limit of the specification, and the row `peak_crossed` holds it in CI. No other block stopped working at a crossing, so nothing was added to `signoff/pending`.
 
