@@ -66,7 +66,7 @@ The table gives each row of `signoff/iq_vref.toml` at each locked corner, on the
 
 `startup_cold` keeps 8.5% because it is set at 425 us to keep the silicon start-up under 500 us (see the design notes on the resistors' temperature coefficient), and `trim_up` keeps 7.9% for the reason given in the design notes on the upward trim range. `tc` keeps 13.2% at slow_cold, where R2/R1 = 7.62 leaves it to balance the model's silicon estimate at fast_hot (51.5 ppm/C). `startup_edges` counts edges, so its only passing value is exactly 2. The model's rows `model_agreement`, `trimmed` and `model_27c` and the transistors' trim row `ladder_trimmed` are met, and `signoff/pending` is empty. The stretch row `spot_noise` gates nothing and is printed as missed, and the stretch row `tc_mismatch` is met with 10.7% margin (89.3 ppm/C at tt, sample 18). Both planted faults were caught: `trim_select_swapped` by `trim_step_min` at all three corners and `trim_bottom_unit_length` by `trimmed` in 57 of its 60 samples.
 
-The whole `.ci/run` took 18 min 31 s on a clean clone with an empty HOME on 8 cores (112 CPU-minutes), of which the five configurations, run side by side, took 1102 s. The schematic run ran on the same machine at the same time. A second clean-clone `.ci/run` at commit 3879a72, which changed only documents, plots and the datasheet table script since 9735a2c, ended in SIGNOFF PASS on all five configurations in 29 min 35 s (151 CPU-minutes, configurations 1764 s) while `make crossings` ran on the same machine.
+The whole `.ci/run` took 18 min 31 s on a clean clone with an empty HOME on 8 cores (112 CPU-minutes), of which the five configurations, run side by side, took 1102 s. The schematic run ran on the same machine at the same time. A second clean-clone `.ci/run` at commit 3879a72, which changed only documents, plots and the datasheet table script since 9735a2c, ended in SIGNOFF PASS on all five configurations in 29 min 35 s (151 CPU-minutes, configurations 1764 s) while `make crossings` ran on the same machine. A third at commit 7477963, which changed only documents since 3879a72, ended in SIGNOFF PASS on all five configurations in 10 min 50 s (configurations 642 s) with nothing else running on the machine; the longer times above came from the runs that shared the cores.
 
 ## Commands
 
