@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import subprocess
 import sys
 
 sys.dont_write_bytecode = True
@@ -12,7 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import blocks  # noqa: E402
+import body_noise  # noqa: E402
 import iq_vref_model  # noqa: E402
 import iqmeasure  # noqa: E402
 
@@ -35,38 +36,13 @@ def environment(name):
     return pathlib.Path(value).resolve()
 
 
-# Put the corner and the simulated cells in front of a bench deck
-def compose(deck, header, netlist):
-    lines = deck.read_text().splitlines()
-    result = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() in (".include", ".inc") and not fields[1].startswith("/"):
-            line = f"{fields[0]} {(deck.parent / fields[1]).resolve()}"
-        result.append(line)
-    return "\n".join(result) + "\n"
-
-
-def ngspice(deck, folder):
-    log = folder / (deck.stem + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {NGSPICE_MINUTES} minutes on {deck}") from None
-    log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck} ({errors[0] if errors else result.returncode}), see {log}")
-
-
 # Run the whole circuit through the tc bench and read the tap at each temperature
 def circuit_tap(header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "tc_run.sp"
-    deck.write_text(compose(TC_DECK, header, netlist))
+    deck.write_text(body_noise.compose(TC_DECK, header, netlist, None))
     print("model: running the whole circuit from -40 to 105 C", file=sys.stderr, flush=True)
-    ngspice(deck, folder)
+    body_noise.ngspice(deck, folder, folder / "tc_run.log", minutes=NGSPICE_MINUTES)
     iqmeasure.bench_tc(str(folder))
     table = iqmeasure.read_data(str(folder / "tc.data"), ["temp", "tap"])
     taps = dict(zip(table["temp"], table["tap"]))
@@ -104,7 +80,8 @@ def main():
 
         # Filter pole and start-up at -40 C with the resistors' TC
         cold = iq_vref_model.run(params, folder / "model_cold", silicon_tc=True, ref_temp=-40)
-    except (BenchError, blocks.BlockError, iq_vref_model.ModelError, iqmeasure.MeasureError, KeyError, OSError) as error:
+    except (BenchError, blocks.BlockError, body_noise.NetlistError, iq_vref_model.ModelError, iqmeasure.MeasureError,
+            KeyError, OSError) as error:
         print(f"model: error: {error!r}", file=sys.stderr)
         return 1
 

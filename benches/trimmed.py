@@ -10,8 +10,10 @@ sys.dont_write_bytecode = True
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "measure"))
 import blocks  # noqa: E402
 import iq_vref_model  # noqa: E402
+import iqmeasure  # noqa: E402
 
 TARGET_V = 0.600
 TEMP = 27
@@ -41,12 +43,12 @@ def main():
 
         # Pick the code nearest the target, as a tester would
         vrefs = [model["vref"][(TEMP, VDD, code)] for code in range(CODES)]
-    except (blocks.BlockError, iq_vref_model.ModelError, KeyError, OSError) as error:
+        best, error_v = iqmeasure.best_code(list(range(CODES)), vrefs, TARGET_V)
+    except (blocks.BlockError, iq_vref_model.ModelError, iqmeasure.MeasureError, KeyError, OSError) as error:
         print(f"trimmed: error: {error!r}", file=sys.stderr)
         return 1
 
-    best = min(range(CODES), key=lambda code: abs(vrefs[code] - TARGET_V))
-    err_mv = abs(vrefs[best] - TARGET_V) * 1e3
+    err_mv = error_v * 1e3
     with open(folder / "trimmed.data", "w") as handle:
         handle.write("seed best_code err_mv vref_mid_v\n")
         handle.write(f"{seed} {best} {err_mv:.6g} {vrefs[MID_CODE]:.9g}\n")

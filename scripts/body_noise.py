@@ -436,7 +436,7 @@ def spectrum_control(bodies, output=SPECTRUM_FILE):
     return "\n".join(lines) + "\n"
 
 
-# Build a deck around the bench's own lines
+# Build a deck around the bench's own lines, with the body-noise sources when they are given
 def compose(deck, header, netlist, sources, control="", keep_control=True):
     lines = pathlib.Path(deck).read_text().splitlines()
     if not lines:
@@ -454,7 +454,8 @@ def compose(deck, header, netlist, sources, control="", keep_control=True):
             result.append(absolute_include(line, folder))
         if keyword == ".endc":
             in_control = False
-    result.append(f".include {sources}")
+    if sources is not None:
+        result.append(f".include {sources}")
     result.append(control.rstrip("\n"))
     result.append(".end")
     return "\n".join(result) + "\n"
@@ -469,12 +470,12 @@ def absolute_include(line, folder):
     return line
 
 
-def ngspice(deck, folder, log):
+def ngspice(deck, folder, log, minutes=NGSPICE_MINUTES):
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_MINUTES * 60)
+                                timeout=minutes * 60)
     except subprocess.TimeoutExpired:
-        raise NetlistError(f"ngspice ran longer than {NGSPICE_MINUTES} minutes on {deck.name}") from None
+        raise NetlistError(f"ngspice ran longer than {minutes} minutes on {deck.name}") from None
     text = result.stdout + result.stderr
     log.write_text(text)
     problems = [line.strip() for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]

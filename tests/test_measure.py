@@ -550,6 +550,14 @@ def ladder_best_code():
 
 
 @case
+def ladder_best_code_reversed_order():
+    taps = [0.552 + 0.0065 * code for code in range(16)]
+    code, error = iq.best_code(list(range(15, -1, -1)), taps[::-1])
+    near(code, 7, 0)
+    near(error, abs(taps[7] - 0.600), 1e-12)
+
+
+@case
 def ladder_best_code_out_of_range():
     taps = [0.620 + 0.0065 * code for code in range(16)]
     code, error = iq.best_code(list(range(16)), taps)
