@@ -68,7 +68,7 @@ crossings: build
 # measurement and generator tests
 test: build model-test
 	$(PYTHON) tests/test_measure.py
-	$(PYTHON) tests/test_body_noise.py
+	$(PYTHON) tests/test_poly_body.py
 	$(PYTHON) tests/test_blocks.py
 
 # real-number model in Icarus

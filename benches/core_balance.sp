@@ -1,5 +1,4 @@
 * iridium-quiet core balance bench
-.include ../cells/iq_core.spice
 
 xdut v1 v2 s1 s2 su 0 iq_core
 

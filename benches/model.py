@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import blocks  # noqa: E402
-import body_noise  # noqa: E402
+import poly_body  # noqa: E402
 import iq_vref_model  # noqa: E402
 import iqmeasure  # noqa: E402
 
@@ -38,11 +38,8 @@ def environment(name):
 
 # Run the whole circuit through the tc bench and read the tap at each temperature
 def circuit_tap(header, netlist, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "tc_run.sp"
-    deck.write_text(body_noise.compose(TC_DECK, header, netlist, None))
     print("model: running the whole circuit from -40 to 105 C", file=sys.stderr, flush=True)
-    body_noise.ngspice(deck, folder, folder / "tc_run.log", minutes=NGSPICE_MINUTES)
+    poly_body.run(TC_DECK, header, netlist, folder, "tc_run", minutes=NGSPICE_MINUTES)
     iqmeasure.bench_tc(str(folder))
     table = iqmeasure.read_data(str(folder / "tc.data"), ["temp", "tap"])
     taps = dict(zip(table["temp"], table["tap"]))
@@ -80,7 +77,7 @@ def main():
 
         # Filter pole and start-up at -40 C with the resistors' TC
         cold = iq_vref_model.run(params, folder / "model_cold", silicon_tc=True, ref_temp=-40)
-    except (BenchError, blocks.BlockError, body_noise.NetlistError, iq_vref_model.ModelError, iqmeasure.MeasureError,
+    except (BenchError, blocks.BlockError, poly_body.NetlistError, iq_vref_model.ModelError, iqmeasure.MeasureError,
             KeyError, OSError) as error:
         print(f"model: error: {error!r}", file=sys.stderr)
         return 1

@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import subprocess
 import sys
 
 sys.dont_write_bytecode = True
@@ -11,24 +10,23 @@ sys.dont_write_bytecode = True
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "measure"))
-import body_noise  # noqa: E402
 import iqmeasure  # noqa: E402
+import poly_body  # noqa: E402
 
 DECK = ROOT / "benches" / "noise.sp"
-RUN_DECK = "noise_run.sp"
-RUN_LOG = "noise_run.log"
+RUN_NAME = "noise_run"
 
 
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise body_noise.NetlistError(f"{name} is not set, so this bench must be run by signoff")
+        raise poly_body.NetlistError(f"{name} is not set, so this bench must be run by signoff")
     return pathlib.Path(value).resolve()
 
 
 # Integrate the added body noise over the row's band
 def body_figure(folder):
-    table = iqmeasure.read_data(str(folder / body_noise.SPECTRUM_FILE), ["frequency", "body"])
+    table = iqmeasure.read_data(str(folder / poly_body.SPECTRUM_FILE), ["frequency", "body"])
     return iqmeasure.integrated_noise(table["frequency"], table["body"])
 
 
@@ -39,25 +37,16 @@ def main():
         folder = environment("SIGNOFF_DIR")
         print(f"noise: corner {os.environ.get('SIGNOFF_CORNER', '?')}, netlist {netlist}", file=sys.stderr, flush=True)
 
-        # Place the body noise and check it against the circuit
-        bodies, sources, problems = body_noise.place_and_check(DECK, header, netlist, folder)
-        if problems:
-            for problem in problems:
-                print(f"noise: error: {problem}", file=sys.stderr)
-            return 1
-
-        # Run the bench deck
+        # Run the bench deck with the body noise and TC of every res_xhigh_po
         print("noise: running ngspice", file=sys.stderr, flush=True)
-        deck = folder / RUN_DECK
-        deck.write_text(body_noise.compose(DECK, header, netlist, sources, body_noise.spectrum_control(bodies)))
-        body_noise.ngspice(deck, folder, folder / RUN_LOG)
+        poly_body.run(DECK, header, netlist, folder, RUN_NAME, noise=True)
 
         # Read the figures
         figures = iqmeasure.measure("noise", str(folder))
         body = body_figure(folder)
         if not body >= 0:
             raise iqmeasure.MeasureError(f"body noise came out as {body}")
-    except (body_noise.NetlistError, iqmeasure.MeasureError, OSError) as error:
+    except (poly_body.NetlistError, iqmeasure.MeasureError, OSError) as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1
 

@@ -288,6 +288,21 @@ def box_tc(temp, vref):
     return (max(values) - min(values)) / (vref_27 * TC_SPAN_K) * 1e6, vref_27
 
 
+# Least-squares straight line over the sweep: its slope and the largest distance from it
+def line_fit(temp, vref):
+    temp, vref = sort_by(temp, vref)
+    if temp[0] > TC_LOW_C + TC_COVER_C or temp[-1] < TC_HIGH_C - TC_COVER_C:
+        raise MeasureError(f"temperature sweep {temp[0]:g} to {temp[-1]:g} C does not cover {TC_LOW_C:g} to {TC_HIGH_C:g} C")
+    points = [(t, v) for t, v in zip(temp, vref) if TC_LOW_C - TC_COVER_C <= t <= TC_HIGH_C + TC_COVER_C]
+    if len(points) < 3:
+        raise MeasureError(f"{len(points)} temperatures inside {TC_LOW_C:g} to {TC_HIGH_C:g} C, too few for a bow")
+    mean_t = sum(t for t, _ in points) / len(points)
+    mean_v = sum(v for _, v in points) / len(points)
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in points) / sum((t - mean_t) ** 2 for t, _ in points)
+    bow = max(abs(v - mean_v - slope * (t - mean_t)) for t, v in points)
+    return slope, bow
+
+
 def line_change(supply, vref, tail_vsd):
     supply, vref, tail_vsd = sort_by(supply, vref, tail_vsd)
     if supply[0] > LINE_LOW_V + LINE_COVER_V or supply[-1] < LINE_HIGH_V - LINE_COVER_V:
@@ -441,10 +456,11 @@ def bench_tc(folder):
             raise MeasureError(f"tc.data at {temp:g} C: the tap still moves {drift * 1e6:.3g} uV "
                                f"over its last 30 us, above {TAP_DRIFT_LIMIT_V * 1e6:g} uV")
     tc_ppm, vref_27 = box_tc(sweep["temp"], sweep["tap"])
+    slope, bow = line_fit(sweep["temp"], sweep["tap"])
     offset = abs(ends["vref"][0] - ends["tap"][0])
     drift = max(abs(value) for value in sweep["drift"])
     return [("tc_ppm", tc_ppm), ("vref_27_v", vref_27), ("tap_offset_uv", offset * 1e6),
-            ("tap_drift_uv", drift * 1e6)]
+            ("tap_drift_uv", drift * 1e6), ("bow_mv", bow * 1e3), ("slope_ppm", slope / vref_27 * 1e6)]
 
 
 def bench_line(folder):

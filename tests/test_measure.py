@@ -364,6 +364,46 @@ def tc_wider_sweep_is_clipped():
 
 
 @case
+def bow_of_a_parabola():
+    # five equally spaced points of x squared leave residuals 2, -1, -2, -1, 2 about their line
+    temps = [32.5 + 36.25 * x for x in (-2, -1, 0, 1, 2)]
+    vrefs = [0.600 + 1e-3 * x ** 2 + 30e-6 * (t - 27) for x, t in zip((-2, -1, 0, 1, 2), temps)]
+    slope, bow = iq.line_fit(temps, vrefs)
+    near(bow, 2e-3, 1e-9)
+    near(slope, 30e-6, 1e-9)
+
+
+@case
+def bow_of_an_uneven_sweep_in_both_orders():
+    # a bend at the hot end alone: the line through the three cold points misses 105 C by 2 mV
+    temps = [-40.0, -10.0, 20.0, 105.0]
+    vrefs = [0.600, 0.600, 0.600, 0.602]
+    slope, bow = iq.line_fit(temps, vrefs)
+    mean_t = sum(temps) / 4
+    expected_slope = sum((t - mean_t) * v for t, v in zip(temps, vrefs)) / sum((t - mean_t) ** 2 for t in temps)
+    near(slope, expected_slope, 1e-9)
+    residuals = [v - 0.6005 - expected_slope * (t - mean_t) for t, v in zip(temps, vrefs)]
+    near(bow, max(abs(r) for r in residuals), 1e-9)
+    reversed_slope, reversed_bow = iq.line_fit(temps[::-1], vrefs[::-1])
+    near(reversed_bow, bow, 1e-12)
+    near(reversed_slope, slope, 1e-12)
+
+
+@case
+def bow_of_a_straight_line_is_zero():
+    temps = [-40.0, -10.0, 10.0, 27.0, 55.0, 85.0, 105.0]
+    slope, bow = iq.line_fit(temps, [0.600 - 30e-6 * (t - 27) for t in temps])
+    assert bow < 1e-12, f"bow {bow}"
+    near(slope, -30e-6, 1e-9)
+
+
+@case
+def bow_of_a_short_sweep_fails():
+    temps = [-10.0, 27.0, 105.0]
+    fails(iq.line_fit, temps, [0.6] * 3, mentions="cover")
+
+
+@case
 def tc_short_sweep_fails():
     temps = [-30.0 + 5 * step for step in range(28)]
     fails(iq.box_tc, temps, [0.6] * len(temps), mentions="cover")
@@ -578,7 +618,11 @@ def cli_tc_good_folder():
     with tempfile.TemporaryDirectory() as folder:
         code, lines = run_folder(folder, "tc", {**GOOD_SUPPORT, "tc_tap_falling.data": "tc.data"})
     assert code == 0, f"exit status {code}, lines {lines}"
-    assert lines == ["tc_ppm = 50", "vref_27_v = 0.6", "tap_offset_uv = 2", "tap_drift_uv = 0.4"], f"printed {lines}"
+    assert lines[:4] == ["tc_ppm = 50", "vref_27_v = 0.6", "tap_offset_uv = 2", "tap_drift_uv = 0.4"], f"printed {lines}"
+    figures = dict(line.split(" = ") for line in lines[4:])
+    assert sorted(figures) == ["bow_mv", "slope_ppm"], f"printed {lines}"
+    assert float(figures["bow_mv"]) < 1e-9, f"a straight ramp printed bow {figures['bow_mv']} mV"
+    near(float(figures["slope_ppm"]), -50.0, 1e-4)
 
 
 @case
@@ -648,7 +692,8 @@ def cli_every_bench_prints_its_figures():
                     {"t_settle_us": 92.1, "isu_release_na": 3.5, "vref_final_v": 0.6,
                      "hold_edges": 2, "idd_peak_ua": 25.0}),
         "tc": ({"tc_tap_falling.data": "tc.data"},
-               {"tc_ppm": 50.0, "vref_27_v": 0.6, "tap_offset_uv": 2.0, "tap_drift_uv": 0.4}),
+               {"tc_ppm": 50.0, "vref_27_v": 0.6, "tap_offset_uv": 2.0, "tap_drift_uv": 0.4, "bow_mv": 0.0,
+                "slope_ppm": -50.0}),
         "line": ({"line_mid.data": "line.data"}, {"dvref_mv": 0.5, "tail_vsd_min_v": 0.22}),
         "psrr": ({"psrr_rising.data": "psrr.data"}, {"psrr_10k_db": 60.0, "vg_track_10k_pct": 2.0}),
         "noise": ({"noise_flicker.data": "noise.data"}, {"vn_uvrms": 51.67, "en_1k_nv": 165.8}),
@@ -665,7 +710,8 @@ def cli_every_bench_prints_its_figures():
         figures = figures_of(lines)
         assert list(figures) == list(expected), f"{bench}: printed {lines}"
         for name, value in expected.items():
-            assert math.isclose(figures[name], value, rel_tol=1e-3), f"{bench}: {name} = {figures[name]}, expected {value}"
+            assert math.isclose(figures[name], value, rel_tol=1e-3, abs_tol=1e-9), \
+                f"{bench}: {name} = {figures[name]}, expected {value}"
 
 
 @case

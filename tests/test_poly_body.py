@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Body noise testbench checks
+# Poly body TC and noise checks
 
 import math
 import os
@@ -12,15 +12,18 @@ sys.dont_write_bytecode = True
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-import body_noise  # noqa: E402
+import poly_body  # noqa: E402
 
-SCRIPT = ROOT / "scripts" / "body_noise.py"
-CASES = ROOT / "tests" / "cases" / "body_noise"
+SCRIPT = ROOT / "scripts" / "poly_body.py"
+CASES = ROOT / "tests" / "cases" / "poly_body"
 COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 KIT = COMBINED / "continuous"
 BOLTZMANN = 1.380649e-23
-TEMPERATURES = (27, 105)
+TEMPERATURES = (-40, 27, 105)
 CORNERS = {"tt": "nom", "res_high": "high"}
+
+# Sheet resistance of res_xhigh_po at each resistor corner, from the kit's parameter files
+SHEET = {"tt": 2000.0, "res_high": 2300.0}
 TOLERANCE = 0.02
 VERBOSE = "--verbose" in sys.argv
 
@@ -29,14 +32,18 @@ LONE = {"lone_res": ("xlong", 0.1), "short_res": ("xshort", 0.5)}
 
 # Bodies below xdut in the counting cases
 BODIES = 5
-NARROW_BODY = "rbody_xdut_xdiv_x1_x0 nbody_xdut_xdiv_x1_x0 xdut.xdiv.x1.x0.t1 " \
+NARROW_BODY = "rbody_xdut_xdiv_x1_x0 nbody_xdut_xdiv_x1_x0 xdut.xdiv.x1.x0.t1 poly_body_tc r=" \
     "{sw_sky130_fd_pr__res_xhigh_po_rs*(12.5-0.0592)/(0.35-0.056+2*sw_polycd-0.0672*(0.69-0.35))}"
 
 HEADER = """\
-* kit resistors at tt
-.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+* kit resistors at {corner}
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
 .include {kit}/parameters_fet_tt.spice
-.include {kit}/parameters_res_nom.spice
+.include {kit}/parameters_res_{resistor_corner}.spice
 .include {kit}/parameters_cap_nom.spice
 .include {kit}/models_global.spice
 .include {kit}/models_resistors.spice
@@ -58,6 +65,7 @@ DECK = """\
 {circuits}
 .control
 set num_threads=1
+{restore}
 foreach celsius {temperatures}
   option temp=$celsius
 {analyses}end
@@ -94,29 +102,33 @@ class Failure(Exception):
     pass
 
 
-PROBLEMS = (Failure, body_noise.NetlistError, OSError, subprocess.TimeoutExpired)
+PROBLEMS = (Failure, poly_body.NetlistError, OSError, subprocess.TimeoutExpired)
 
 
 def run_script(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, timeout=120)
 
 
-# Place the sources of one lone resistor cell
-def lone_sources(name, instance):
-    library = body_noise.Library()
+# Find the body of one lone resistor cell
+def lone_bodies(name, instance):
+    library = poly_body.Library()
     library.read(KIT / "models_resistors.spice", strict=False)
     library.read(CASES / "lone" / f"{name}.spice")
-    library.top.append(body_noise.Instance(instance, [instance], name, {}, "test"))
-    return body_noise.render(body_noise.find_bodies(library, instance), instance)
+    library.top.append(poly_body.Instance(instance, [instance], name, {}, "test"))
+    return poly_body.find_bodies(library, instance)
 
 
 # Simulate one corner at both temperatures
 def simulate_lone(corner, folder):
     circuits = []
     analyses = []
+    restore = []
+    tc = poly_body.body_tc(SHEET[corner])
     for name, (instance, _) in LONE.items():
+        bodies = lone_bodies(name, instance)
+        restore += poly_body.tc_control(bodies, tc)
         addition = folder / f"{name}_{corner}_body.spice"
-        addition.write_text(lone_sources(name, instance))
+        addition.write_text(poly_body.render(bodies, tc, instance))
         circuits.append(CIRCUIT.format(cell=CASES / "lone" / f"{name}.spice", instance=instance, name=name, addition=addition))
         analyses.append(ANALYSIS.format(instance=instance))
     deck = folder / f"lone_{corner}.spice"
@@ -126,6 +138,7 @@ def simulate_lone(corner, folder):
         resistor_corner=CORNERS[corner],
         circuits="".join(circuits),
         analyses="".join(analyses),
+        restore="\n".join(restore),
         temperatures=" ".join(str(celsius) for celsius in TEMPERATURES),
     ))
     log = folder / f"lone_{corner}.log"
@@ -164,10 +177,93 @@ def check_lone(values, name, corner, celsius):
         raise Failure(f"kit alone gives {alone:.4e} V/rtHz, so the body noise is no longer missing")
 
 
+# Kit's formula for the lone resistor: two heads and the body, each with its own TC about 25 C
+HEAD_TC = (-4.3e-4, -1.3e-5)
+BODY_TC2 = 2.7e-6
+TC_TEMPERATURES = (-40, 25, 105)
+TC_TOLERANCE = 1e-3
+
+TC_DECK = """\
+* lone res_xhigh_po TC
+xdut a lone_res
+ia 0 a dc 1n
+.control
+foreach celsius {temperatures}
+  option temp=$celsius
+  op
+  let resistance = v(a)/1n
+  let head = @r.xdut.xbody.rend1[resistance]
+  echo "result $celsius $&resistance $&head"
+end
+.endc
+.end
+"""
+
+
+def kit_resistance(total_25, head_25, sheet, celsius):
+    delta = celsius - 25.0
+    body_tc1 = -1.47e-3 - 5e-7 * sheet
+    heads = 2 * head_25 * (1 + HEAD_TC[0] * delta + HEAD_TC[1] * delta ** 2)
+    body = (total_25 - 2 * head_25) * (1 + body_tc1 * delta + BODY_TC2 * delta ** 2)
+    return heads + body
+
+
+# Simulate the lone resistor through the benches' own restoration, or with a changed TC list
+def simulate_tc(corner, folder, variant="restored"):
+    run = folder / f"tc_{corner}_{variant}"
+    run.mkdir()
+    header = run / "header.spice"
+    header.write_text(HEADER.format(kit=KIT, combined=COMBINED, corner=corner, resistor_corner=CORNERS[corner]))
+    deck = run / "lone_tc.sp"
+    deck.write_text(TC_DECK.format(temperatures=" ".join(str(celsius) for celsius in TC_TEMPERATURES)))
+    netlist = CASES / "lone" / "lone_res.spice"
+    restoration = poly_body.prepare(deck, header, netlist, run, noise=False)
+    if restoration.problems:
+        raise Failure("; ".join(restoration.problems))
+    prologue = restoration.prologue
+    if variant == "missing":
+        prologue = ["* no TC"]
+    elif variant == "doubled":
+        tc1, tc2 = poly_body.body_tc(SHEET[corner])
+        prologue = poly_body.tc_control(restoration.bodies, (2 * tc1, 2 * tc2 + tc1 ** 2))
+    run_deck = run / "run.sp"
+    run_deck.write_text(poly_body.compose(deck, header, netlist, None, prologue=prologue))
+    output = poly_body.ngspice(run_deck, run, run / "run.log", minutes=2)
+    values = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "result":
+            values[int(float(fields[1]))] = (float(fields[2]), float(fields[3]))
+    if sorted(values) != sorted(TC_TEMPERATURES):
+        raise Failure(f"results at {sorted(values)} C, expected {list(TC_TEMPERATURES)}")
+    return values
+
+
+def tc_errors(values, corner):
+    total_25, head_25 = values[25]
+    return {celsius: values[celsius][0] / kit_resistance(total_25, head_25, SHEET[corner], celsius) - 1
+            for celsius in TC_TEMPERATURES}
+
+
+def check_tc(corner, folder):
+    errors = tc_errors(simulate_tc(corner, folder), corner)
+    if VERBOSE:
+        print("  " + ", ".join(f"{celsius} C {error:+.4%}" for celsius, error in errors.items()))
+    worst = max(errors, key=lambda celsius: abs(errors[celsius]))
+    if abs(errors[worst]) > TC_TOLERANCE:
+        raise Failure(f"resistance at {worst} C is {errors[worst]:+.3%} from the kit's formula")
+
+    # the check must see a missing TC and a TC counted twice
+    for variant in ("missing", "doubled"):
+        errors = tc_errors(simulate_tc(corner, folder, variant), corner)
+        if max(abs(error) for error in errors.values()) <= TC_TOLERANCE:
+            raise Failure(f"a {variant} TC stays within {TC_TOLERANCE:.1%} of the kit's formula")
+
+
 # Run the script on a case and read its counts
 def count(case, folder, deck="count.sp"):
     header = folder / "header.spice"
-    header.write_text(HEADER.format(kit=KIT, combined=COMBINED))
+    header.write_text(HEADER.format(kit=KIT, combined=COMBINED, corner="tt", resistor_corner=CORNERS["tt"]))
     run = folder / f"{case}_{pathlib.Path(deck).stem}"
     run.mkdir()
     result = run_script("--deck", str(CASES / deck), "--header", str(header),
@@ -184,9 +280,9 @@ def check_count(case, folder):
     result, figures, run = count(case, folder)
     if result.returncode != 0:
         raise Failure(f"script failed: {result.stderr.strip()}")
-    if figures != {"body_sources": BODIES, "xhigh_bodies": BODIES}:
-        raise Failure(f"printed {figures}, expected {BODIES} sources for {BODIES} bodies")
-    if case == "extracted" and NARROW_BODY not in (run / body_noise.SOURCES_FILE).read_text().splitlines():
+    if figures != {"tc_bodies": BODIES, "body_sources": BODIES, "xhigh_bodies": BODIES}:
+        raise Failure(f"printed {figures}, expected the TC and {BODIES} sources for {BODIES} bodies")
+    if case == "extracted" and NARROW_BODY not in (run / poly_body.SOURCES_FILE).read_text().splitlines():
         raise Failure("the 0.35 um body is not written from the kit's equation at its extracted width")
 
 
@@ -194,7 +290,7 @@ def check_unplaceable(folder):
     result, figures, _ = count("unplaceable", folder)
     if result.returncode == 0:
         raise Failure("script passed with a body it could not place")
-    if figures != {"body_sources": BODIES - 1, "xhigh_bodies": BODIES}:
+    if figures != {"tc_bodies": BODIES, "body_sources": BODIES - 1, "xhigh_bodies": BODIES}:
         raise Failure(f"printed {figures}, expected {BODIES - 1} sources for {BODIES} bodies")
     if "m=2" not in result.stderr:
         raise Failure(f"message '{result.stderr.strip()}' does not name m=2")
@@ -207,10 +303,10 @@ def check_duplicate(folder):
 
 
 def check_missing_node():
-    bodies = [body_noise.Body("xdut.xr1", 1.41, 20), body_noise.Body("xdut.xr2", 1.41, 20)]
+    bodies = [poly_body.Body("xdut.xr1", 1.41, 20), poly_body.Body("xdut.xr2", 1.41, 20)]
     listed = {"xdut.xr1", "xdut.x7.x0"}
     nodes = {"xdut.xr1.t1", "xdut.xr1.t2", "xdut.x7.x0.t1", "xdut.x7.x0.t2"}
-    placed, found, problems = body_noise.compare(bodies, listed, nodes)
+    placed, found, problems = poly_body.compare(bodies, listed, nodes)
     if (placed, found) != (2, 2):
         raise Failure(f"counted {placed} sources for {found} bodies")
     for expected in ("node xdut.xr2.t1 does not exist", "body xdut.x7.x0 in the simulated circuit was not found"):
@@ -219,15 +315,15 @@ def check_missing_node():
 
 
 def check_expressions():
-    scope = {"l": 44.54, "w": body_noise.Unplaced("parameter wres is not known here")}
+    scope = {"l": 44.54, "w": poly_body.Unplaced("parameter wres is not known here")}
     cases = {"{2*l}": 89.08, "'l/2'": 22.27, "1.5u": 1.5e-6, "2meg": 2e6, "max(l, 50)": 50.0}
     for text, expected in cases.items():
-        value = body_noise.evaluate(text, scope)
+        value = poly_body.evaluate(text, scope)
         if not math.isclose(value, expected, rel_tol=1e-12):
             raise Failure(f"{text} gave {value}, expected {expected}")
     try:
-        body_noise.evaluate("w+1", scope)
-    except body_noise.Unplaced:
+        poly_body.evaluate("w+1", scope)
+    except poly_body.Unplaced:
         return
     raise Failure("an unknown parameter was accepted")
 
@@ -245,7 +341,7 @@ def main():
             print(f"pass {name}", flush=True)
             results.append(True)
 
-    with tempfile.TemporaryDirectory(prefix="body_noise_") as scratch:
+    with tempfile.TemporaryDirectory(prefix="poly_body_") as scratch:
         folder = pathlib.Path(scratch)
         for corner in CORNERS:
             try:
@@ -255,6 +351,8 @@ def main():
             for name in LONE:
                 for celsius in TEMPERATURES:
                     case(f"{name} {corner} {celsius}C", check_lone, values, name, corner, celsius)
+        for corner in CORNERS:
+            case(f"lone resistor TC {corner}", check_tc, corner, folder)
         case("schematic bodies counted", check_count, "schematic", folder)
         case("extracted bodies counted", check_count, "extracted", folder)
         case("body in parallel fails", check_unplaceable, folder)

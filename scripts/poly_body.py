@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Body noise of res_xhigh_po resistors
+# What ngspice drops from the res_xhigh_po body
 
 import argparse
 import ast
@@ -16,9 +16,19 @@ BODY_NODES = ("t1", "t2")
 DEFAULT_TOP = "xdut"
 SOURCES_FILE = "body_noise.spice"
 SPECTRUM_FILE = "body_noise.data"
+TC_FILE = "body_tc.control"
 SURVEY_DECK = "body_survey.sp"
 SURVEY_LOG = "body_survey.log"
 NGSPICE_MINUTES = 5
+
+# The kit's resbody model: tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, about 25 C
+KIT_TC1 = -1.47e-3
+KIT_TC1_PER_RS = -5e-7
+KIT_TC2 = 2.7e-6
+KIT_TNOM = 25.0
+NGSPICE_TNOM = 27.0
+RS_RANGE = (1000.0, 3000.0)
+TC_MODEL = "poly_body_tc"
 
 NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
@@ -37,10 +47,11 @@ HEADER = """\
 * body value and is placed between the body's inner node t1 and a node that its
 * ebody_ source holds at v(t1). No signal current flows in it, and its noise
 * current 4kT/R flows between t1 and t2 where the body's own would. The value is
-* the kit's zero-bias body equation at the run's corner, without mismatch.
+* the kit's zero-bias body equation at the run's corner, without mismatch, and
+* the kit's body TC, which the run also puts back on every body, so that 4kT/R
+* follows the body at every temperature.
 * The heads are left out because the kit's head resistors have their own noise.
-* ngspice drops the tc1 and tc2 of model resbody when it turns the body into a
-* B source, so the rbody_ resistors are given no temperature coefficient either.
+.model {model} r tc1={tc1} tc2={tc2} tnom={tnom}
 """
 
 
@@ -411,8 +422,9 @@ def body_expression(width, length):
 
 
 # Write one rbody_ and ebody_ pair per placed body
-def render(bodies, top=DEFAULT_TOP):
-    lines = [HEADER.format(top=top)]
+def render(bodies, tc, top=DEFAULT_TOP):
+    tc1, tc2 = tc
+    lines = [HEADER.format(top=top, model=TC_MODEL, tc1=number(tc1), tc2=number(tc2), tnom=number(KIT_TNOM))]
     labels = set()
     for body in bodies:
         if body.problem:
@@ -421,9 +433,75 @@ def render(bodies, top=DEFAULT_TOP):
             raise NetlistError(f"element names for {body.path} collide with another body")
         labels.add(body.label)
         first, second = (f"{body.path}.{node}" for node in BODY_NODES)
-        lines.append(f"rbody_{body.label} nbody_{body.label} {first} {body_expression(body.width, body.length)}")
+        lines.append(f"rbody_{body.label} nbody_{body.label} {first} {TC_MODEL} r={body_expression(body.width, body.length)}")
         lines.append(f"ebody_{body.label} nbody_{body.label} {second} {first} {second} 1")
     return "\n".join(lines) + "\n"
+
+
+# Read the res_xhigh_po sheet resistance from the kit file that the header includes
+def sheet_resistance(header):
+    header = pathlib.Path(header)
+    try:
+        text = header.read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read {relative(header)}: {error.strerror}") from None
+    names = re.findall(r"^\s*\.include\s+(\S*parameters_res_\w+\.spice)", text, re.IGNORECASE | re.MULTILINE)
+    if len(names) != 1:
+        raise NetlistError(f"{relative(header)} includes {len(names)} parameters_res_*.spice files, expected one")
+    path = pathlib.Path(names[0].strip("\"'"))
+    if not path.is_absolute():
+        path = header.parent / path
+    if not path.is_file():
+        raise NetlistError(f"the header names {path}, which does not exist")
+    factor = re.search(r"^\s*\.param\s+corner_factor\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if not factor:
+        raise NetlistError(f"{relative(header)} sets no corner_factor")
+    switch = re.search(r"^\s*\.param\s+mc_pr_switch\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if not switch or evaluate(switch.group(1), {}) != 0:
+        raise NetlistError(f"{relative(header)} does not set MC_PR_SWITCH to 0, so the corner's sheet resistance is not known")
+    line = re.search(r"^\s*\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}",
+                     path.read_text(), re.IGNORECASE | re.MULTILINE)
+    if not line:
+        raise NetlistError(f"{path} has no readable sw_sky130_fd_pr__res_xhigh_po_rs")
+    value = evaluate(line.group(1), {}) + evaluate(factor.group(1), {}) * evaluate(line.group(2), {})
+    if not RS_RANGE[0] <= value <= RS_RANGE[1]:
+        raise NetlistError(f"res_xhigh_po sheet resistance {value} Ohm/sq is outside {RS_RANGE[0]:g} to {RS_RANGE[1]:g}")
+    return value
+
+
+# The kit's body TC at a sheet resistance
+def body_tc(rs):
+    return KIT_TC1 + KIT_TC1_PER_RS * rs, KIT_TC2
+
+
+# Read the circuit's nominal temperature, which the B source measures its TC from
+def circuit_tnom(*paths):
+    tnom = NGSPICE_TNOM
+    for path in paths:
+        for _, text in logical_lines(path):
+            if text.split()[0].lower() in (".option", ".options", "option", "options"):
+                found = re.search(r"\btnom\s*=\s*(\S+)", text, re.IGNORECASE)
+                if found:
+                    tnom = evaluate(found.group(1), {})
+    return tnom
+
+
+# Write one alter of tc1, tc2 and dtemp per body
+# ngspice measures a B source's TC from the circuit's TNOM, so dtemp moves it to the kit's 25 C.
+def tc_control(bodies, tc, tnom=NGSPICE_TNOM):
+    tc1, tc2 = tc
+    lines = [f"* kit body TC of sky130_fd_pr__res_xhigh_po, tc1 {number(tc1)}, tc2 {number(tc2)}, about {number(KIT_TNOM)} C"]
+    seen = set()
+    for body in bodies:
+        if body.path in seen:
+            continue
+        seen.add(body.path)
+        device = f"@b.{body.path}.brbody"
+        lines.append(f"alter {device}[tc1] = {number(tc1)}")
+        lines.append(f"alter {device}[tc2] = {number(tc2)}")
+        lines.append(f"alter {device}[dtemp] = {number(tnom - KIT_TNOM)}")
+    lines.append(f"echo \"kit body TC put back on {len(seen)} res_xhigh_po bodies\"")
+    return lines
 
 
 # Sum the spectra of the added sources
@@ -437,7 +515,7 @@ def spectrum_control(bodies, output=SPECTRUM_FILE):
 
 
 # Build a deck around the bench's own lines, with the body-noise sources when they are given
-def compose(deck, header, netlist, sources, control="", keep_control=True):
+def compose(deck, header, netlist, sources, control="", keep_control=True, prologue=()):
     lines = pathlib.Path(deck).read_text().splitlines()
     if not lines:
         raise NetlistError(f"{relative(deck)} is empty")
@@ -452,8 +530,13 @@ def compose(deck, header, netlist, sources, control="", keep_control=True):
             in_control = True
         if keep_control or not in_control:
             result.append(absolute_include(line, folder))
+            if keyword == ".control" and prologue:
+                result += list(prologue)
+                prologue = ()
         if keyword == ".endc":
             in_control = False
+    if keep_control and prologue:
+        raise NetlistError(f"{relative(deck)} has no .control section to put the body TC in")
     if sources is not None:
         result.append(f".include {sources}")
     result.append(control.rstrip("\n"))
@@ -519,35 +602,86 @@ def compare(bodies, listed, listed_nodes):
     return len(placed), len(listed), problems
 
 
-def place_and_check(deck, header, netlist, folder, top=DEFAULT_TOP):
+# Compare the bodies given a TC with the listed bodies
+def compare_tc(bodies, listed):
+    problems = []
+    paths = [body.path for body in bodies]
+    for path in sorted({path for path in paths if paths.count(path) > 1}):
+        problems.append(f"body {path} has two entries in the TC list")
+    for path in sorted(set(paths) - listed):
+        problems.append(f"body {path} of the TC list is not in the simulated circuit")
+    for path in sorted(listed - set(paths)):
+        problems.append(f"body {path} in the simulated circuit has no TC entry")
+    return len(set(paths)), len(listed), problems
+
+
+class Restoration:
+    def __init__(self, bodies, sources, prologue, problems):
+        self.bodies = bodies
+        self.sources = sources
+        self.prologue = prologue
+        self.problems = problems
+
+
+# Write what ngspice drops from every body of the simulated netlist, and check it against ngspice's circuit
+def prepare(deck, header, netlist, folder, noise=False, top=DEFAULT_TOP):
     library = Library()
     library.read(header, strict=False)
     library.read(netlist)
     library.read(deck, top=True)
     bodies = find_bodies(library, top)
+    tc = body_tc(sheet_resistance(header))
 
-    # Write the sources and list the circuit as ngspice builds it
-    sources = folder / SOURCES_FILE
-    sources.write_text(render(bodies, top))
+    # Write the TC alters and, for a noise run, the noise sources
+    prologue = tc_control(bodies, tc, circuit_tnom(header, deck))
+    (folder / TC_FILE).write_text("\n".join(prologue) + "\n")
+    sources = None
+    if noise:
+        sources = folder / SOURCES_FILE
+        sources.write_text(render(bodies, tc, top))
+
+    # List the circuit as ngspice builds it
     listing = ".control\nlisting e\nquit 0\n.endc\n"
     listed, listed_nodes = survey(compose(deck, header, netlist, sources, listing, keep_control=False), folder)
-    placed, found, problems = compare(bodies, listed, listed_nodes)
-    print(f"body_sources = {placed}", flush=True)
+    restored, found, problems = compare_tc(bodies, listed)
+    print(f"tc_bodies = {restored}", flush=True)
     print(f"xhigh_bodies = {found}", flush=True)
-    if placed != found and not problems:
-        problems.append(f"{placed} sources placed for {found} bodies")
+    if noise:
+        placed, _, noise_problems = compare(bodies, listed, listed_nodes)
+        print(f"body_sources = {placed}", flush=True)
+        problems += [problem for problem in noise_problems if problem not in problems]
+        if placed != found and not noise_problems:
+            problems.append(f"{placed} noise sources placed for {found} bodies")
+    if restored != found and not problems:
+        problems.append(f"TC put back on {restored} bodies of {found}")
     if not found:
         problems.append(f"no {KIT_BODY} body in the simulated circuit")
-    return bodies, sources, problems
+    return Restoration(bodies, sources, prologue, problems)
+
+
+# Run a bench deck with every body restored
+def run(deck, header, netlist, folder, name, noise=False, control="", minutes=NGSPICE_MINUTES):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    restoration = prepare(deck, header, netlist, folder, noise=noise)
+    if restoration.problems:
+        raise NetlistError("; ".join(restoration.problems))
+    if noise:
+        control = spectrum_control(restoration.bodies) + control
+    run_deck = folder / f"{name}.sp"
+    run_deck.write_text(compose(deck, header, netlist, restoration.sources, control, prologue=restoration.prologue))
+    ngspice(run_deck, folder, folder / f"{name}.log", minutes=minutes)
+    return restoration
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Place the body noise of every res_xhigh_po in a deck and check it against ngspice's circuit.")
+    parser = argparse.ArgumentParser(description="Write the TC and body noise of every res_xhigh_po in a deck and check them against ngspice's circuit.")
     parser.add_argument("--deck", required=True, help="testbench deck that holds the top instance")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models and corner (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="simulated cells (default $SIGNOFF_NETLIST)")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--top", default=DEFAULT_TOP, help="top instance in the deck")
+    parser.add_argument("--no-noise", action="store_true", help="write the TC alone, without the noise sources")
     arguments = parser.parse_args()
 
     try:
@@ -556,11 +690,11 @@ def main():
                 raise NetlistError(f"no --{name} given and its SIGNOFF_ variable is not set")
         folder = pathlib.Path(arguments.dir).resolve()
         header, netlist, deck = (pathlib.Path(path).resolve() for path in (arguments.header, arguments.netlist, arguments.deck))
-        _, _, problems = place_and_check(deck, header, netlist, folder, arguments.top)
+        problems = prepare(deck, header, netlist, folder, noise=not arguments.no_noise, top=arguments.top).problems
     except NetlistError as error:
         problems = [str(error)]
     for problem in problems:
-        print(f"body_noise: error: {problem}", file=sys.stderr)
+        print(f"poly_body: error: {problem}", file=sys.stderr)
     return 1 if problems else 0
 
 
