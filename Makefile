@@ -40,11 +40,10 @@ plots: $(PLOT_VENV)/bin/python
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv $(if $(RUN_NAME),--run "$(RUN_NAME)")
 
-# whole circuit at the typical corner, one bench at a time
+# whole circuit at the typical corner, the benches side by side on the machine's cores
+JOBS ?= $(shell nproc)
 tt: build
-	@for bench in $(BENCHES); do \
-		$(SIGNOFF) sim signoff/iq_vref.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/iq_vref.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # every bench at the crossings that the locked corners leave out, outside CI
 CROSSING_BENCHES := vref iq psrr filter loop ladder startup noise
@@ -105,6 +104,7 @@ clean:
 	rm -rf build
 
 # core-only noise of the two PNP units, at tt and 27 C, with the kit's own library
+# Only the PNPs' flicker is compared here, so the resistors carry neither body noise nor the body TC.
 pnp-noise:
 	mkdir -p build/pnp_noise
 	printf '* PNP unit noise comparison\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include ../../benches/pnp_noise.sp\n.end\n' > build/pnp_noise/run.sp

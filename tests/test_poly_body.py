@@ -260,6 +260,60 @@ def check_tc(corner, folder):
             raise Failure(f"a {variant} TC stays within {TC_TOLERANCE:.1%} of the kit's formula")
 
 
+# res_high_po is a plain resistor with a model in the kit, so ngspice keeps its body TC about 30 C
+HIGH_PO_TC = (0.514e-3, 0.122e-5, 30.0)
+
+HIGH_PO_DECK = """\
+* lone res_high_po TC
+xr a 0 0 sky130_fd_pr__res_high_po w=1 l=200
+ia 0 a dc 1n
+.control
+foreach celsius {temperatures}
+  option temp=$celsius
+  op
+  let resistance = v(a)/1n
+  let head = @r.xr.rhead[resistance]
+  echo "result $celsius $&resistance $&head"
+end
+.endc
+.end
+"""
+
+
+def check_high_po_tc(folder):
+    run = folder / "high_po"
+    run.mkdir()
+    header = run / "header.spice"
+    header.write_text(HEADER.format(kit=KIT, combined=COMBINED, corner="tt", resistor_corner=CORNERS["tt"]))
+    deck = run / "run.sp"
+    deck.write_text(f"* lone res_high_po\n.include {header}\n" +
+                    HIGH_PO_DECK.format(temperatures=" ".join(str(celsius) for celsius in TC_TEMPERATURES)).split("\n", 1)[1])
+    output = poly_body.ngspice(deck, run, run / "run.log", minutes=2)
+    values = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "result":
+            values[int(float(fields[1]))] = (float(fields[2]), float(fields[3]))
+    if sorted(values) != sorted(TC_TEMPERATURES):
+        raise Failure(f"results at {sorted(values)} C, expected {list(TC_TEMPERATURES)}")
+    tc1, tc2, tnom = HIGH_PO_TC
+
+    def factor(celsius):
+        return 1 + tc1 * (celsius - tnom) + tc2 * (celsius - tnom) ** 2
+
+    total_25, head = values[25]
+    body_nominal = (total_25 - head) / factor(25)
+    for celsius in TC_TEMPERATURES:
+        expected = head + body_nominal * factor(celsius)
+        error = values[celsius][0] / expected - 1
+        if VERBOSE:
+            print(f"  res_high_po {celsius} C: {values[celsius][0]:.1f} Ohm, kit {expected:.1f} ({error:+.4%})")
+        if abs(error) > TC_TOLERANCE:
+            raise Failure(f"res_high_po at {celsius} C is {error:+.3%} from the kit's formula")
+    if abs(values[105][0] / values[-40][0] - 1) < 0.05:
+        raise Failure("res_high_po moved by under 5% from -40 to 105 C, so its TC is lost")
+
+
 # Run the script on a case and read its counts
 def count(case, folder, deck="count.sp"):
     header = folder / "header.spice"
@@ -353,6 +407,7 @@ def main():
                     case(f"{name} {corner} {celsius}C", check_lone, values, name, corner, celsius)
         for corner in CORNERS:
             case(f"lone resistor TC {corner}", check_tc, corner, folder)
+        case("res_high_po keeps its TC", check_high_po_tc, folder)
         case("schematic bodies counted", check_count, "schematic", folder)
         case("extracted bodies counted", check_count, "extracted", folder)
         case("body in parallel fails", check_unplaceable, folder)
