@@ -109,7 +109,7 @@ Six ports were added to the architecture's list. SU on `iq_core` is the start-up
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` that `signoff` runs with the kit's models at each corner. Each one drives VDD from the source through 10 Ohm and 1 nH and drives the TRIM pins through 1 kOhm. VREF is loaded as a regulator loads it, by the gate of an nfet with w = 10 um and l = 1 um and by 1 pF of wiring, with no DC current. Each bench takes its state from a 10 us supply ramp that starts with every node at zero, and `measure/iqmeasure.py` voids the run unless the supply current is above 21 uA and Vref within 30 mV of 0.600 V.
+Every bench is a plain ngspice deck under `benches/`. `signoff` runs each one at each corner through `benches/bench.py`, which adds the corner's models and the simulated cells, puts back what ngspice drops from the kit's resistor body (below), runs ngspice and then `measure/iqmeasure.py`. Each deck drives VDD from the source through 10 Ohm and 1 nH and drives the TRIM pins through 1 kOhm. VREF is loaded as a regulator loads it, by the gate of an nfet with w = 10 um and l = 1 um and by 1 pF of wiring, with no DC current. Each bench takes its state from a 10 us supply ramp that starts with every node at zero, and `measure/iqmeasure.py` voids the run unless the supply current is above 21 uA and Vref within 30 mV of 0.600 V.
 
 | Bench | Method |
 |---|---|
@@ -118,14 +118,14 @@ Every bench is a plain ngspice deck under `benches/` that `signoff` runs with th
 | `tc` | one 1.2 ms ramp transient at 27 C reading VREF and the trim tap, then one 0.9 ms transient at each of -40, -10, 10, 55, 85 and 105 C reading the tap |
 | `line` | one transient, settled for 1 ms at 1.62 V, then a 2 ms supply ramp to 1.98 V |
 | `psrr` | AC at the supply source from the guarded operating point |
-| `noise` | a command bench (`benches/noise.py`) that places the body noise of every `res_xhigh_po` in the simulated netlist, then runs `.noise` without KLU |
+| `noise` | `benches/noise.py`, which also places the body noise of every `res_xhigh_po` in the simulated netlist, then runs `.noise` without KLU |
 | `loop` | `iq_loop` with the amplifier output apart from VG, the loop opened there for AC, return ratio |
 | `filter` | VREF over the trim tap in the supply's AC run of the whole circuit |
 | `ladder` | one transient through all 16 codes, 500 us each |
 | `model` | a command bench (`benches/model.py`): block runs of `iq_core`, `iq_mirror`, `iq_erramp`, `iq_trim` and `iq_filter` (`benches/blocks.py`), the model from their parameters, and the `tc` deck on the whole circuit, compared at mid code and 1.8 V from -40 to 105 C |
 | `trimmed` | a command bench (`benches/trimmed.py`): the block runs of one mismatch sample at 27 C and 1.8 V, and the model's pick of the 16 codes |
 
-The kit's `res_xhigh_po` body has no thermal noise in ngspice, so `scripts/body_noise.py` reads the netlist that signoff simulates, extracted leaves included, and adds a source of 4kT/R across each body. The noise bench fails unless every body that ngspice built carries exactly one source. ngspice also drops that resistor's temperature coefficient, which the design notes take into account for the start-up time.
+ngspice turns the kit's `res_xhigh_po` body into a behavioural source and drops two things on the way: the body's temperature coefficient (tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 about 25 C, with rs the corner's sheet resistance) and its thermal noise. `scripts/poly_body.py` is the one place that puts them back. It reads the netlist that signoff simulates, extracted leaves included, and writes an `alter` of tc1, tc2 and dtemp for each body's source at the start of the deck's control section. For the noise bench it also adds a 4kT/R source across each body, with the same TC. Before each run it lists the circuit as ngspice builds it, prints `tc_bodies` against `xhigh_bodies`, and fails when a body is missed, named twice or not in the circuit. `tests/test_poly_body.py` checks a lone resistor against the kit's formula at -40, 25 and 105 C at the typical and high resistor corners, and shows that a missing or doubled TC fails that check. The heads and the amplifier's `res_high_po` are plain resistors in the kit and keep their TC in ngspice. Only `make pnp-noise`, which compares the PNP units' flicker at 27 C, runs without either.
 
 The temperature and line benches use transients, because a DC sweep here can jump into the false states that the kit's `res_xhigh_po` model admits once gmin stepping starts (see `doc/design_notes.md`).
 

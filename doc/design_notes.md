@@ -204,3 +204,9 @@ The two populations are compared instead, at tt, 27 C and 1.8 V, mid code, from 
 | Whole circuit without mismatch (`tc` bench) | 1 | 601.63 mV | | |
 
 The sigmas agree within 1%. The means differ by 1.36 mV, which is one standard error of a 20-sample mean (6.1 mV / sqrt(20) = 1.4 mV), and the model's mean lies within 0.06 mV of the circuit without mismatch. The error after trim was at most 3.23 mV on the model's 60 samples (`trimmed`) and at most 2.33 mV on the transistors' five (`ladder_trimmed`), both under half a trim step (1.08% of 0.600 V over two, 3.24 mV).
+
+## The body TC put back in every bench
+
+ngspice builds the kit's `res_xhigh_po` body as a B source (`b.<path>.brbody`, with `reciproctc=1`) and leaves the tc1 and tc2 of the kit's `resbody` model behind. The source takes tc1, tc2 and dtemp as instance parameters, so `scripts/poly_body.py` writes an `alter` of each for every body, with dtemp = 2 K because ngspice measures the TC from its TNOM of 27 C while the kit's is 25 C. With the TC back on all 128 bodies, `signoff sim signoff/iq_vref.toml tc --corner tt --samples 0` at commit 1bcc211 (schematic leaves) reads 49.02 ppm/C, the figure measured before the benches carried the TC. At 27 C the TC moves Vref by only 0.08 mV (0.60170 V against 0.60163 V from the `vref` bench), because the kit's TC is referred to 25 C.
+
+The amplifier's degeneration resistors are `res_high_po`, which the kit builds from plain resistors with a model (`rbody_model`, tc1 = 0.514e-3 and tc2 = 1.22e-6 about 30 C, and a head with no TC). ngspice keeps that TC: a lone w = 1, l = 200 `res_high_po` at tt reads 63490, 65280 and 68403 Ohm at -40, 25 and 105 C, within 0.0001% of the kit's formula. `tests/test_poly_body.py` runs that check in CI beside the one for `res_xhigh_po`. The heads of `res_xhigh_po` (`reshead`, tc1 = -4.3e-4, tc2 = -1.3e-5) are plain resistors too and keep theirs.
