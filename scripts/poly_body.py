@@ -336,15 +336,18 @@ def body_width(width):
     return width - 0.056 - 0.0672 * max(0.69 - width, 0)
 
 
-# Walk the hierarchy below the top instance
-def find_bodies(library, top=DEFAULT_TOP):
-    top = top.lower()
+def check_kit(library):
     kit = library.definitions(KIT_BODY)
     if not kit:
         raise NetlistError(f"the kit's {KIT_BODY} is not defined in any file read")
     if not any(nodes == list(BODY_NODES) for _, nodes in kit[0].elements):
         raise NetlistError(f"{kit[0].where}: {KIT_BODY} has no element between {' and '.join(BODY_NODES)}")
 
+
+# Walk the hierarchy below the top instance
+def find_bodies(library, top=DEFAULT_TOP):
+    top = top.lower()
+    check_kit(library)
     matches = [instance for instance in library.top if instance.name == top]
     if len(matches) != 1:
         raise NetlistError(f"the deck holds {len(matches)} top instances named {top}, expected one")
@@ -352,6 +355,17 @@ def find_bodies(library, top=DEFAULT_TOP):
     holding = {}
     bodies = []
     walk(library, matches[0], top, {}, None, holding, bodies)
+    return bodies
+
+
+# Walk every top instance that holds a body, for a fixture with several blocks
+def find_all_bodies(library):
+    check_kit(library)
+    holding = {}
+    bodies = []
+    for instance in library.top:
+        if holds_body(library, instance.cell, holding):
+            walk(library, instance, instance.name, {}, None, holding, bodies)
     return bodies
 
 
@@ -569,10 +583,10 @@ def ngspice(deck, folder, log, minutes=NGSPICE_MINUTES):
 
 
 # List the bodies in ngspice's expanded circuit
-def survey(deck_text, folder):
-    deck = folder / SURVEY_DECK
+def survey(deck_text, folder, deck_name=SURVEY_DECK, log_name=SURVEY_LOG):
+    deck = folder / deck_name
     deck.write_text(deck_text)
-    text = ngspice(deck, folder, folder / SURVEY_LOG)
+    text = ngspice(deck, folder, folder / log_name)
     bodies = set()
     nodes = set()
     for line in text.splitlines():
