@@ -11,15 +11,19 @@ import sys
 sys.dont_write_bytecode = True
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import poly_body  # noqa: E402
+
 ERRAMP_CELL = ROOT / "cells" / "iq_erramp.spice"
 STARTUP_DECK = ROOT / "benches" / "startup.sp"
 PARAMETER_FILE = "iq_vref_params.txt"
-FORMAT_VERSION = "1"
+FORMAT_VERSION = "2"
 
 DEFAULT_TEMPS = [-40.0, -10.0, 10.0, 27.0, 55.0, 85.0, 105.0]
 DEFAULT_VDDS = [1.62, 1.8, 1.98]
 REFERENCE_TEMP_C = 27.0
 NOISE_TEMP_C = 27.0
+FILTER_TEMP_C = 27.0
 NOISE_START_HZ = 10.0
 NOISE_STOP_HZ = 1e6
 NOISE_PER_DECADE = 4
@@ -234,14 +238,45 @@ def ngspice(folder, name, text):
     return output
 
 
-def compose(title, header, netlist, fixture, control, extra_cells=()):
+def compose(title, header, netlist, fixture, control, extra_cells=(), prologue=()):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {cell}" for cell in extra_cells]
-    lines += [fixture.strip(), "rtemp probe 0 1", f".options num_threads=1 {TOLERANCES}", ".control", "set numdgt=12",
-              "set wr_singlescale", "set wr_vecnames"]
+    lines += [fixture.strip(), "rtemp probe 0 1", f".options num_threads=1 {TOLERANCES}", ".control"]
+    lines += list(prologue)
+    lines += ["set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
     lines += control
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Run a block deck with the kit's body TC put back on every res_xhigh_po below its fixture.
+# The bodies are found in the simulated netlist and checked against ngspice's own listing, as the
+# whole-circuit benches do, so a body that is missed or named twice stops the block run.
+def run_block(folder, name, title, header, netlist, fixture, control, extra_cells=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    listing = compose(title, header, netlist, fixture, ["listing e", "quit 0"], extra_cells)
+    survey_deck = folder / f"{name}_survey.sp"
+    survey_deck.write_text(listing)
+    try:
+        library = poly_body.Library()
+        library.read(header, strict=False)
+        library.read(netlist)
+        library.read(survey_deck, top=True)
+        bodies = poly_body.find_all_bodies(library)
+        tc = poly_body.body_tc(sheet_resistance(header))
+        prologue = poly_body.tc_control(bodies, tc, poly_body.circuit_tnom(header, survey_deck))
+        listed, _ = poly_body.survey(listing, folder, survey_deck.name, f"{name}_survey.log")
+    except poly_body.NetlistError as error:
+        raise BlockError(f"block run {name}: {error}") from None
+    restored, found, problems = poly_body.compare_tc(bodies, listed)
+    if problems:
+        raise BlockError(f"block run {name}: " + "; ".join(problems))
+    if restored != found:
+        raise BlockError(f"block run {name}: TC put back on {restored} of {found} res_xhigh_po bodies")
+    if found:
+        progress(f"{name}: kit body TC put back on {restored} of {found} res_xhigh_po bodies")
+    return ngspice(folder, name, compose(title, header, netlist, fixture, control, extra_cells, prologue))
 
 
 # Collect operating points and their printed quantities
@@ -311,24 +346,11 @@ def header_facts(header):
 
 
 # Read the res_xhigh_po sheet resistance from the kit file that the header includes
-def read_res_rs(header):
-    text = pathlib.Path(header).read_text()
-    names = re.findall(r"^\s*\.include\s+(\S*parameters_res_\w+\.spice)", text, re.IGNORECASE | re.MULTILINE)
-    if len(names) != 1:
-        raise BlockError(f"{header} includes {len(names)} parameters_res_*.spice files, expected one")
-    path = pathlib.Path(names[0].strip("\"'"))
-    if not path.is_absolute():
-        path = pathlib.Path(header).parent / path
-    if not path.is_file():
-        raise BlockError(f"the header names {path}, which does not exist")
-    factor = re.search(r"^\s*\.param\s+corner_factor\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
-    if not factor:
-        raise BlockError(f"{header} sets no corner_factor")
-    line = re.search(r"^\s*\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}",
-                     path.read_text(), re.IGNORECASE | re.MULTILINE)
-    if not line:
-        raise BlockError(f"{path} has no readable sw_sky130_fd_pr__res_xhigh_po_rs")
-    value = spice_number(line.group(1)) + spice_number(factor.group(1)) * spice_number(line.group(2))
+def sheet_resistance(header):
+    try:
+        value = poly_body.sheet_resistance(header)
+    except poly_body.NetlistError as error:
+        raise BlockError(str(error)) from None
     return check_range("res_rs", value)
 
 
@@ -462,7 +484,7 @@ def coarse_core(header, netlist, folder, temps):
             steps.op(label, temperature, [("iv1", current), ("iv2", current)],
                      {"v1": "v(v1)", "v2": "v(v2)", "s1": "v(s1)", "s2": "v(s2)"})
     fixture = CORE_FIXTURE.format(sources="iv1 0 v1 dc 1u\niv2 0 v2 dc 1u")
-    output = ngspice(folder, "core_coarse", compose("iq_core coarse run", header, netlist, fixture, steps.lines))
+    output = run_block(folder, "core_coarse", "iq_core coarse run", header, netlist, fixture, steps.lines)
     values = steps.results(output, "core_coarse")
 
     # Fit each temperature roughly, with its own reference current
@@ -497,7 +519,7 @@ def fine_core(header, netlist, folder, temps, bias, iref):
                      {"v1": "v(v1)", "v2": "v(v2)", "i1": "-i(vv1)", "i2": "-i(vv2)", "s1": "v(s1)", "s2": "v(s2)",
                       "su": "v(su)"})
     fixture = CORE_FIXTURE.format(sources="vv1 v1 0 dc 0.1\nvv2 v2 0 dc 0.1")
-    output = ngspice(folder, "core", compose("iq_core block run", header, netlist, fixture, steps.lines))
+    output = run_block(folder, "core", "iq_core block run", header, netlist, fixture, steps.lines)
     values = steps.results(output, "core")
 
     cores = []
@@ -562,10 +584,8 @@ TRIM_PROBE_V = 0.6
 STRING_BODY = "sky130_fd_pr__res_xhigh_po"
 
 
-# Nodesets for every node inside the trim string, at its share of TOP as the units' L/W divide it.
-# With only OUT set, Newton found the kit's negative-resistance state in one code of one
-# mismatch sample (design notes, false state of the trim string's block run).
-def string_nodesets(netlist, top_v):
+# Read the units of the trim string and its TOP and VSS ports from the simulated netlist
+def trim_string(netlist):
     text = pathlib.Path(netlist).read_text()
     match = re.search(r"^\s*\.subckt\s+iq_trim\s+(.*?)$(.*?)^\s*\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
@@ -573,8 +593,7 @@ def string_nodesets(netlist, top_v):
     ports = match.group(1).lower().split()
     if len(ports) != 8:
         raise BlockError(f"iq_trim has {len(ports)} ports, not 8")
-    vss, top = ports[1], ports[2]
-    conductances = []
+    units = []
     for line in match.group(2).splitlines():
         fields = line.lower().split()
         if len(fields) < 5 or not fields[0].startswith("x") or fields[4] != STRING_BODY:
@@ -584,11 +603,14 @@ def string_nodesets(netlist, top_v):
             width, length = float(sizes["w"]), float(sizes["l"])
         except (KeyError, ValueError):
             raise BlockError(f"cannot read w and l of {fields[0]} in iq_trim") from None
-        conductances.append((fields[1], fields[2], width / length))
-    if not conductances:
+        units.append((fields[1], fields[2], width, length))
+    if not units:
         raise BlockError(f"iq_trim holds no {STRING_BODY}")
+    return ports[2], ports[1], units
 
-    # Solve the string's node voltages with TOP driven and VSS at zero
+
+# Solve the string's node voltages with TOP driven and VSS at zero
+def string_voltages(top, vss, conductances, top_v):
     fixed = {top: top_v, vss: 0.0}
     nodes = sorted({node for a, b, _ in conductances for node in (a, b)} - set(fixed))
     index = {node: i for i, node in enumerate(nodes)}
@@ -613,7 +635,18 @@ def string_nodesets(netlist, top_v):
             if row != column:
                 factor = matrix[row][column] / matrix[column][column]
                 matrix[row] = [x - factor * y for x, y in zip(matrix[row], matrix[column])]
-    return [f".nodeset v(xtrim.{node})={number(matrix[i][size] / matrix[i][i])}" for i, node in enumerate(nodes)]
+    voltages = {node: matrix[i][size] / matrix[i][i] for i, node in enumerate(nodes)}
+    voltages.update(fixed)
+    return voltages
+
+
+# Nodesets for every node inside the trim string, at its share of TOP as the units' L/W divide it.
+# With only OUT set, Newton found the kit's negative-resistance state in one code of one
+# mismatch sample (design notes, false state of the trim string's block run).
+def string_nodesets(netlist, top_v):
+    top, vss, units = trim_string(netlist)
+    voltages = string_voltages(top, vss, [(a, b, width / length) for a, b, width, length in units], top_v)
+    return [f".nodeset v(xtrim.{node})={number(voltages[node])}" for node in sorted(voltages) if node not in (top, vss)]
 
 
 def trim_deck(header, netlist, folder, name, temps, voltages, codes, vdd):
@@ -625,7 +658,7 @@ def trim_deck(header, netlist, folder, name, temps, voltages, codes, vdd):
             steps.op(label, temperature, [("vtop", voltages[ti])] + bits,
                      {"top": "v(top)", "out": "v(out)", "i": "-i(vtop)"})
     fixture = TRIM_FIXTURE + "\n".join(string_nodesets(netlist, sum(voltages) / len(voltages))) + "\n"
-    output = ngspice(folder, name, compose("iq_trim block run", header, netlist, fixture, steps.lines))
+    output = run_block(folder, name, "iq_trim block run", header, netlist, fixture, steps.lines)
     return steps.results(output, name)
 
 
@@ -685,7 +718,7 @@ def mirror_deck(header, netlist, folder, name, cases, vdd, noise_case=None):
                                                       ("vd3", noise_case["d3"])],
                                  "v(nout) vsup", "onoise_spectrum", "mirror_noise.data")
     fixture = MIRROR_FIXTURE.format(vdd=number(vdd), vg=number(vdd - 1.2))
-    output = ngspice(folder, name, compose("iq_mirror block run", header, netlist, fixture, control))
+    output = run_block(folder, name, "iq_mirror block run", header, netlist, fixture, control)
     return steps.results(output, name) if cases else {}
 
 
@@ -835,7 +868,7 @@ def erramp_run(header, netlist, folder, temps, bias, header_vdd, noise_bias):
                                  "amp_noise.data")
     extra = [] if cell_defined(netlist, "iq_erramp") else [ERRAMP_CELL]
     fixture = ERRAMP_FIXTURE.format(gain=number(AMP_SERVO_GAIN), swing=number(AMP_SERVO_SWING_V), vg_guess=number(bias[0]["vg"]))
-    output = ngspice(folder, "erramp", compose("iq_erramp block run", header, netlist, fixture, control, extra))
+    output = run_block(folder, "erramp", "iq_erramp block run", header, netlist, fixture, control, extra)
     values = steps.results(output, "erramp")
 
     offsets = []
@@ -880,9 +913,13 @@ def noise_table(path, vector, name):
 
 # Run iq_filter for its resistance by DC and its pole by AC, under the regulator's gate load
 
+# Ports of iq_filter in its fixture. A filter with the bypass switch takes "in out 0 0", which
+# ties BYPASS to VSS and leaves the switch open.
+FILTER_PORTS = "in out 0"
+
 FILTER_FIXTURE = """\
 vin in 0 dc {level} ac 1
-xfilter in out 0 iq_filter
+xfilter {ports} iq_filter
 iload 0 out dc 0
 xmreg 0 out 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 cload out 0 1p
@@ -900,8 +937,8 @@ def filter_run(header, netlist, folder, temperature, level):
                              f"ac dec {FILTER_AC_POINTS} 10 10meg",
                              "let mag = mag(v(out))", "let phase = cph(v(out))",
                              "wrdata filter_ac.data mag phase"]
-    fixture = FILTER_FIXTURE.format(level=number(level))
-    output = ngspice(folder, "filter", compose("iq_filter block run", header, netlist, fixture, control))
+    fixture = FILTER_FIXTURE.format(level=number(level), ports=FILTER_PORTS)
+    output = run_block(folder, "filter", "iq_filter block run", header, netlist, fixture, control)
     values = steps.results(output, "filter")
 
     resistance = (values["up_out"] - values["dn_out"]) / (2 * FILTER_CURRENT_A)
@@ -934,6 +971,73 @@ def filter_tau(frequency, magnitude, phase):
     return check_range("filter_tau_s", 1 / (2 * math.pi * corner))
 
 
+# Share of the kit's head resistance in each block's res_xhigh_po at 25 C
+
+# The model carries each measured resistance to another temperature along the kit's TC, whose
+# heads (rend1, rend2) and body differ. The units of the core and of the filter are all of one
+# width and nearly one length, so their heads and bodies are summed. The trim string mixes two
+# lengths with steps of four units in parallel, so each unit is weighted by the power it takes
+# between TOP and VSS. sw_polycd, a few nanometres, is left out of the widths.
+HEAD_GROUPS = {"core": "iq_core", "trim": "iq_trim", "filter": "iq_filter"}
+HEAD_OHM_UM = 188.2
+HEAD_WIDTH_UM = 1.41
+BODY_LENGTH_CUT_UM = 0.0592
+HEAD_SHARE_RANGE = (0.0, 0.05)
+
+
+# Both heads and the body of one unit at 25 C, from the kit's equations
+def unit_resistances(width, length, rs):
+    narrow = poly_body.body_width(width)
+    return 2 * HEAD_OHM_UM / (narrow + HEAD_WIDTH_UM), rs * (length - BODY_LENGTH_CUT_UM) / narrow
+
+
+def checked_share(share, cell):
+    if not HEAD_SHARE_RANGE[0] < share < HEAD_SHARE_RANGE[1]:
+        raise BlockError(f"the heads of {cell} come out as {share:.3%} of its resistance")
+    return share
+
+
+def head_share(bodies, rs, cell=""):
+    if not bodies:
+        raise BlockError(f"{cell} holds no res_xhigh_po in the simulated netlist")
+    heads = total = 0.0
+    for body in bodies:
+        if body.problem:
+            raise BlockError(f"cannot size the heads of {cell}: {body.problem}")
+        head, resistance = unit_resistances(body.width, body.length, rs)
+        heads += head
+        total += head + resistance
+    return checked_share(heads / total, cell)
+
+
+def string_head_share(netlist, rs):
+    top, vss, units = trim_string(netlist)
+    sized = [(a, b) + unit_resistances(width, length, rs) for a, b, width, length in units]
+    voltages = string_voltages(top, vss, [(a, b, 1 / (head + body)) for a, b, head, body in sized], 1.0)
+    powers = [((voltages[a] - voltages[b]) ** 2 / (head + body), head / (head + body)) for a, b, head, body in sized]
+    return checked_share(sum(power * share for power, share in powers) / sum(power for power, _ in powers), "iq_trim")
+
+
+def head_shares(header, netlist, rs):
+    library = poly_body.Library()
+    try:
+        library.read(header, strict=False)
+        library.read(netlist)
+        shares = {}
+        for group, cell in HEAD_GROUPS.items():
+            if group == "trim":
+                shares[group] = string_head_share(netlist, rs)
+                continue
+            definitions = library.definitions(cell)
+            if len(definitions) != 1:
+                raise BlockError(f"{netlist} defines {cell} {len(definitions)} times, expected once")
+            library.top = [poly_body.Instance(f"x{group}", definitions[0].ports, cell, {}, "head share")]
+            shares[group] = head_share(poly_body.find_all_bodies(library), rs, cell)
+    except poly_body.NetlistError as error:
+        raise BlockError(str(error)) from None
+    return shares
+
+
 # Write and read the parameter file
 
 def format_parameters(parameters):
@@ -943,8 +1047,9 @@ def format_parameters(parameters):
              f"ntemp {len(parameters['temps'])}",
              f"nvdd {len(parameters['vdds'])}",
              f"nnoise {len(parameters['noise'])}"]
-    for key in ("iref_a", "trise_s", "res_rs", "filter_r_ohm", "filter_tau_s", "noise_temp_c"):
+    for key in SCALARS:
         lines.append(f"{key} {number(parameters[key])}")
+    lines.append("head_share " + " ".join(number(parameters["head_share"][group]) for group in HEAD_GROUPS))
     for frequency, amp, mirror in parameters["noise"]:
         lines.append(f"noise {number(frequency)} {number(amp)} {number(mirror)}")
     for block in parameters["temps"]:
@@ -963,7 +1068,7 @@ def format_parameters(parameters):
 
 CORE_KEYS = ("n", "veb1_v", "dveb_v", "r1_ohm", "r2_ohm", "r2p_ohm", "tap1", "tap2")
 MIRROR_KEYS = ("vd1_ref_v", "vd3_ref_v", "k2_dvd", "k3_dvd3", "k3_dvd1")
-SCALARS = ("iref_a", "trise_s", "res_rs", "filter_r_ohm", "filter_tau_s", "noise_temp_c")
+SCALARS = ("iref_a", "trise_s", "res_rs", "filter_r_ohm", "filter_tau_s", "filter_temp_c", "noise_temp_c")
 
 
 def read_parameters(path):
@@ -1007,6 +1112,10 @@ def read_parameters(path):
     temps, vdds, noises = count("ntemp"), count("nvdd"), count("nnoise")
     for key in SCALARS:
         parameters[key] = take(key, 1)[0]
+    shares = take("head_share", len(HEAD_GROUPS))
+    if not all(HEAD_SHARE_RANGE[0] < share < HEAD_SHARE_RANGE[1] for share in shares):
+        raise BlockError(f"{path}: head shares {shares} lie outside {HEAD_SHARE_RANGE[0]:g} to {HEAD_SHARE_RANGE[1]:g}")
+    parameters["head_share"] = dict(zip(HEAD_GROUPS, shares))
     parameters["noise"] = [tuple(take("noise", 3)) for _ in range(noises)]
     parameters["temps"] = []
     for _ in range(temps):
@@ -1121,14 +1230,17 @@ def write_parameters(header, netlist, folder, temps, vdds, noise=True):
     # Run the filter at the reference temperature, driven near the mid-code tap
     progress("iq_filter run")
     level = bias[reference]["i3"] * trims[reference]["rtap_ohm"][MID_CODE]
-    filter_r, filter_tau, sheet = filter_run(header, netlist, folder, NOISE_TEMP_C, level)
-    res_rs = read_res_rs(header)
+    filter_r, filter_tau, sheet = filter_run(header, netlist, folder, FILTER_TEMP_C, level)
+    res_rs = sheet_resistance(header)
     if abs(sheet / res_rs - 1) > RES_RS_AGREEMENT:
         raise BlockError(f"ngspice evaluates the sheet resistance as {sheet:.6g} Ohm, the kit's file as {res_rs:.6g} Ohm")
+    shares = head_shares(header, netlist, res_rs)
+    progress("head shares of the resistance at 25 C: " + ", ".join(f"{group} {share:.3%}" for group, share in shares.items()))
 
     parameters = {"corner": facts["corner"], "seed": facts["seed"], "iref_a": iref, "trise_s": read_trise(),
                   "res_rs": res_rs, "filter_r_ohm": filter_r, "filter_tau_s": filter_tau,
-                  "noise_temp_c": NOISE_TEMP_C, "vdds": vdds, "temps": []}
+                  "filter_temp_c": FILTER_TEMP_C, "noise_temp_c": NOISE_TEMP_C, "head_share": shares,
+                  "vdds": vdds, "temps": []}
     parameters["noise"] = []
     if noise:
         parameters["noise"] = [(frequency, amp, mirror)

@@ -21,6 +21,7 @@ TEMPS = [-40, -10, 10, 27, 55, 85, 105]
 VDDS = [1.62, 1.8, 1.98]
 VDD = 1.8
 MID_CODE = 8
+COLD_C = -40
 TC_DECK = ROOT / "benches" / "tc.sp"
 NGSPICE_MINUTES = 20
 
@@ -61,22 +62,13 @@ def main():
         params = blocks.write_parameters(header, netlist, folder / "blocks", TEMPS, VDDS, noise=True)
         print("model: model runs", file=sys.stderr, flush=True)
         model = iq_vref_model.run(params, folder / "model")
-        silicon = iq_vref_model.run(params, folder / "model", silicon_tc=True)
+        cold = iq_vref_model.run(params, folder / "model_cold", ref_temp=COLD_C)
 
         # Compare with the transistors
         taps = circuit_tap(header, netlist, folder / "circuit")
-        rows = []
-        for temp in TEMPS:
-            rows.append((temp, model["vref"][(temp, VDD, MID_CODE)], taps[temp],
-                         silicon["vref"][(temp, VDD, MID_CODE)]))
-
-        # Box TC as simulated and with the resistors' TC
-        temps = [row[0] for row in rows]
-        tc_model, _ = iqmeasure.box_tc(temps, [row[1] for row in rows])
-        tc_silicon, _ = iqmeasure.box_tc(temps, [row[3] for row in rows])
-
-        # Filter pole and start-up at -40 C with the resistors' TC
-        cold = iq_vref_model.run(params, folder / "model_cold", silicon_tc=True, ref_temp=-40)
+        rows = [(temp, model["vref"][(temp, VDD, MID_CODE)], taps[temp]) for temp in TEMPS]
+        tc_model, _ = iqmeasure.box_tc(TEMPS, [row[1] for row in rows])
+        tc_circuit, _ = iqmeasure.box_tc(TEMPS, [row[2] for row in rows])
     except (BenchError, blocks.BlockError, poly_body.NetlistError, iq_vref_model.ModelError, iqmeasure.MeasureError,
             KeyError, OSError) as error:
         print(f"model: error: {error!r}", file=sys.stderr)
@@ -84,22 +76,19 @@ def main():
 
     # Write the comparison for the datasheet
     with open(folder / "model.data", "w") as handle:
-        handle.write("temp vref_model vref_circuit vref_model_silicon\n")
+        handle.write("temp vref_model vref_circuit\n")
         for row in rows:
             handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
-    errors = {temp: abs(vref_model - vref_circuit) * 1e3 for temp, vref_model, vref_circuit, _ in rows}
-    model_27 = model["vref"][(27, VDD, MID_CODE)]
+    errors = {temp: abs(vref_model - vref_circuit) * 1e3 for temp, vref_model, vref_circuit in rows}
     figures = [
         ("vref_err_mv", max(errors.values())),
         ("vref_err_27c_mv", errors[27]),
-        ("vref_model_27c_v", model_27),
+        ("vref_model_27c_v", model["vref"][(27, VDD, MID_CODE)]),
         ("tc_model_ppm", tc_model),
-        ("tc_silicon_ppm", tc_silicon),
-        ("tau_model_us", model["tau"][MID_CODE] * 1e6),
-        ("startup_model_us", model["startup"] * 1e6),
-        ("tau_silicon_m40c_us", cold["tau"][MID_CODE] * 1e6),
-        ("startup_silicon_m40c_us", cold["startup"] * 1e6),
+        ("tc_circuit_ppm", tc_circuit),
+        ("tau_model_m40c_us", cold["tau"][MID_CODE] * 1e6),
+        ("startup_model_m40c_us", cold["startup"] * 1e6),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

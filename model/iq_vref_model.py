@@ -16,7 +16,7 @@ REPORT_VDD_V = 1.8
 RUN_TIMEOUT_S = 300
 
 # report keys and their field counts
-FIELDS = {"corner": 1, "silicon_tc": 1, "vref": 4, "solve": 5, "tau_s": 2, "startup_s": 1,
+FIELDS = {"corner": 1, "vref": 4, "solve": 5, "tau_s": 2, "startup_s": 1,
           "gain_vos": 1, "noise": 2, "done": 0}
 
 
@@ -73,9 +73,6 @@ def parse_report(path):
         if key == "corner":
             report["corner"] = values[0]
             continue
-        if key == "silicon_tc":
-            report["silicon_tc"] = values[0] == "1"
-            continue
 
         numbers = [number(text, line_number, line) for text in values]
         if key == "vref":
@@ -103,7 +100,7 @@ def parse_report(path):
             report[name] = numbers[0]
 
     # check the grid is whole
-    for name in ("corner", "silicon_tc", "startup", "gain_vos"):
+    for name in ("corner", "startup", "gain_vos"):
         if name not in report:
             raise ModelError(f"{path} has no {name} line")
     temps = sorted({temp for temp, _ in report["solve"]})
@@ -118,18 +115,16 @@ def parse_report(path):
     return report
 
 
-def run(params_path, folder, silicon_tc=False, temps=None, ref_temp=None):
+def run(params_path, folder, temps=None, ref_temp=None):
     folder = Path(folder)
     binary = compile_model(folder)
-    stem = Path(params_path).stem + ("_silicon" if silicon_tc else "")
+    stem = Path(params_path).stem
     report_path = folder / f"{stem}.report"
     if report_path.exists():
         report_path.unlink()
 
     # run the model
     command = ["vvp", "-n", str(binary), f"+params={params_path}", f"+out={report_path}"]
-    if silicon_tc:
-        command.append("+silicon_tc")
     if temps is not None:
         command.append("+temps=" + ",".join(f"{temp:.10g}" for temp in temps))
     if ref_temp is not None:
@@ -150,7 +145,7 @@ def run(params_path, folder, silicon_tc=False, temps=None, ref_temp=None):
 
 def summary(report):
     vdd = REPORT_VDD_V if REPORT_VDD_V in report["vdds"] else report["vdds"][0]
-    lines = [f"corner {report['corner']}, silicon TC {'on' if report['silicon_tc'] else 'off'}"]
+    lines = [f"corner {report['corner']}"]
     mids = [report["vref"][(temp, vdd, MID_CODE)] for temp in report["temps"]]
     for temp in report["temps"]:
         lines.append(f"  vref at {temp:g} C, {vdd:g} V, code {MID_CODE}: {report['vref'][(temp, vdd, MID_CODE)]:.6f} V")
@@ -167,10 +162,9 @@ def main():
     parser = argparse.ArgumentParser(description="Run the iq_vref real-number model on a parameter file.")
     parser.add_argument("params", help="parameter file")
     parser.add_argument("folder", help="run folder for the compiled model and the report")
-    parser.add_argument("--silicon-tc", action="store_true", help="apply the res_xhigh_po temperature coefficient")
     arguments = parser.parse_args()
     try:
-        report = run(arguments.params, arguments.folder, silicon_tc=arguments.silicon_tc)
+        report = run(arguments.params, arguments.folder)
     except ModelError as exc:
         print(f"iq_vref_model: {exc}", file=sys.stderr)
         return 1

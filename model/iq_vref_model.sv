@@ -15,11 +15,13 @@ module iq_vref_model;
   localparam real CHARGE = 1.602176634e-19;
   localparam real KELVIN = 273.15;
 
-  // res_xhigh_po body TC, which ngspice drops
-  localparam real RES_TC1 = -1.47e-3;
-  localparam real RES_TC1_PER_RS = -5e-7;
-  localparam real RES_TC2 = 2.7e-6;
-  localparam real RES_TC_REF_C = 25.0;
+  // kit's res_xhigh_po TC about 25 C, body by its sheet resistance, heads alone
+  localparam real BODY_TC1 = -1.47e-3;
+  localparam real BODY_TC1_PER_RS = -5e-7;
+  localparam real BODY_TC2 = 2.7e-6;
+  localparam real HEAD_TC1 = -4.3e-4;
+  localparam real HEAD_TC2 = -1.3e-5;
+  localparam real KIT_TNOM_C = 25.0;
 
   // solver bounds
   localparam real V1_TOP = 0.95;
@@ -48,7 +50,12 @@ module iq_vref_model;
   real res_rs;
   real filter_r_ohm;
   real filter_tau_s;
+  real filter_temp_c;
+  real filter_c_f;
   real noise_temp_c;
+  real core_heads;
+  real trim_heads;
+  real filter_heads;
   real noise_f_hz [0:MAX_NOISE-1];
   real amp_en [0:MAX_NOISE-1];
   real mirror_in3 [0:MAX_NOISE-1];
@@ -75,8 +82,7 @@ module iq_vref_model;
   real rtop_ohm [0:MAX_TEMPS-1];
   real rtap_ohm [0:MAX_TEMPS-1][0:CODES-1];
 
-  // options and state
-  bit silicon_tc = 0;
+  // state
   bit loaded = 0;
 
   // parameters at the present point
@@ -277,7 +283,7 @@ module iq_vref_model;
     // read format and sizes
     next_line("iq_vref_params", 1);
     text = fields[1];
-    require(text == "1", $sformatf("format version '%s', expected 1", text));
+    require(text == "2", $sformatf("format version '%s', expected 2", text));
     next_line("corner", 1);
     corner = fields[1];
     require(is_name_text(corner), $sformatf("corner name '%s' is garbled", corner));
@@ -310,9 +316,19 @@ module iq_vref_model;
     next_line("filter_tau_s", 1);
     filter_tau_s = number(1);
     require(filter_tau_s > 0 && filter_tau_s < 1e-2, "filter_tau_s is outside 0..10 ms");
+    filter_c_f = filter_tau_s / filter_r_ohm;
+    next_line("filter_temp_c", 1);
+    filter_temp_c = number(1);
+    require(filter_temp_c >= -60 && filter_temp_c <= 175, "filter_temp_c is outside -60..175 C");
     next_line("noise_temp_c", 1);
     noise_temp_c = number(1);
     require(noise_temp_c >= -60 && noise_temp_c <= 175, "noise_temp_c is outside -60..175 C");
+    next_line("head_share", 3);
+    core_heads = number(1);
+    trim_heads = number(2);
+    filter_heads = number(3);
+    require(core_heads >= 0 && core_heads < 0.05 && trim_heads >= 0 && trim_heads < 0.05
+            && filter_heads >= 0 && filter_heads < 0.05, "head_share is outside 0..0.05");
 
     // read the noise table
     for (int row = 0; row < nnoise; row++) begin
@@ -409,11 +425,29 @@ module iq_vref_model;
     return low + weight * (high - low);
   endfunction
 
-  function automatic real resistor_scale(input real temp);
+  // Resistance
+
+  // R(temp) / R(25 C) of a res_xhigh_po path whose heads hold head_share of it at 25 C
+  function automatic real kit_tc(input real temp, input real head_share);
     real delta;
-    if (!silicon_tc) return 1.0;
-    delta = temp - RES_TC_REF_C;
-    return 1.0 + (RES_TC1 + RES_TC1_PER_RS * res_rs) * delta + RES_TC2 * delta * delta;
+    real head;
+    real body;
+    delta = temp - KIT_TNOM_C;
+    head = 1.0 + HEAD_TC1 * delta + HEAD_TC2 * delta * delta;
+    body = 1.0 + (BODY_TC1 + BODY_TC1_PER_RS * res_rs) * delta + BODY_TC2 * delta * delta;
+    return head_share * head + (1.0 - head_share) * body;
+  endfunction
+
+  // a resistance measured at from_c, carried to to_c
+  function automatic real carried(input real ohms, input real from_c, input real to_c, input real head_share);
+    return ohms * kit_tc(to_c, head_share) / kit_tc(from_c, head_share);
+  endfunction
+
+  // a resistance between two grid temperatures, each neighbour carried to at_temp_c and then blended
+  function automatic real between(input real low_ohms, input real high_ohms, input int low, input int high,
+                                  input real weight, input real head_share);
+    return blend(carried(low_ohms, temp_c[low], at_temp_c, head_share),
+                 carried(high_ohms, temp_c[high], at_temp_c, head_share), weight);
   endfunction
 
   function automatic real thermal_voltage(input real temp);
@@ -427,7 +461,6 @@ module iq_vref_model;
     int vhigh;
     real weight;
     real vweight;
-    real scale;
     require(loaded, "no parameter file is loaded");
 
     // find the temperature interval
@@ -454,13 +487,12 @@ module iq_vref_model;
     at_temp_c = temp;
     at_vdd_v = vdd;
     at_vt = thermal_voltage(temp);
-    scale = resistor_scale(temp);
     at_n = blend(n_ideal[low], n_ideal[high], weight);
     at_veb1 = blend(veb1_v[low], veb1_v[high], weight);
     at_dveb = blend(dveb_v[low], dveb_v[high], weight);
-    at_r1 = scale * blend(r1_ohm[low], r1_ohm[high], weight);
-    at_r2 = scale * blend(r2_ohm[low], r2_ohm[high], weight);
-    at_r2p = scale * blend(r2p_ohm[low], r2p_ohm[high], weight);
+    at_r1 = between(r1_ohm[low], r1_ohm[high], low, high, weight, core_heads);
+    at_r2 = between(r2_ohm[low], r2_ohm[high], low, high, weight, core_heads);
+    at_r2p = between(r2p_ohm[low], r2p_ohm[high], low, high, weight, core_heads);
     at_tap1 = blend(tap1[low], tap1[high], weight);
     at_tap2 = blend(tap2[low], tap2[high], weight);
     at_vos = blend(amp_vos_v[low], amp_vos_v[high], weight);
@@ -473,10 +505,10 @@ module iq_vref_model;
                       blend(k2_ref[high][vlow], k2_ref[high][vhigh], vweight), weight);
     at_k3_ref = blend(blend(k3_ref[low][vlow], k3_ref[low][vhigh], vweight),
                       blend(k3_ref[high][vlow], k3_ref[high][vhigh], vweight), weight);
-    at_rtop = scale * blend(rtop_ohm[low], rtop_ohm[high], weight);
+    at_rtop = between(rtop_ohm[low], rtop_ohm[high], low, high, weight, trim_heads);
     for (int code = 0; code < CODES; code++)
-      at_rtap[code] = scale * blend(rtap_ohm[low][code], rtap_ohm[high][code], weight);
-    at_filter_r = scale * filter_r_ohm;
+      at_rtap[code] = between(rtap_ohm[low][code], rtap_ohm[high][code], low, high, weight, trim_heads);
+    at_filter_r = carried(filter_r_ohm, filter_temp_c, temp, filter_heads);
   endtask
 
   // Core equations
@@ -605,7 +637,7 @@ module iq_vref_model;
 
   // the tap's source resistance is about rtap, because M3 is a current source
   function automatic real tau(input int code);
-    return (filter_tau_s / filter_r_ohm) * (at_filter_r + at_rtap[code]);
+    return filter_c_f * (at_filter_r + at_rtap[code]);
   endfunction
 
   function automatic real startup(input real vref);

@@ -23,7 +23,6 @@ module iq_vref_run;
     // read plusargs
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "iq_vref_run: +params=FILE is missing");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "iq_vref_run: +out=FILE is missing");
-    model.silicon_tc = $test$plusargs("silicon_tc");
     model.load(params_path);
 
     // pick the temperatures
@@ -51,7 +50,6 @@ module iq_vref_run;
     out = $fopen(out_path, "w");
     if (out == 0) $fatal(1, "iq_vref_run: cannot write %s", out_path);
     $fdisplay(out, "corner %s", model.corner);
-    $fdisplay(out, "silicon_tc %0d", model.silicon_tc);
 
     // write Vref over temperature, supply and code
     for (int index = 0; index < count; index++) begin

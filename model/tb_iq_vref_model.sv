@@ -22,6 +22,15 @@ module tb_iq_vref_model;
   localparam real TRISE_S = 10e-6;
   localparam real RES_RS = 2000;
 
+  // kit's TC, written out again so that the model's own functions are not checked against themselves
+  localparam real BODY_TC1 = -1.47e-3 - 5e-7 * RES_RS;
+  localparam real BODY_TC2 = 2.7e-6;
+  localparam real HEAD_TC1 = -4.3e-4;
+  localparam real HEAD_TC2 = -1.3e-5;
+  localparam real FILE_TEMP_C = 27.0;
+  localparam real CORE_HEADS = 0.004;
+  localparam real FILTER_HEADS = 0.04;
+
   // The model solves to 1e-10 V and the file holds 10 digits, so 1 uV leaves ample room.
   localparam real TOLERANCE_V = 1e-6;
 
@@ -46,6 +55,17 @@ module tb_iq_vref_model;
     return BOLTZMANN * (temp + KELVIN) / CHARGE;
   endfunction
 
+  // R(temp) / R(27 C) of a resistor whose heads hold the given share at 25 C
+  function automatic real kit_scale(input real temp, input real heads);
+    real now;
+    real file;
+    now = heads * (1 + HEAD_TC1 * (temp - 25) + HEAD_TC2 * (temp - 25) ** 2)
+          + (1 - heads) * (1 + BODY_TC1 * (temp - 25) + BODY_TC2 * (temp - 25) ** 2);
+    file = heads * (1 + HEAD_TC1 * (FILE_TEMP_C - 25) + HEAD_TC2 * (FILE_TEMP_C - 25) ** 2)
+           + (1 - heads) * (1 + BODY_TC1 * (FILE_TEMP_C - 25) + BODY_TC2 * (FILE_TEMP_C - 25) ** 2);
+    return now / file;
+  endfunction
+
   function automatic void add(input string text);
     lines[line_count] = text;
     line_count++;
@@ -54,13 +74,14 @@ module tb_iq_vref_model;
   function automatic void build_ideal();
     string rtap;
     real temps [0:2];
+    real scale;
     temps[0] = -40;
     temps[1] = 27;
     temps[2] = 105;
     line_count = 0;
 
     // write the header
-    add("iq_vref_params 1");
+    add("iq_vref_params 2");
     add("corner ideal");
     add("seed 0");
     add("ntemp 3");
@@ -71,23 +92,28 @@ module tb_iq_vref_model;
     add($sformatf("res_rs %.10g", RES_RS));
     add($sformatf("filter_r_ohm %.10g", FILTER_R_OHM));
     add($sformatf("filter_tau_s %.10g", FILTER_TAU_S));
+    add("filter_temp_c 27");
     add("noise_temp_c 27");
+    add($sformatf("head_share %.10g %.10g %.10g", CORE_HEADS, CORE_HEADS, FILTER_HEADS));
     add("noise 1000 5e-08 1e-14");
     add("noise 100000 2e-08 1e-14");
 
-    // write one block per temperature
+    // write one block per temperature, every resistor following the kit's TC from 27 C
     for (int block = 0; block < 3; block++) begin
+      scale = kit_scale(temps[block], CORE_HEADS);
       add($sformatf("temp %.10g", temps[block]));
       add($sformatf("core %.10g %.10g %.10g %.10g %.10g %.10g %.10g %.10g", N_IDEAL, veb1_at(temps[block]),
-                    N_IDEAL * vt_at(temps[block]) * $ln(8.0), R1_OHM, R2_OHM, R2_OHM, TAP, TAP));
+                    N_IDEAL * vt_at(temps[block]) * $ln(8.0), scale * R1_OHM, scale * R2_OHM, scale * R2_OHM,
+                    TAP, TAP));
       add("amp 0");
       add("mirror 0.75 0.6 0 0 0");
       add("vdd 1.62 1 1");
       add("vdd 1.8 1 1");
       add("vdd 1.98 1 1");
-      add($sformatf("rtop %.10g", RTOP_OHM));
+      add($sformatf("rtop %.10g", scale * RTOP_OHM));
       rtap = "rtap";
-      for (int code = 0; code < 16; code++) rtap = {rtap, $sformatf(" %.10g", RTAP_BASE_OHM + code * RTAP_STEP_OHM)};
+      for (int code = 0; code < 16; code++)
+        rtap = {rtap, $sformatf(" %.10g", scale * (RTAP_BASE_OHM + code * RTAP_STEP_OHM))};
       add(rtap);
       add("end");
     end
@@ -115,14 +141,16 @@ module tb_iq_vref_model;
   endfunction
 
   // First-order closed form with R1 carrying IE2 alone, k2 = k3 = 1 and no offset
-  task automatic check_point(input real temp, input real vdd, input real scale);
+  task automatic check_point(input real temp, input real vdd);
     real vt;
     real emitter;
     real v1;
     real vref;
     real r1;
     real r2;
+    real scale;
     vt = vt_at(temp);
+    scale = kit_scale(temp, CORE_HEADS);
     r1 = scale * R1_OHM;
     r2 = scale * R2_OHM;
     emitter = N_IDEAL * vt * $ln(8.0) / r1;
@@ -140,29 +168,33 @@ module tb_iq_vref_model;
 
   task automatic check_solve();
     real tau;
-    real delta;
+    real rtap;
 
-    // check grid points and an interpolated temperature
+    // check grid points, and temperatures between them where the resistors follow the kit's TC
     build_ideal();
     write_lines("ideal.params");
     model.load(path);
-    check_point(-40, 1.62, 1.0);
-    check_point(27, 1.8, 1.0);
-    check_point(105, 1.98, 1.0);
-    check_point(0, 1.7, 1.0);
+    check_point(-40, 1.62);
+    check_point(27, 1.8);
+    check_point(105, 1.98);
+    check_point(0, 1.7);
+    check_point(60, 1.8);
 
-    // check the filter and start-up
+    // check the filter and start-up where the file measured the filter
     model.set_point(27, 1.8);
     model.solve_core();
     tau = FILTER_TAU_S * (1 + (RTAP_BASE_OHM + 8 * RTAP_STEP_OHM) / FILTER_R_OHM);
-    check("tau at code 8", model.tau(8), tau, 1e-15);
-    check("start-up", model.startup(model.vtap(8)), TRISE_S + tau * $ln(100.0), 1e-12);
+    check("tau at code 8, 27 C", model.tau(8), tau, 1e-15);
+    check("start-up, 27 C", model.startup(model.vtap(8)), TRISE_S + tau * $ln(100.0), 1e-12);
 
-    // check the silicon TC, which scales every resistor alike
-    model.silicon_tc = 1;
-    delta = -40 - 25.0;
-    check_point(-40, 1.8, 1 + (-1.47e-3 - 5e-7 * RES_RS) * delta + 2.7e-6 * delta * delta);
-    model.silicon_tc = 0;
+    // check them at -40 C, with Rf carried from 27 C along its heads' and body's TC
+    model.set_point(-40, 1.8);
+    model.solve_core();
+    rtap = kit_scale(-40, CORE_HEADS) * (RTAP_BASE_OHM + 8 * RTAP_STEP_OHM);
+    tau = FILTER_TAU_S / FILTER_R_OHM * (kit_scale(-40, FILTER_HEADS) * FILTER_R_OHM + rtap);
+    // the file holds ten digits, so the checks are relative
+    check("tau at code 8, -40 C", model.tau(8), tau, 1e-9 * tau);
+    check("start-up, -40 C", model.startup(model.vtap(8)), TRISE_S + tau * $ln(100.0), 1e-12);
   endtask
 
   // Broken files, one per run, since the load ends the run with $fatal
@@ -170,15 +202,16 @@ module tb_iq_vref_model;
   task automatic write_broken();
     build_ideal();
     if (test_case == "truncated") line_count = line_count - 4;
-    else if (test_case == "garbled") lines[16] = "amp 0.0o1";
+    else if (test_case == "garbled") lines[18] = "amp 0.0o1";
     else if (test_case == "extra") add("end");
     else if (test_case == "misordered") begin
-      lines[16] = lines[17];
-      lines[17] = "amp 0";
+      lines[18] = lines[19];
+      lines[19] = "amp 0";
     end
-    else if (test_case == "nonphysical") lines[15] = "core 1.5 0.8 0.05 30000 240000 240000 0.75 0.75";
-    else if (test_case == "negative") lines[15] = "core 1 0.8 0.05 -30000 240000 240000 0.75 0.75";
-    else if (test_case == "tap") lines[15] = "core 1 0.8 0.05 30000 240000 240000 1.25 0.75";
+    else if (test_case == "nonphysical") lines[17] = "core 1.5 0.8 0.05 30000 240000 240000 0.75 0.75";
+    else if (test_case == "negative") lines[17] = "core 1 0.8 0.05 -30000 240000 240000 0.75 0.75";
+    else if (test_case == "tap") lines[17] = "core 1 0.8 0.05 30000 240000 240000 1.25 0.75";
+    else if (test_case == "heads") lines[13] = "head_share 0.004 0.5 0.04";
     else $fatal(1, "tb: unknown case %s", test_case);
     write_lines({test_case, ".params"});
   endtask

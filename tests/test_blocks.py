@@ -3,6 +3,7 @@
 
 import copy
 import math
+import os
 import pathlib
 import sys
 import tempfile
@@ -13,7 +14,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 
-KIT = pathlib.Path("/opt/pdk/sky130A/libs.tech/combined/continuous")
+COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+KIT = COMBINED / "continuous"
+CASES = ROOT / "tests" / "cases" / "poly_body"
 END_TO_END_FOLDER = ROOT / "build" / "test_blocks"
 VREF_WINDOW_V = (0.585, 0.615)
 
@@ -52,7 +55,8 @@ def sample_parameters(noise=True):
     cold["temp"] = -40.0
     frequencies = blocks.noise_frequencies() if noise else []
     return {"corner": "tt", "seed": 1, "iref_a": 1.9e-6, "trise_s": 1e-5, "res_rs": 2000.0,
-            "filter_r_ohm": 1.418e6, "filter_tau_s": 5.83e-5, "noise_temp_c": 27.0, "vdds": [1.62, 1.8, 1.98],
+            "filter_r_ohm": 1.418e6, "filter_tau_s": 5.83e-5, "filter_temp_c": 27.0, "noise_temp_c": 27.0,
+            "head_share": {"core": 0.0034, "trim": 0.0049, "filter": 0.00096}, "vdds": [1.62, 1.8, 1.98],
             "noise": [(frequency, 6e-8, 1.5e-12) for frequency in frequencies], "temps": [cold, block]}
 
 
@@ -69,7 +73,7 @@ def check_round_trip(folder):
     if blocks.format_parameters(dict(read, vdds=parameters["vdds"])) != text:
         raise Failure("the file read back does not write the same text")
     lines = text.splitlines()
-    if lines[:6] != ["iq_vref_params 1", "corner tt", "seed 1", "ntemp 2", "nvdd 3", "nnoise 21"]:
+    if lines[:6] != ["iq_vref_params 2", "corner tt", "seed 1", "ntemp 2", "nvdd 3", "nnoise 21"]:
         raise Failure(f"the file begins {lines[:6]}")
     quiet = blocks.format_parameters(sample_parameters(noise=False))
     if "nnoise 0" not in quiet.splitlines() or any(line.startswith("noise ") for line in quiet.splitlines()):
@@ -80,6 +84,7 @@ def check_reader_rejects(folder):
     lines = blocks.format_parameters(sample_parameters()).splitlines()
     rtap = next(index for index, line in enumerate(lines) if line.startswith("rtap "))
     core = next(index for index, line in enumerate(lines) if line.startswith("core "))
+    heads = next(index for index, line in enumerate(lines) if line.startswith("head_share "))
     cases = {
         "missing": lines[:core] + lines[core + 1:],
         "extra": lines + ["end"],
@@ -88,7 +93,9 @@ def check_reader_rejects(folder):
         "not finite": [line.replace("amp -0.000157", "amp nan") for line in lines],
         "short rtap": lines[:rtap] + [" ".join(lines[rtap].split()[:-1])] + lines[rtap + 1:],
         "double space": [line.replace("corner tt", "corner  tt") for line in lines],
-        "version": ["iq_vref_params 2"] + lines[1:],
+        "version": ["iq_vref_params 1"] + lines[1:],
+        "missing head share": lines[:heads] + lines[heads + 1:],
+        "large head share": lines[:heads] + ["head_share 0.0034 0.2 0.00096"] + lines[heads + 1:],
         "falling temperatures": swap_blocks(lines),
     }
     for name, case in cases.items():
@@ -227,9 +234,10 @@ def check_header(folder):
     folder = pathlib.Path(folder)
     fake = folder / "parameters_res_high.spice"
     fake.write_text(".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*300.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)\n")
-    text = f"* slow_cold\n.param corner_factor=1\n.include {fake}\n.option seed=7 \n.temp -40\n.param vdd=1.62\n"
+    text = (f"* slow_cold\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.include {fake}\n.option seed=7 \n"
+            ".temp -40\n.param vdd=1.62\n")
     header = written(folder, text, "header.spice")
-    near(blocks.read_res_rs(header), 2300.0)
+    near(blocks.sheet_resistance(header), 2300.0)
     facts = blocks.header_facts(header)
     if (facts["corner"], facts["seed"], facts["vdd"]) != ("slow_cold", 7, 1.62):
         raise Failure(f"header facts {facts}")
@@ -238,17 +246,19 @@ def check_header(folder):
         raise Failure(f"a sample header reads as corner {sample['corner']}")
     raises(blocks.header_facts, written(folder, text.replace("* slow_cold", "* slow cold"), "title.spice"),
            mentions="title")
-    raises(blocks.read_res_rs, written(folder, text.replace(str(fake), str(folder / "parameters_res_gone.spice")),
-                                       "gone.spice"), mentions="does not exist")
-    raises(blocks.read_res_rs, written(folder, text.replace(f".include {fake}\n", ""), "none.spice"),
+    raises(blocks.sheet_resistance, written(folder, text.replace(str(fake), str(folder / "parameters_res_gone.spice")),
+                                            "gone.spice"), mentions="does not exist")
+    raises(blocks.sheet_resistance, written(folder, text.replace(f".include {fake}\n", ""), "none.spice"),
            mentions="0 parameters_res")
+    raises(blocks.sheet_resistance, written(folder, text.replace(".param MC_PR_SWITCH=0\n", ""), "switch.spice"),
+           mentions="MC_PR_SWITCH")
     raises(blocks.header_facts, written(folder, text.replace(".option seed=7 \n", ""), "seedless.spice"),
            mentions="seed")
     if KIT.is_dir():
         for corner, expected in (("nom", 2000.0), ("high", 2300.0), ("low", 1700.0)):
-            kit_header = written(folder, f"* x\n.param corner_factor=1\n.include {KIT}/parameters_res_{corner}.spice\n",
-                                 f"kit_{corner}.spice")
-            near(blocks.read_res_rs(kit_header), expected)
+            kit_header = written(folder, f"* x\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+                                         f".include {KIT}/parameters_res_{corner}.spice\n", f"kit_{corner}.spice")
+            near(blocks.sheet_resistance(kit_header), expected)
 
 
 def check_trise(folder):
@@ -275,6 +285,82 @@ def check_string_nodesets(folder):
                      "broken.spice")
     raises(blocks.string_nodesets, broken, 1.0, mentions="without a path")
     raises(blocks.string_nodesets, written(folder, "* empty\n", "empty.spice"), 1.0, mentions="no iq_trim")
+
+
+# Heads and bodies of the kit's res_xhigh_po, against the values ngspice lists for the core's units
+def check_head_share():
+    head, body = blocks.unit_resistances(5.73, 44.54, 2000.0)
+    near(head, 2 * 26.56691134952004, relative=1e-9)
+    near(body, 15678.81565033486, relative=1e-9)
+    like = [blocks.poly_body.Body(f"xcore.xr{index}", 5.73, 44.54) for index in range(3)]
+    near(blocks.head_share(like, 2000.0, "iq_core"), head / (head + body), relative=1e-12)
+    raises(blocks.head_share, [], 2000.0, "iq_core", mentions="holds no")
+
+    # The string's steps are four units in parallel, so a sum over its units would count their heads four times
+    step_head, step_body = blocks.unit_resistances(5.73, 14.4, 2000.0)
+    bottom_head, bottom_body = blocks.unit_resistances(5.73, 38.22, 2000.0)
+    heads = 15 * step_head / 4 + 8 * bottom_head
+    total = 15 * (step_head + step_body) / 4 + 8 * (bottom_head + bottom_body)
+    near(blocks.string_head_share(ROOT / "cells" / "iq_trim.spice", 2000.0), heads / total, relative=1e-9)
+
+
+KIT_HEADER = """\
+* kit resistors
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include {kit}/parameters_fet_tt.spice
+.include {kit}/parameters_res_nom.spice
+.include {kit}/parameters_cap_nom.spice
+.include {kit}/models_global.spice
+.include {kit}/models_resistors.spice
+.include {kit}/models_capacitors.spice
+.include {combined}/rescap/sky130_fd_pr__model__res.model.spice
+"""
+DIVIDER_FIXTURE = "xdiv top out 0 leaf_divider\nvtop top 0 dc 0.5\n"
+HEAD_TC = (-4.3e-4, -1.3e-5)
+BODY_TC = (-1.47e-3 - 5e-7 * 2000.0, 2.7e-6)
+
+
+def kit_factor(tc, celsius):
+    return 1 + tc[0] * (celsius - 25) + tc[1] * (celsius - 25) ** 2
+
+
+# A block deck gets the kit's body TC at the start of its control section, and a body that the
+# walk misses stops the run
+def check_restored_block(folder):
+    folder = pathlib.Path(folder) / "restored"
+    header = written(folder.parent, KIT_HEADER.format(kit=KIT, combined=COMBINED), "kit_header.spice")
+    netlist = CASES / "schematic" / "cells.spice"
+    steps = blocks.Steps()
+    for label, celsius in (("cold", -40.0), ("warm", 105.0), ("nominal", 25.0)):
+        steps.op(label, celsius, [], {"i": "-i(vtop)"})
+    output = blocks.run_block(folder, "divider", "divider block run", header, netlist, DIVIDER_FIXTURE, steps.lines)
+    values = steps.results(output, "divider")
+
+    # The divider conducts through XRA (1.41/100) and the arm's XR1 (2/40)
+    units = [blocks.unit_resistances(1.41, 100.0, 2000.0), blocks.unit_resistances(2.0, 40.0, 2000.0)]
+    for label, celsius in (("cold", -40.0), ("warm", 105.0)):
+        expected = sum(head * kit_factor(HEAD_TC, celsius) + body * kit_factor(BODY_TC, celsius) for head, body in units)
+        expected /= sum(head + body for head, body in units)
+        near(values["nominal_i"] / values[f"{label}_i"], expected, relative=2e-4)
+
+    lines = (folder / "divider.sp").read_text().splitlines()
+    control = lines.index(".control")
+    if not lines[control + 1].startswith("* kit body TC") or not lines[control + 2].startswith("alter @b.xdiv."):
+        raise Failure(f"the control section begins {lines[control + 1:control + 3]}")
+    if sum(line.endswith("[tc1] = -0.00247") for line in lines) != 3:
+        raise Failure("the deck does not put tc1 on exactly three bodies")
+
+    walk = blocks.poly_body.find_all_bodies
+    blocks.poly_body.find_all_bodies = lambda library: walk(library)[1:]
+    try:
+        raises(blocks.run_block, folder, "short", "divider block run", header, netlist, DIVIDER_FIXTURE, steps.lines,
+               mentions="has no TC entry")
+    finally:
+        blocks.poly_body.find_all_bodies = walk
 
 
 # Run the blocks at a given header and netlist
@@ -324,6 +410,8 @@ def main(arguments):
         case("header and kit", check_header, scratch)
         case("supply ramp", check_trise, scratch)
         case("trim string nodesets", check_string_nodesets, scratch)
+        case("head shares", check_head_share)
+        case("block run with the kit's body TC", check_restored_block, scratch)
     if arguments:
         print(f"running the block runs into {END_TO_END_FOLDER}", flush=True)
         case("block runs end to end", end_to_end, *arguments)

@@ -25,12 +25,19 @@ LOAD_FAILURES = {
     "nonphysical": "n is outside 0.8..1.3",
     "negative": "core resistance is not positive",
     "tap": "tap1 is outside 0..1",
+    "heads": "head_share is outside 0..0.05",
 }
 
 # same round numbers as the testbench
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
+BODY_TC = (-1.47e-3 - 5e-7 * 2000, 2.7e-6)
+HEAD_TC = (-4.3e-4, -1.3e-5)
+CORE_HEADS = 0.004
+FILTER_HEADS = 0.04
+FILTER_TAU_S = 50e-6
+FILTER_R_OHM = 1e6
 
 REGISTERED = []
 
@@ -48,9 +55,18 @@ def run_testbench(name):
     return result.returncode, result.stdout + result.stderr
 
 
+# R(temp) / R(27 C) with the kit's TC on heads and body
+def kit_scale(temp, heads):
+    def factor(celsius):
+        return sum(share * (1 + tc1 * (celsius - 25) + tc2 * (celsius - 25) ** 2)
+                   for share, (tc1, tc2) in ((heads, HEAD_TC), (1 - heads, BODY_TC)))
+    return factor(temp) / factor(27)
+
+
+# The resistances of the testbench's file follow the kit's TC, and only R1's absolute value matters
 def ideal_vref(temp, code):
     vt = BOLTZMANN * (temp + KELVIN) / CHARGE
-    emitter = vt * math.log(8) / 30e3
+    emitter = vt * math.log(8) / (30e3 * kit_scale(temp, CORE_HEADS))
     v1 = 0.75 - 1.6e-3 * (temp - 27) + vt * math.log(emitter / 2e-6)
     return (100e3 + 1e3 * code) / 240e3 * (v1 + 240e3 / 30e3 * vt * math.log(8))
 
@@ -130,13 +146,15 @@ def wrapper_offset_gain_is_negative():
 
 
 @case
-def wrapper_silicon_tc_moves_cold_vref():
-    plain = model.run(str(IDEAL), str(FOLDER / "wrapper"))
-    silicon = model.run(str(IDEAL), str(FOLDER / "wrapper"), silicon_tc=True)
-    assert silicon["silicon_tc"] and not plain["silicon_tc"]
-    shift = silicon["vref"][(-40.0, 1.8, 8)] - plain["vref"][(-40.0, 1.8, 8)]
-    assert abs(shift) > 1e-4, f"silicon TC moved Vref at -40 C by only {shift:.3g} V"
-    assert silicon["tau"][8] > plain["tau"][8] * 0.9
+def wrapper_carries_the_filter_to_minus_40c():
+    warm = model.run(str(IDEAL), str(FOLDER / "wrapper"))
+    cold = model.run(str(IDEAL), str(FOLDER / "wrapper_cold"), ref_temp=-40.0)
+    rtap = 108e3 * kit_scale(-40.0, CORE_HEADS)
+    expected = FILTER_TAU_S / FILTER_R_OHM * (FILTER_R_OHM * kit_scale(-40.0, FILTER_HEADS) + rtap)
+    assert abs(cold["tau"][8] / expected - 1) < 1e-9, f"tau at -40 C {cold['tau'][8]:.6g} s against {expected:.6g} s"
+    assert abs(cold["startup"] - (10e-6 + expected * math.log(100))) < 1e-12, cold["startup"]
+    assert cold["tau"][8] > 1.15 * warm["tau"][8], (cold["tau"][8], warm["tau"][8])
+    print(f"wrapper: tau {warm['tau'][8] * 1e6:.2f} us at 27 C, {cold['tau'][8] * 1e6:.2f} us at -40 C", flush=True)
 
 
 @case
@@ -156,7 +174,7 @@ def wrapper_fails_outside_the_file():
 def wrapper_fails_on_a_garbled_file():
     broken = FOLDER / "wrapper_garbled.params"
     lines = IDEAL.read_text().splitlines()
-    lines[16] = "amp zero"
+    lines[18] = "amp zero"
     broken.write_text("\n".join(lines) + "\n")
     expect_model_error(lambda: model.run(str(broken), str(FOLDER / "wrapper")), "is not a number")
 
