@@ -240,23 +240,20 @@ def plot_trimmed(spec, out, caption):
 
 
 def plot_model(spec, out, caption):
-    tables = sample_tables(spec, "model", "model.data", ["temp", "vref_model", "vref_circuit", "vref_model_silicon"])
+    tables = sample_tables(spec, "model", "model.data", ["temp", "vref_model", "vref_circuit"])
     tables = [(point, table) for point, table in tables if point.sample is None]
     if not tables:
         raise MissingInput(f"model.data under {spec} comes only from mismatch samples")
     figure, (axis,) = new_figure("Vref against temperature, model and transistors, mid code")
     for point, table in tables:
-        temp, model, circuit, silicon = iqmeasure.sort_by(table["temp"], table["vref_model"], table["vref_circuit"],
-                                                          table["vref_model_silicon"])
+        temp, model, circuit = iqmeasure.sort_by(table["temp"], table["vref_model"], table["vref_circuit"])
         colour = COLOURS.get(point.corner)
         axis.plot(temp, circuit, marker="o", markersize=3, linestyle="none", color=colour)
         axis.plot(temp, model, color=colour, label=point.label)
-        axis.plot(temp, silicon, color=colour, linestyle=":")
 
     # one legend entry a corner, and one a kind of curve in grey
     kinds = [Line2D([], [], color="0.4", marker="o", markersize=3, linestyle="none", label="transistors"),
-             Line2D([], [], color="0.4", label="model"),
-             Line2D([], [], color="0.4", linestyle=":", label="model with resistor TC")]
+             Line2D([], [], color="0.4", label="model")]
     handles = axis.get_legend_handles_labels()[0] + kinds
     axis.legend(handles=handles, fontsize=7, loc="best")
     axis.set_xlabel("Temperature (C)", fontsize=9)
