@@ -122,22 +122,22 @@ The noise figures come from ngspice `.noise` with the thermal noise of every `re
 
 ngspice also drops the temperature coefficient of `res_xhigh_po`. The TC and filter time constant rows above are therefore figures as simulated, without it.
 
-## Silicon estimate
+## Resistor temperature coefficient
 
-The kit gives `res_xhigh_po` a body TC of about -2.5e-3 per K, so the body is about 18% higher at -40 C than at 27 C. The TC cancels in R3/R2 and R2/R1, but it raises the PTAT current faster than T and tilts VEB, and it lengthens the filter time constant at -40 C. The real-number model carries the kit's TC as an option and gives the estimate below.
+The kit gives the body of `res_xhigh_po` a temperature coefficient of tc1 = -1.47e-3 - 5e-7 rs per K and tc2 = 2.7e-6 per K2 about 25 C, where rs is the sheet resistance of the resistor corner, so the body is about 17% higher at -40 C and 18% lower at 105 C than at 25 C. ngspice builds each body as a behavioural source and drops that coefficient. Every bench of the whole circuit and every block run of the model puts it back. The bodies are listed from the netlist that is simulated, extracted leaves included, each body gets an `alter` of its tc1, tc2 and dtemp at the start of the control section, and the run stops unless the bodies so listed are exactly the bodies that ngspice builds. The heads of `res_xhigh_po` and the `res_high_po` resistors of the amplifier keep the coefficients that ngspice already gives them. The characteristics table and the plots come from the run at commit 9735a2c, before the coefficient was put back, and the figures below include it.
 
-The figures below come from the `model` bench of the clean-clone CI run at commit 9735a2c (`signoff run signoff/iq_vref.toml`, folder `build/signoff/iq_vref/spec/model`). At each corner the bench fits the model from block runs of that corner's netlist, with `iq_core`, `iq_mirror` and `iq_pair` extracted, and runs it twice: as ngspice simulates, and with the kit's `res_xhigh_po` TC applied to every resistor of the core, the trim string and the filter. Source: model.
+The model takes its parameters from block runs at each temperature, so they carry the coefficient where they were measured. Where the model needs a resistance at a temperature that no block run measured, it carries the measured value there along the kit's coefficients, with the heads and the body weighted by their shares of the resistance at 25 C. This applies to the filter resistor, measured at 27 C, in the filter pole, the start-up time and the noise density at other temperatures, and to the core and trim string resistances between the temperatures of the block runs.
 
-| Quantity | Corner | As simulated | With resistor TC | Limit |
-|---|---|---|---|---|
-| Temperature coefficient, box method, -40 to 105 C, mid code | tt | 35.5 ppm/C | 31.5 ppm/C | at most 60 ppm/C |
-| | slow_cold | 51.4 ppm/C | 16.7 ppm/C | |
-| | fast_hot | 15.8 ppm/C | 51.5 ppm/C | |
-| Time constant of the filter pole that the mirror current sees, (Rf + R3 tap) Cf | slow_cold, at -40 C | 81.3 us | 96.0 us | |
-| Start-up time to 1% of final Vref | slow_cold, at -40 C | 384.2 us | 452.2 us | at most 500 us |
-| | tt, at -40 C | 300.9 us | 350.9 us | |
+| Quantity | tt | slow_cold | fast_hot | Limit | Source |
+|---|---|---|---|---|---|
+| Temperature coefficient, box method, -40 to 105 C, mid code | 48.8 ppm/C | 32.2 ppm/C | 69.8 ppm/C | at most 60 ppm/C | model |
+| | 49.0 ppm/C | 31.5 ppm/C | 70.5 ppm/C | | extraction |
+| Model against transistors, -40 to 105 C | 0.060 mV | 0.034 mV | 0.118 mV | at most 2 mV | model |
+| Filter pole that the mirror current sees, (Rf + R3 tap) Cf, at -40 C | 74.0 us | 96.0 us | 55.4 us | | model |
+| Start-up time to 1% of final Vref, at -40 C | 350.9 us | 452.2 us | 265.0 us | at most 500 us | model |
+| | | 456.2 us | | | extraction |
 
-The model's pole includes the tap's share of R3, so it is longer than the `filter` row, which takes VREF over the trim tap. Its ratio with the resistor TC at slow_cold, 96.0 / 81.3 = 1.18, applied to that row's 75.0 us at slow_cold gives about 89 us against the 100 us limit. The start-up row `startup_cold` holds the simulated start-up at slow_cold and -40 C to 425 us (388.9 us in the same run) so that the estimate stays under 500 us. The TC as simulated at slow_cold and the estimate at fast_hot are the two figures nearest the limit, and they lean opposite ways because the resistor TC tilts Vref upward at every corner. R2/R1 is set at 7.62 to balance them.
+The model's figures and the transistors' temperature coefficient come from `signoff sim signoff/iq_vref.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 2`, and the transistors' start-up from `signoff sim signoff/iq_vref.toml startup --corner slow_cold --samples 0`, both at commit 48de5ae with `iq_core`, `iq_mirror` and `iq_pair` extracted. The temperature coefficient at fast_hot is over its limit with the coefficient restored. The model's pole includes the tap's share of R3, so it is longer than the `filter` row, which takes VREF over the trim tap.
 
 ## Plots
 
