@@ -144,7 +144,7 @@ Its parameters come from block runs at the same corner and sample, never from th
 | `iq_filter` | Rf and the RC pole |
 | `.noise` of `iq_erramp` and `iq_mirror` | input noise density and M3 drain noise current |
 
-The option `+silicon_tc` applies the kit's body temperature coefficient of `res_xhigh_po` (tc1 = -1.47e-3 - 5e-7 Rs, tc2 = 2.7e-6, about 25 C), which ngspice drops, to every resistor of the model. The datasheet gives its TC and tau beside the simulated ones. `model/iq_vref_model.py` compiles the model with Icarus Verilog and reads its report, and `model/tb_iq_vref_model.sv` checks it against the closed-form solution and checks that a missing, short or garbled parameter file stops the run.
+The block runs put the kit's body TC back on every `res_xhigh_po` as the benches do, so the resistances they measure carry it. Where the model needs a resistance at a temperature that no block run measured (the filter resistor in the pole, the start-up time and the noise density, and the core and trim resistances between grid temperatures), it carries the measured value along the kit's TC of the heads and the body, weighted by their shares. `model/iq_vref_model.py` compiles the model with Icarus Verilog and reads its report, and `model/tb_iq_vref_model.sv` checks it against the closed-form solution and checks that a missing, short or garbled parameter file stops the run.
 
 ## Layout
 
