@@ -1,5 +1,10 @@
 * iq_filter
-.subckt iq_filter IN OUT VSS
+.subckt iq_filter IN OUT VSS BYPASS
+
+* bypass switch across Rf, closed while BYPASS is high
+* 1/0.15 gives about 5 kOhm at ss, -40 C and 1.62 V, far under the tap's 160 kOhm share of R3 there,
+* and its drain diode on OUT leaks 3.5 pA at ff and 105 C. A 0.42/0.15 device gave 29 kOhm.
+xmsw IN BYPASS OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * Rf, ten 142 kOhm units, 1.42 MOhm
 * 1.4 um wide for matching with the core, 4kTR noise of about 150 nV/rtHz below the pole

@@ -17,7 +17,10 @@ xmirror VDD VG V1 V2 D3 iq_mirror
 xamp VDD VSS S2 S1 OUT VG HOLD iq_erramp
 
 xtrim VDD VSS D3 TAP TRIM3 TRIM2 TRIM1 TRIM0 iq_trim
-xfilter TAP VREF VSS iq_filter
+xfilter TAP VREF VSS BYPASS iq_filter
+
+* bypass of Rf from power-up until a fixed time after the release
+xsettle VDD VSS HOLD BYPASS READY iq_settle
 
 * estimated wire loads
 cwvg VG VSS 40f
@@ -26,5 +29,7 @@ cwv2 V2 VSS 15f
 cwd3 D3 VSS 20f
 cwtap TAP VSS 20f
 cwref VREF VSS 30f
+cwbyp BYPASS VSS 10f
+cwready READY VSS 10f
 
 .ends iq_loop
