@@ -27,6 +27,11 @@ LOGIC_SUPPLY_V = 0.6
 LOGIC_HIGH = 0.7
 LOGIC_LOW = 0.3
 
+# bypass switch and READY
+TRACK_BAND = 0.001
+LOGIC_MIDDLE = 0.5
+OPEN_GUARD_S = 0.5e-6
+
 # temperature coefficient
 TC_LOW_C = -40.0
 TC_HIGH_C = 105.0
@@ -259,6 +264,70 @@ def logic_edges(time, level, supply):
     return edges
 
 
+def logic_crossings(time, level, supply, share, rising):
+    # Times where the level passes share x supply in one direction, over samples where the logic has a level
+    check_time(time)
+    crossings = []
+    for index in range(1, len(time)):
+        if supply[index - 1] < LOGIC_SUPPLY_V or supply[index] < LOGIC_SUPPLY_V:
+            continue
+        before = level[index - 1] - share * supply[index - 1]
+        after = level[index] - share * supply[index]
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            fraction = before / (before - after)
+            crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return crossings
+
+
+def last_crossing(time, level, supply, share, rising, what):
+    crossings = logic_crossings(time, level, supply, share, rising)
+    if not crossings:
+        raise MeasureError(f"{what} never {'rises' if rising else 'falls'} through {share:.0%} of the supply")
+    return crossings[-1]
+
+
+def track_time(time, vref, tap, release):
+    # Time from the release until VREF stays within TRACK_BAND of the tap's final value
+    final = tail_mean(time, tap, VREF_TAIL)
+    band = TRACK_BAND * final
+    outside = [index for index, value in enumerate(vref) if time[index] >= release and abs(value - final) > band]
+    if not outside:
+        raise MeasureError(f"vref is within {TRACK_BAND:.1%} of the tap's final value from the release on, "
+                           "so the release came late or the trace is short")
+    last = outside[-1]
+    if last + 1 == len(time):
+        raise MeasureError(f"vref is not within {TRACK_BAND:.1%} of the tap's final value at the end of the run")
+    edge = final + band if vref[last] > final else final - band
+    share = (edge - vref[last]) / (vref[last + 1] - vref[last])
+    return time[last] + share * (time[last + 1] - time[last]) - release
+
+
+def bypass_opening(time, vref, tap, bypass, ready, supply, release):
+    # BYPASS's last fall opens the switch, and READY must rise after it
+    closing = last_crossing(time, bypass, supply, LOGIC_HIGH, False, "bypass")
+    opened = last_crossing(time, bypass, supply, LOGIC_MIDDLE, False, "bypass")
+    closed = last_crossing(time, bypass, supply, LOGIC_LOW, False, "bypass")
+    if not release < closing <= opened <= closed:
+        raise MeasureError(f"bypass falls from {closing * 1e6:.4g} to {closed * 1e6:.4g} us, "
+                           f"which is not one edge after the release at {release * 1e6:.4g} us")
+    if not time[0] <= closing - OPEN_GUARD_S and closed + OPEN_GUARD_S <= time[-1]:
+        raise MeasureError(f"the switch opened at {opened * 1e6:.4g} us, too near an end of the run")
+    before = interpolate(time, vref, closing - OPEN_GUARD_S)
+    after = interpolate(time, vref, closed + OPEN_GUARD_S)
+    offset = before - interpolate(time, tap, closing - OPEN_GUARD_S)
+    raised = last_crossing(time, ready, supply, LOGIC_MIDDLE, True, "ready")
+    ready_while_closed(time, bypass, ready, supply)
+    return {"open": opened, "offset": offset, "step": after - before, "ready": raised}
+
+
+def ready_while_closed(time, bypass, ready, supply):
+    # Both edges can fall inside one time step, so judge the samples and not the interpolated crossings
+    for moment, switch, flag, rail in zip(time, bypass, ready, supply):
+        if rail >= LOGIC_SUPPLY_V and switch > LOGIC_MIDDLE * rail and flag > LOGIC_MIDDLE * rail:
+            raise MeasureError(f"ready and bypass are both above half the supply at {moment * 1e6:.4g} us, "
+                               "so READY rose before the switch opened")
+
+
 def parabola_peak(xs, ys, index):
     # vertex of the parabola through a sample and its two neighbours
     (x0, x1, x2), (y0, y1, y2) = xs[index - 1:index + 2], ys[index - 1:index + 2]
@@ -417,8 +486,24 @@ def settled(folder):
 
 
 def operating_point(folder):
-    table = read_data(os.path.join(folder, "op.data"), ["vref", "idd"])
+    table = read_data(os.path.join(folder, "op.data"), ["vref", "idd", "bypass", "ready", "supply"])
     guard(table, "op.data", transient=False)
+    released_logic(table, "op.data")
+
+
+def released_logic(table, source):
+    # The small-signal runs need the bypass open and READY high, as at the end of the start-up
+    bypass, ready, supply = table["bypass"][0], table["ready"][0], table["supply"][0]
+    faults = []
+    if not supply > LOGIC_SUPPLY_V:
+        faults.append(f"supply {supply:.4g} V gives the logic no level")
+    else:
+        if not bypass < LOGIC_LOW * supply:
+            faults.append(f"bypass {bypass:.4g} V is not below {LOGIC_LOW:.0%} of the supply")
+        if not ready > LOGIC_HIGH * supply:
+            faults.append(f"ready {ready:.4g} V is not above {LOGIC_HIGH:.0%} of the supply")
+    if faults:
+        raise MeasureError(f"{source}: {' and '.join(faults)}, so the switch is not in its released state")
 
 
 def bench_vref(folder):
@@ -438,8 +523,22 @@ def bench_startup(folder):
     release = tail_mean(startup["time"], startup["isu"], IDD_TAIL)
     edges = logic_edges(startup["time"], startup["hold"], startup["supply"])
     peak = max(settle["idd"])
-    return [("t_settle_us", settling * 1e6), ("isu_release_na", abs(release) * 1e9), ("vref_final_v", vref),
-            ("hold_edges", edges), ("idd_peak_ua", peak * 1e6)]
+    figures = [("t_settle_us", settling * 1e6), ("isu_release_na", abs(release) * 1e9), ("vref_final_v", vref),
+               ("hold_edges", edges), ("idd_peak_ua", peak * 1e6)]
+
+    # bypass switch, from the release on
+    switch = read_data(os.path.join(folder, "bypass.data"), ["time", "vref", "tap", "bypass", "ready", "supply"])
+    freed = last_crossing(startup["time"], startup["hold"], startup["supply"], LOGIC_MIDDLE, False, "hold")
+    opening = bypass_opening(switch["time"], switch["vref"], switch["tap"], switch["bypass"], switch["ready"],
+                             switch["supply"], freed)
+    tracking = track_time(switch["time"], switch["vref"], switch["tap"], freed)
+    timer = opening["open"] - freed
+    figures += [("t_release_us", freed * 1e6), ("t_track_us", tracking * 1e6), ("timer_us", timer * 1e6),
+                ("timer_cover", timer / tracking), ("open_offset_uv", opening["offset"] * 1e6),
+                ("open_step_uv", abs(opening["step"]) * 1e6), ("t_ready_us", opening["ready"] * 1e6),
+                ("bypass_edges", logic_edges(switch["time"], switch["bypass"], switch["supply"])),
+                ("ready_edges", logic_edges(switch["time"], switch["ready"], switch["supply"]))]
+    return figures
 
 
 def bench_tc(folder):
@@ -459,8 +558,22 @@ def bench_tc(folder):
     slope, bow = line_fit(sweep["temp"], sweep["tap"])
     offset = abs(ends["vref"][0] - ends["tap"][0])
     drift = max(abs(value) for value in sweep["drift"])
+    hot = hot_offset(read_data(os.path.join(folder, "hot.data"), ["temp", "vref", "tap"]))
     return [("tc_ppm", tc_ppm), ("vref_27_v", vref_27), ("tap_offset_uv", offset * 1e6),
-            ("tap_drift_uv", drift * 1e6), ("bow_mv", bow * 1e3), ("slope_ppm", slope / vref_27 * 1e6)]
+            ("tap_drift_uv", drift * 1e6), ("bow_mv", bow * 1e3), ("slope_ppm", slope / vref_27 * 1e6),
+            ("hot_offset_uv", hot * 1e6)]
+
+
+def hot_offset(table):
+    # VREF minus the tap at the hot end, where the open switch leaks most
+    if len(table["temp"]) != 1:
+        raise MeasureError(f"hot.data holds {len(table['temp'])} rows instead of one")
+    if not abs(table["temp"][0] - TC_HIGH_C) <= TC_COVER_C:
+        raise MeasureError(f"hot.data was read at {table['temp'][0]:g} C, not {TC_HIGH_C:g} C")
+    vref, tap = table["vref"][0], table["tap"][0]
+    if not abs(vref - VREF_NOMINAL_V) <= VREF_WINDOW_V:
+        raise MeasureError(f"hot.data gives vref {vref:.4g} V, not within {VREF_WINDOW_V:g} V of {VREF_NOMINAL_V:g} V")
+    return abs(vref - tap)
 
 
 def bench_line(folder):
@@ -512,6 +625,46 @@ def bench_ladder(folder):
             ("best_code", code), ("best_err_mv", error * 1e3)]
 
 
+def window_mean(time, values, begin, end):
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"the window {begin * 1e6:.4g} to {end * 1e6:.4g} us lies outside the run")
+    points = [(begin, interpolate(time, values, begin))]
+    points += [(moment, value) for moment, value in zip(time, values) if begin < moment < end]
+    points.append((end, interpolate(time, values, end)))
+    area = sum(0.5 * (left[1] + right[1]) * (right[0] - left[0]) for left, right in zip(points, points[1:]))
+    return area / (end - begin)
+
+
+def bench_timer(folder):
+    table = read_data(os.path.join(folder, "timer.data"), ["time", "idd", "hold", "bypass", "ready", "supply"])
+    time, supply = table["time"], table["supply"]
+    freed = last_crossing(time, table["hold"], supply, LOGIC_MIDDLE, False, "hold")
+    opened = last_crossing(time, table["bypass"], supply, LOGIC_MIDDLE, False, "bypass")
+    if not freed < opened:
+        raise MeasureError(f"bypass falls at {opened * 1e6:.4g} us, before hold falls at {freed * 1e6:.4g} us")
+    ready_while_closed(time, table["bypass"], table["ready"], supply)
+    if not opened < tail_start(time, IDD_TAIL):
+        raise MeasureError(f"the switch opens at {opened * 1e6:.4g} us, inside the window of the static current")
+    running = window_mean(time, table["idd"], freed, opened)
+    static = tail_mean(time, table["idd"], IDD_TAIL)
+    return [("timer_us", (opened - freed) * 1e6), ("idd_running_na", running * 1e9),
+            ("idd_static_na", abs(static) * 1e9), ("bypass_edges", logic_edges(time, table["bypass"], supply)),
+            ("ready_edges", logic_edges(time, table["ready"], supply))]
+
+
+def bench_leak(folder):
+    table = read_data(os.path.join(folder, "leak.data"), ["leak", "rf", "gds"])
+    if len(table["leak"]) != 1:
+        raise MeasureError(f"leak.data holds {len(table['leak'])} rows instead of one operating point")
+    leak, resistance, conductance = table["leak"][0], table["rf"][0], table["gds"][0]
+    if not resistance > 0:
+        raise MeasureError(f"rf came out as {resistance:g} Ohm")
+    if not conductance >= 0:
+        raise MeasureError(f"gds of the open switch came out as {conductance:g} S")
+    return [("leak_pa", abs(leak) * 1e12), ("rf_open_mohm", resistance * 1e-6),
+            ("rf_lowered_pct", 100 * resistance * conductance)]
+
+
 BENCHES = {
     "vref": bench_vref,
     "iq": bench_iq,
@@ -523,6 +676,8 @@ BENCHES = {
     "loop": bench_loop,
     "filter": bench_filter,
     "ladder": bench_ladder,
+    "leak": bench_leak,
+    "timer": bench_timer,
 }
 
 

@@ -93,7 +93,16 @@ def transient_table(vref, idd):
 
 
 SETTLE = ["time", "vref", "idd"]
-GOOD_SUPPORT = {"settle_good.data": "settle.data", "op_good.data": "op.data", "tap_good.data": "tap.data"}
+GOOD_SUPPORT = {"settle_good.data": "settle.data", "op_good.data": "op.data", "tap_good.data": "tap.data",
+                "hot_good.data": "hot.data"}
+STARTUP_SUPPORT = {"settle_good.data": "settle.data", "bypass_good.data": "bypass.data"}
+BYPASS = ["time", "vref", "tap", "bypass", "ready", "supply"]
+TIMER = ["time", "idd", "hold", "bypass", "ready", "supply"]
+
+# release of startup_good.data: HOLD passes half the supply between its samples at 100 and 104 us
+# (the grid's 100 us point is 25 x 4e-6, a hair under 100 us, so HOLD is still high there)
+RELEASE_S = 100e-6 + 4e-6 * (0.95 - 0.5) / (0.95 - 0.02)
+TRACK_US = 20 + 25 * math.log(0.6 / 0.58e-3) - RELEASE_S * 1e6
 
 
 # Reading
@@ -611,6 +620,133 @@ def ladder_best_code_needs_every_code():
     fails(iq.best_code, table["code"][:15], table["vtap"][:15], mentions="exactly")
 
 
+# Bypass switch and timer
+
+def tap_trace(t):
+    return 0.6 * (1 - math.exp(-(t - 20e-6) / 25e-6))
+
+
+@case
+def bypass_opening_known_answer():
+    table = load("bypass_good.data", BYPASS)
+    opening = iq.bypass_opening(table["time"], table["vref"], table["tap"], table["bypass"], table["ready"],
+                                table["supply"], RELEASE_S)
+    near(opening["open"], 300.5e-6, 1e-9)
+    near(opening["offset"], -20e-6, 1e-6)
+    near(opening["step"], 50e-6 + tap_trace(301.2e-6) - tap_trace(299.8e-6), 1e-4)
+    near(opening["ready"], 301.5e-6, 1e-9)
+
+
+@case
+def bypass_track_time_known_answer():
+    table = load("bypass_good.data", BYPASS)
+    # VREF sits 20 uV under the tap, so it enters the 0.6 mV band where 0.6 exp(-x) = 0.58 mV
+    entry = 20e-6 + 25e-6 * math.log(0.6 / 0.58e-3)
+    near(iq.track_time(table["time"], table["vref"], table["tap"], RELEASE_S), entry - RELEASE_S, 1e-4)
+
+
+@case
+def bypass_last_of_several_openings():
+    table = load("bypass_twice.data", BYPASS)
+    opening = iq.bypass_opening(table["time"], table["vref"], table["tap"], table["bypass"], table["ready"],
+                                table["supply"], RELEASE_S)
+    near(opening["open"], 300.5e-6, 1e-9)
+    assert iq.logic_edges(table["time"], table["bypass"], table["supply"]) == 4
+
+
+@case
+def bypass_crossings_in_both_directions():
+    time = [step * 1e-6 for step in range(11)]
+    supply = [1.8] * 11
+    level = [1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 0.0, 1.8, 1.8]
+    falls = iq.logic_crossings(time, level, supply, 0.5, False)
+    rises = iq.logic_crossings(time, level, supply, 0.5, True)
+    assert [round(t * 1e7) for t in falls] == [15, 55], f"falls {falls}"
+    assert [round(t * 1e7) for t in rises] == [35, 85], f"rises {rises}"
+    near(iq.last_crossing(time, level, supply, 0.5, False, "level"), 5.5e-6, 1e-9)
+    near(iq.last_crossing(time[::-1][::-1], level, supply, 0.5, True, "level"), 8.5e-6, 1e-9)
+
+
+@case
+def bypass_never_opening_fails():
+    table = load("bypass_stuck.data", BYPASS)
+    fails(iq.bypass_opening, table["time"], table["vref"], table["tap"], table["bypass"], table["ready"],
+          table["supply"], RELEASE_S, mentions="bypass never falls")
+
+
+@case
+def bypass_opening_before_release_fails():
+    table = load("bypass_good.data", BYPASS)
+    fails(iq.bypass_opening, table["time"], table["vref"], table["tap"], table["bypass"], table["ready"],
+          table["supply"], 400e-6, mentions="not one edge after the release")
+
+
+@case
+def bypass_ready_before_opening_fails():
+    table = load("bypass_ready_early.data", BYPASS)
+    fails(iq.bypass_opening, table["time"], table["vref"], table["tap"], table["bypass"], table["ready"],
+          table["supply"], RELEASE_S, mentions="before the switch opened")
+
+
+@case
+def bypass_unsettled_vref_fails():
+    table = load("bypass_short.data", BYPASS)
+    fails(iq.track_time, table["time"], table["vref"], table["tap"], RELEASE_S, mentions="end of the run")
+
+
+@case
+def bypass_late_release_fails():
+    table = load("bypass_good.data", BYPASS)
+    fails(iq.track_time, table["time"], table["vref"], table["tap"], 400e-6, mentions="from the release on")
+
+
+@case
+def bypass_garbled_trace_fails():
+    lines = (CASES / "bypass_good.data").read_text().splitlines()
+    lines[250] = lines[250].replace("e-01", "e-0l", 1)
+    fails(read_text, lines, BYPASS, mentions="cannot be parsed")
+
+
+@case
+def hot_offset_in_both_orders():
+    near(iq.hot_offset(load("hot_good.data", ["temp", "vref", "tap"])), 12e-6, 1e-6)
+    swapped = {"temp": [105.0], "vref": [0.6], "tap": [0.600012]}
+    near(iq.hot_offset(swapped), 12e-6, 1e-6)
+
+
+@case
+def hot_offset_at_27c_fails():
+    fails(iq.hot_offset, load("hot_at_27.data", ["temp", "vref", "tap"]), mentions="not 105 C")
+
+
+@case
+def hot_offset_dead_vref_fails():
+    fails(iq.hot_offset, {"temp": [105.0], "vref": [0.002], "tap": [0.6]}, mentions="vref")
+
+
+@case
+def op_with_bypass_closed_fails():
+    fails(iq.released_logic, load("op_closed.data", ["bypass", "ready", "supply"]), "op.data",
+          mentions="released state")
+
+
+@case
+def op_released_logic_passes():
+    iq.released_logic(load("op_good.data", ["bypass", "ready", "supply"]), "op.data")
+
+
+@case
+def window_mean_of_a_ramp():
+    time = [step * 1e-6 for step in range(11)]
+    near(iq.window_mean(time, [t * 1e6 for t in time], 2.5e-6, 7.5e-6), 5.0, 1e-12)
+
+
+@case
+def window_mean_outside_fails():
+    time = [step * 1e-6 for step in range(11)]
+    fails(iq.window_mean, time, time, 5e-6, 12e-6, mentions="outside the run")
+
+
 # Command line
 
 @case
@@ -620,7 +756,8 @@ def cli_tc_good_folder():
     assert code == 0, f"exit status {code}, lines {lines}"
     assert lines[:4] == ["tc_ppm = 50", "vref_27_v = 0.6", "tap_offset_uv = 2", "tap_drift_uv = 0.4"], f"printed {lines}"
     figures = dict(line.split(" = ") for line in lines[4:])
-    assert sorted(figures) == ["bow_mv", "slope_ppm"], f"printed {lines}"
+    assert sorted(figures) == ["bow_mv", "hot_offset_uv", "slope_ppm"], f"printed {lines}"
+    near(float(figures["hot_offset_uv"]), 12.0, 1e-4)
     assert float(figures["bow_mv"]) < 1e-9, f"a straight ramp printed bow {figures['bow_mv']} mV"
     near(float(figures["slope_ppm"]), -50.0, 1e-4)
 
@@ -688,12 +825,19 @@ def cli_every_bench_prints_its_figures():
     benches = {
         "vref": ({}, {"vref_v": 0.6}),
         "iq": ({}, {"idd_ua": 25.0}),
-        "startup": ({"startup_good.data": "startup.data"},
+        "startup": ({"startup_good.data": "startup.data", "bypass_good.data": "bypass.data"},
                     {"t_settle_us": 92.1, "isu_release_na": 3.5, "vref_final_v": 0.6,
-                     "hold_edges": 2, "idd_peak_ua": 25.0}),
+                     "hold_edges": 2, "idd_peak_ua": 25.0, "t_release_us": RELEASE_S * 1e6,
+                     "t_track_us": TRACK_US, "timer_us": 300.5 - RELEASE_S * 1e6,
+                     "timer_cover": (300.5 - RELEASE_S * 1e6) / TRACK_US, "open_offset_uv": -20.0,
+                     "open_step_uv": 50.46, "t_ready_us": 301.5, "bypass_edges": 2, "ready_edges": 1}),
         "tc": ({"tc_tap_falling.data": "tc.data"},
                {"tc_ppm": 50.0, "vref_27_v": 0.6, "tap_offset_uv": 2.0, "tap_drift_uv": 0.4, "bow_mv": 0.0,
-                "slope_ppm": -50.0}),
+                "slope_ppm": -50.0, "hot_offset_uv": 12.0}),
+        "leak": ({"leak_good.data": "leak.data"}, {"leak_pa": 3.5, "rf_open_mohm": 1.0, "rf_lowered_pct": 3e-9}),
+        "timer": ({"timer_good.data": "timer.data"},
+                  {"timer_us": 200.0, "idd_running_na": 300.0, "idd_static_na": 0.02, "bypass_edges": 2,
+                   "ready_edges": 1}),
         "line": ({"line_mid.data": "line.data"}, {"dvref_mv": 0.5, "tail_vsd_min_v": 0.22}),
         "psrr": ({"psrr_rising.data": "psrr.data"}, {"psrr_10k_db": 60.0, "vg_track_10k_pct": 2.0}),
         "noise": ({"noise_flicker.data": "noise.data"}, {"vn_uvrms": 51.67, "en_1k_nv": 165.8}),
@@ -721,7 +865,7 @@ def cli_release_current_is_a_magnitude():
         rows = [f"{t: .8e} {-i: .8e} {h: .8e} {s: .8e}"
                 for t, i, h, s in zip(table["time"], table["isu"], table["hold"], table["supply"])]
         text_file(folder, "startup.data", ["time isu hold supply"] + rows)
-        code, lines = run_folder(folder, "startup", {"settle_good.data": "settle.data"})
+        code, lines = run_folder(folder, "startup", STARTUP_SUPPORT)
     assert code == 0, f"exit status {code}, lines {lines}"
     near(figures_of(lines)["isu_release_na"], 3.5, 1e-4)
 
@@ -737,9 +881,67 @@ def cli_startup_without_hold_fails():
 @case
 def cli_startup_chatter_prints_ten_edges():
     with tempfile.TemporaryDirectory() as folder:
-        code, lines = run_folder(folder, "startup", {"settle_good.data": "settle.data", "startup_chatter.data": "startup.data"})
+        code, lines = run_folder(folder, "startup", {**STARTUP_SUPPORT, "startup_chatter.data": "startup.data"})
     assert code == 0, f"exit status {code}, lines {lines}"
     assert figures_of(lines)["hold_edges"] == 10, f"printed {lines}"
+
+
+@case
+def cli_startup_without_bypass_file_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "startup", {"settle_good.data": "settle.data", "startup_good.data": "startup.data"})
+    one_error(code, lines)
+    assert "bypass.data" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_psrr_with_bypass_closed_fails():
+    files = {"settle_good.data": "settle.data", "op_closed.data": "op.data", "psrr_rising.data": "psrr.data"}
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "psrr", files)
+    one_error(code, lines)
+    assert "released state" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_tc_without_hot_file_fails():
+    files = {"settle_good.data": "settle.data", "tap_good.data": "tap.data", "tc_tap_falling.data": "tc.data"}
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "tc", files)
+    one_error(code, lines)
+    assert "hot.data" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_leak_is_a_magnitude():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "leak", {"leak_inward.data": "leak.data"})
+    assert code == 0, f"exit status {code}, lines {lines}"
+    near(figures_of(lines)["leak_pa"], 3.5, 1e-6)
+
+
+@case
+def cli_leak_negative_rf_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "leak", {"leak_negative_rf.data": "leak.data"})
+    one_error(code, lines)
+    assert "rf" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_timer_ready_early_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "timer", {"timer_ready_early.data": "timer.data"})
+    one_error(code, lines)
+    assert "before the switch opened" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_timer_ending_in_static_window_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "timer", {"timer_late.data": "timer.data"})
+    one_error(code, lines)
+    assert "static current" in lines[0], f"printed {lines}"
 
 
 @case

@@ -65,9 +65,11 @@ write("startup_chatter.data", ["time", "isu", "hold", "supply"], startup_rows(sp
 # the same run without HOLD
 write("startup_no_hold.data", ["time", "isu"], [(t, 2e-6 * math.exp(-t / 10e-6) + 3.5e-9) for t in transient_grid()])
 
-# operating points
-write("op_good.data", ["v(vdd)", "vref", "idd"], [(1.8, 0.6004, 25.3e-6)])
-write("op_dead.data", ["v(vdd)", "vref", "idd"], [(1.8, 1.2e-3, 3e-9)])
+# operating points, with the bypass open and READY high unless named otherwise
+OP = ["v(vdd)", "vref", "idd", "bypass", "ready", "supply"]
+write("op_good.data", OP, [(1.8, 0.6004, 25.3e-6, 1e-6, 1.8, 1.8)])
+write("op_dead.data", OP, [(1.8, 1.2e-3, 3e-9, 1e-6, 1.8, 1.8)])
+write("op_closed.data", OP, [(1.8, 0.6004, 25.3e-6, 1.8, 1e-6, 1.8)])
 
 # box TC ramps, 30 ppm/K about 0.600 V at 27 C
 temps = [-40.0 + 5 * step for step in range(30)]
@@ -84,6 +86,10 @@ write("tc_tap_dead_point.data", ["temp", "tap", "idd", "drift"],
 write("tc_tap_drifting.data", ["temp", "tap", "idd", "drift"],
       [(t, 0.600 + 30e-6 * (t - 27), 25e-6, 12e-6 if t == -40 else 0.0) for t in temps])
 write("tap_good.data", ["vref", "tap"], [(0.600002, 0.6)])
+
+# VREF and the tap at the hot end, 12 uV apart, and the same read at 27 C
+write("hot_good.data", ["temp", "vref", "tap"], [(105.0, 0.600012, 0.6)])
+write("hot_at_27.data", ["temp", "vref", "tap"], [(27.0, 0.600012, 0.6)])
 
 # a bow peaking at 5 C, sampled at the tc bench's seven temperatures
 write("tc_coarse_bow.data", ["temp", "vref"],
@@ -130,3 +136,67 @@ for step in steps[8:]:
 write("ladder_sorted.data", ["code", "vtap"], [(code, taps[code]) for code in range(16)])
 shuffled = [9, 3, 15, 0, 12, 7, 1, 8, 14, 5, 10, 2, 13, 6, 4, 11]
 write("ladder_shuffled.data", ["code", "vtap"], [(code, taps[code]) for code in shuffled])
+
+
+# Bypass switch traces on a 1 us grid from 0 to 500 us, for the release of startup_good.data.
+# The tap rises from 20 us with a 25 us time constant, VREF sits 20 uV under it while the switch is
+# closed and 30 uV over it from 301 us on, BYPASS falls from 300 to 301 us and READY rises from 301 to 302 us.
+# Times are whole microseconds, compared as integers.
+def tap_at(t):
+    return 0.6 * (1 - math.exp(-(t - 20e-6) / 25e-6)) if t > 20e-6 else 0.0
+
+
+def bypass_rows(falls, ready_from, offset_before=-20e-6, offset_after=30e-6, opened=301):
+    rows = []
+    for step in range(501):
+        t = step * 1e-6
+        supply = supply_at(t)
+        closed = sum(1 for end in falls if step >= end) % 2 == 0
+        bypass = supply if closed else 0.0
+        ready = supply if step >= ready_from else 0.0
+        vref = tap_at(t) + (offset_after if step >= opened else offset_before)
+        rows.append((t, vref, tap_at(t), bypass, ready, supply))
+    return rows
+
+
+BYPASS = ["time", "vref", "tap", "bypass", "ready", "supply"]
+write("bypass_good.data", BYPASS, bypass_rows([301], 302))
+
+# the switch opens, closes again at 201 us and opens for good at 301 us, so four edges
+write("bypass_twice.data", BYPASS, bypass_rows([151, 201, 301], 302))
+
+# READY rises at 299 us while the switch is still closed
+write("bypass_ready_early.data", BYPASS, bypass_rows([301], 299))
+
+# the switch never opens
+write("bypass_stuck.data", BYPASS, bypass_rows([], 600))
+
+# VREF still 1 mV under the tap at the end of the run
+rows = [(t, tap - 1e-3, tap, bypass, ready, supply) for t, _, tap, bypass, ready, supply in bypass_rows([301], 302)]
+write("bypass_short.data", BYPASS, rows)
+
+
+# iq_settle alone: HOLD falls from 20 to 21 us, BYPASS from 220 to 221 us, READY rises from 221 to 222 us,
+# 0.3 uA while the timer runs and 20 pA from 251 us on
+def timer_rows(bypass_fall, ready_rise):
+    rows = []
+    for step in range(801):
+        t = step * 1e-6
+        supply = supply_at(t)
+        hold = supply if step <= 20 else 0.0
+        bypass = supply if step <= bypass_fall else 0.0
+        ready = supply if step >= ready_rise else 0.0
+        idd = 0.3e-6 if step <= 250 else 20e-12
+        rows.append((t, idd, hold, bypass, ready, supply))
+    return rows
+
+
+TIMER = ["time", "idd", "hold", "bypass", "ready", "supply"]
+write("timer_good.data", TIMER, timer_rows(220, 222))
+write("timer_ready_early.data", TIMER, timer_rows(220, 219))
+write("timer_late.data", TIMER, timer_rows(760, 762))
+
+# the open filter: 3.5 pA out of VREF, Rf 1.0 MOhm, the switch's channel 3e-17 S
+write("leak_good.data", ["leak", "rf", "gds"], [(-3.5e-12, 1.0e6, 3e-17)])
+write("leak_inward.data", ["leak", "rf", "gds"], [(3.5e-12, 1.0e6, 3e-17)])
+write("leak_negative_rf.data", ["leak", "rf", "gds"], [(-3.5e-12, -1.0e6, 3e-17)])
