@@ -13,8 +13,9 @@ lbreak vga vg 1p
 cbreak vg vinj 1f
 vinj vinj 0 dc 0 ac 1
 
-* start Newton from the released start-up, the state that the guard run ends in
+* start Newton from the released start-up and the open bypass, the state that the guard run ends in
 .nodeset v(xdut.hold)=0 v(xdut.xstartup.holdn)={vdd} v(xdut.xstartup.holdw)={vdd} v(xdut.xstartup.cmp)=0
++ v(xdut.xsettle.timer)={vdd} v(xdut.xsettle.run)=0 v(xdut.xsettle.done)={vdd} v(xdut.bypass)=0 v(xdut.ready)={vdd}
 .options num_threads=1 reltol=1e-5 vntol=1e-8 method=gear
 .control
 set wr_singlescale
@@ -28,12 +29,16 @@ let idd = -i(vsup)
 wrdata settle.data vref idd
 
 * operating point, loop still closed
+save v(vref) i(vsup) v(vdd) v(xdut.bypass) v(xdut.ready)
 op
 let vref = v(vref)
 let idd = -i(vsup)
+let bypass = v(xdut.bypass)
+let ready = v(xdut.ready)
+let supply = v(vdd)
 let point = vector(1)
 setscale point
-wrdata op.data vref idd
+wrdata op.data vref idd bypass ready supply
 
 * open the loop at VG for AC and take the return ratio
 alter lbreak = 1g

@@ -47,5 +47,17 @@ foreach celsius -40 -10 10 55 85 105
   let drift_point = tap_end - tap_before
   echo "$&temp_point $&tap_end $&idd_point $&drift_point" >> tc.data
 end
+
+* VREF against the tap at 105 C, the last run of the loop
+* The bypass opens within a few hundred microseconds, so VREF has settled there and carries any
+* leakage of the open switch through Rf, which the tap does not see.
+meas tran vref_hot avg v(vref) from=870u to=900u
+meas tran tap_hot avg v(xdut.xloop.tap) from=870u to=900u
+let temp = temp_point
+let vref = vref_hot
+let tap = tap_hot
+let point = vector(1)
+setscale point
+wrdata hot.data temp vref tap
 .endc
 .end
