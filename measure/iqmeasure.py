@@ -310,7 +310,7 @@ def bypass_opening(time, vref, tap, bypass, ready, supply, release):
     if not release < closing <= opened <= closed:
         raise MeasureError(f"bypass falls from {closing * 1e6:.4g} to {closed * 1e6:.4g} us, "
                            f"which is not one edge after the release at {release * 1e6:.4g} us")
-    if not time[0] <= closing - OPEN_GUARD_S and closed + OPEN_GUARD_S <= time[-1]:
+    if not (time[0] <= closing - OPEN_GUARD_S and closed + OPEN_GUARD_S <= time[-1]):
         raise MeasureError(f"the switch opened at {opened * 1e6:.4g} us, too near an end of the run")
     before = interpolate(time, vref, closing - OPEN_GUARD_S)
     after = interpolate(time, vref, closed + OPEN_GUARD_S)

@@ -682,6 +682,14 @@ def bypass_opening_before_release_fails():
 
 
 @case
+def bypass_opening_at_the_end_fails():
+    table = load("bypass_good.data", BYPASS)
+    cut = {name: values[:302] for name, values in table.items()}
+    fails(iq.bypass_opening, cut["time"], cut["vref"], cut["tap"], cut["bypass"], cut["ready"], cut["supply"],
+          RELEASE_S, mentions="too near an end")
+
+
+@case
 def bypass_ready_before_opening_fails():
     table = load("bypass_ready_early.data", BYPASS)
     fails(iq.bypass_opening, table["time"], table["vref"], table["tap"], table["bypass"], table["ready"],
