@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := vref iq tc line psrr noise startup loop filter ladder
+BENCHES := vref iq tc line psrr noise startup loop filter ladder leak timer
 
 .PHONY: all build layout images plots datasheet tt test model-test signoff ci pending clean pnp-noise crossings
 
