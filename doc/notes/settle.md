@@ -72,6 +72,10 @@ On the 20 mismatch samples at slow_cold and at fast_hot the start-up takes 33.6 
 
 The other rows are met with the switch in place: noise 31.10, 23.35 and 42.37 uVrms, psrr 54.05, 53.01 and 53.36 dB, loop phase margin 85.1, 81.6 and 88.3 degrees, filter tau 58.04, 88.46 and 36.63 us, line 0.25 mV at most, and Vref 0.6017, 0.6004 and 0.6033 V at tt, slow_cold and fast_hot. The trim range is 8.58% down and 7.55% up at least, with steps of 1.026 to 1.080%. At tt the psrr, noise, loop, filter, vref and iq benches read the same on the schematic as at 1bcc211 with the TC restored, to the printed digits except the filter tau (58.044 against 58.042 us). The operating points of the psrr, noise, loop and filter runs have BYPASS at 28 nV and READY at the supply at tt, and the measure now fails an operating point whose bypass is not open. The `tc` row still misses at fast_hot (70.51 ppm/C), as it did at 1bcc211 with the TC restored.
 
+### Crossings
+
+`signoff run signoff/iq_crossings.toml -j 2` at commit 72b5365 runs the start-up at ff with high resistors and ss with low resistors, at -40, 10 and 105 C and 1.62 and 1.98 V. The start-up takes 25.7 to 45.2 us, BYPASS has two edges and READY one everywhere, and the step at the opening is 10 to 24 uV. The timer's cover is smallest at ss with low resistors, -40 C and 1.62 V (2.02), where the low resistors shorten the timer and the slow transistors lengthen the core's tail. The row `peak_crossed` fails there at 105 C and 1.62 V with 72.19 uA. The peak is a spike of the core at the release, 25.1 us into the run, and commit 1bcc211 with the TC restored already gives 69.97 uA at that point. With the switch held open or the timer's bias removed in a copy of the run it reads 71.88 and 72.35 uA, so the spike's sampled height moves by about 2 uA with the time steps and not with the new blocks.
+
 ## Attempts and failures
 
 ### Timer of the first cut
