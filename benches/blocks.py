@@ -913,9 +913,8 @@ def noise_table(path, vector, name):
 
 # Run iq_filter for its resistance by DC and its pole by AC, under the regulator's gate load
 
-# Ports of iq_filter in its fixture. A filter with the bypass switch takes "in out 0 0", which
-# ties BYPASS to VSS and leaves the switch open.
-FILTER_PORTS = "in out 0"
+# Ports of iq_filter in its fixture, with BYPASS tied to VSS so that the switch is open as after start-up
+FILTER_PORTS = "in out 0 0"
 
 FILTER_FIXTURE = """\
 vin in 0 dc {level} ac 1
