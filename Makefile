@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := vref iq tc line psrr noise startup loop filter ladder
 
-.PHONY: all build layout images plots datasheet tt test model-test signoff ci pending clean pnp-noise crossings
+.PHONY: all build layout images plots datasheet tt test model-test signoff ci pending clean pnp-noise crossings spread
 
 all: build
 
@@ -64,6 +64,13 @@ crossings: build
 	$(SIGNOFF) sim signoff/iq_vref.toml tc --corner fast_hot --samples 0 \
 		--at vdd=1.62 --out build/crossings/fast_hot_1v62_tc || status=1; \
 	exit $$status
+
+# TC slope of each corner element alone at the typical corner, outside CI, into build/spread
+spread: build
+	@mkdir -p build/spread
+	$(SIGNOFF) sim benches/spread.toml tc --corner tt,tt_high_r,tt_low_r,ss_typical_r,ff_typical_r \
+		--samples 0 -j 2 --out build/spread/corners
+	$(SIGNOFF) sim benches/spread.toml tc --corner tt --at vdd=1.62,1.98 --samples 0 -j 2 --out build/spread/supply
 
 # measurement and generator tests
 test: build model-test
