@@ -1,11 +1,16 @@
 * iq_core
 .subckt iq_core V1 V2 S1 S2 SU VSS
 
-* Q1, one unit
+* Q1, two units
 * W0p68L0p68 unit: its flicker at this current is about six times below the W3p40L3p40 unit
-xq1 VSS VSS V1 sky130_fd_pr__pnp_05v5_W0p68L0p68
+* Two units halve Q1's current density. The unit's emitter resistance and high-injection knee
+* (re 219 Ohm, ikf 33 uA falling with temperature) add about 0.9 kOhm in series with one unit,
+* which does not follow the poly corner, so with one unit the resistor corner moved the slope of Vref
+* by -18 and +24 ppm/C.
+xq1a VSS VSS V1 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq1b VSS VSS V1 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* Q2, eight units in the ring around Q1
+* Q2, sixteen units in the rows around Q1
 xq2a VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2b VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2c VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -14,8 +19,16 @@ xq2e VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2f VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2g VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2h VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2i VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2j VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2k VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2l VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2m VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2n VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2o VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2p VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* dummy ring, shorted
+* dummy ring and fill, shorted
 xqd01 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd02 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd03 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -32,13 +45,27 @@ xqd13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd15 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd16 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd17 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd18 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd19 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd20 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd21 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd22 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd23 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd24 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd25 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd26 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd27 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd28 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd29 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd30 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqd31 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* R1, two units of 15.50 kOhm
+* R1, two units of 14.48 kOhm
 * Units are 5.73 um wide because the taps turn any ratio error of R2 and R2' into V1 - V2.
-* R2/R1 = 7.62 balances the box TC as simulated against the model's estimate with the kit's resistor TC,
-* which ngspice drops and which tilts Vref upward with temperature
-xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.87
-xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=43.87
+* R2/R1 = 8.15 centres the box TC between slow_cold and fast_hot with the kit's resistor TC on every body
+xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=40.97
+xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=40.97
 
 * R2, fifteen units, tap S1 eleven units up and start-up tap SU eight units up
 * The tap at 0.73 of the height keeps the pair tail out of triode at 1.62 V and -40 C,

@@ -24,7 +24,7 @@ xb3_buffer_n b3_buf b3_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xb3_buffer_p b3_buf b3_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * trim steps, tap 15 down to tap 0
-* Each step is four 5.14 kOhm units in parallel, 1285 Ohm or 1.08% of the mid-code value.
+* Each step is four 5.14 kOhm units in parallel, 1285 Ohm or 1.09% of the mid-code value.
 * A single short unit would do in silicon, but the kit's voltage coefficient turns a short unit
 * into a negative resistance once a Newton step puts tens of volts across it.
 xstep15a TOP tap14 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
@@ -89,15 +89,15 @@ xstep1c tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
 xstep1d tap1 tap0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.4
 
 * bottom section, tap 0 to VSS
-* eight units of 13.50 kOhm make 108.0 kOhm, so tap 8 sits at 118.3 kOhm
-xbottom1 tap0 bottom1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
-xbottom2 bottom1 bottom2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
-xbottom3 bottom2 bottom3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
-xbottom4 bottom3 bottom4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
-xbottom5 bottom4 bottom5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
-xbottom6 bottom5 bottom6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
-xbottom7 bottom6 bottom7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
-xbottom8 bottom7 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=38.22
+* eight units of 13.41 kOhm make 107.3 kOhm, so tap 8 sits at 117.6 kOhm
+xbottom1 tap0 bottom1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.95
+xbottom2 bottom1 bottom2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.95
+xbottom3 bottom2 bottom3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.95
+xbottom4 bottom3 bottom4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.95
+xbottom5 bottom4 bottom5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.95
+xbottom6 bottom5 bottom6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.95
+xbottom7 bottom6 bottom7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.95
+xbottom8 bottom7 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.95
 
 * B0 level, taps to pairs
 * Every pass switch is a 4/1 lvt device. The source sits at up to 0.70 V with the body on VSS, and a

@@ -60,12 +60,16 @@ PAIR_FINGERS = ["dummy", "A", "A", "B", "B", "B", "B", "A", "A", "dummy"]
 PNP_CELL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 PNP_DIR = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp"
 PNP_ARRAY = [
-    "DDDDD",
-    "D222D",
-    "D212D",
-    "D222D",
-    "DDDDD",
+    "DDDDDDD",
+    "D22D22D",
+    "D22D22D",
+    "DD1D1DD",
+    "D22D22D",
+    "D22D22D",
+    "DDDDDDD",
 ]
+PNP_ROWS = len(PNP_ARRAY)
+PNP_COLUMNS = len(PNP_ARRAY[0])
 PNP_SIZE = 3.98
 # Neighbouring collector rings abut at this pitch, and the base wells sit
 # exactly 1.27 um apart (nwell.2a).
@@ -74,7 +78,7 @@ PNP_PITCH = 3.72
 # core resistor units
 UNIT_W = 5.73
 R2_L = 44.54
-R1_L = 43.87
+R1_L = 40.97
 HEAD = 2.08
 UNIT_GAP = 0.6
 UNIT_PITCH = UNIT_W + UNIT_GAP
@@ -457,20 +461,21 @@ def draw_resistors(canvas, x0):
 
 
 def draw_array(canvas, pnp, x0, y0):
-    print("iq_core: pnp array, 5 x 5")
+    print(f"iq_core: pnp array, {PNP_ROWS} x {PNP_COLUMNS}")
 
     def centre(row, column):
-        return (x0 + column * PNP_PITCH + PNP_SIZE / 2, y0 + (4 - row) * PNP_PITCH + PNP_SIZE / 2)
+        return (x0 + column * PNP_PITCH + PNP_SIZE / 2, y0 + (PNP_ROWS - 1 - row) * PNP_PITCH + PNP_SIZE / 2)
 
     def cells_of(role):
-        return [(row, column) for row in range(5) for column in range(5) if PNP_ARRAY[row][column] == role]
+        return [(row, column) for row in range(PNP_ROWS) for column in range(PNP_COLUMNS)
+                if PNP_ARRAY[row][column] == role]
 
     # place the units and tie each base to its collector
     dbu = canvas.layout.dbu
-    for row in range(5):
-        for column in range(5):
+    for row in range(PNP_ROWS):
+        for column in range(PNP_COLUMNS):
             left = x0 + column * PNP_PITCH
-            bottom = y0 + (4 - row) * PNP_PITCH
+            bottom = y0 + (PNP_ROWS - 1 - row) * PNP_PITCH
             origin = kdb.Trans(round(left / dbu), round(bottom / dbu))
             canvas.cell.insert(kdb.CellInstArray(pnp.cell_index(), origin))
             mid = PNP_SIZE / 2
@@ -487,25 +492,32 @@ def draw_array(canvas, pnp, x0, y0):
         canvas.rect("met1", left + 0.2, y - 0.3, x, y + 0.3)
         canvas.cuts("mcon", left + 0.13, y - 0.3, left + 0.635, y + 0.3, margin=0.06)
 
-    # join the Q2 emitters on a met2 ring
+    # join the Q2 emitters on met2, a line along each Q2 row and one down each outer Q2 column
     for row, column in cells_of("2"):
         canvas.via_stack(*centre(row, column))
-    corner_low = centre(3, 1)
-    corner_high = centre(1, 3)
-    for y in (corner_low[1], corner_high[1]):
+    rows = sorted({row for row, _ in cells_of("2")})
+    columns = sorted({column for _, column in cells_of("2")})
+    corner_low = centre(rows[-1], columns[0])
+    corner_high = centre(rows[0], columns[-1])
+    for row in rows:
+        y = centre(row, 0)[1]
         canvas.rect("met2", corner_low[0] - LANE_W / 2, y - LANE_W / 2, corner_high[0] + LANE_W / 2, y + LANE_W / 2)
     for x in (corner_low[0], corner_high[0]):
         canvas.rect("met2", x - LANE_W / 2, corner_low[1] - LANE_W / 2, x + LANE_W / 2, corner_high[1] + LANE_W / 2)
 
-    # lift the Q1 emitter to met3
-    canvas.via_stack(*centre(2, 2), top="met3")
+    # lift the Q1 emitters to met3 and join them along their row
+    q1 = cells_of("1")
+    for row, column in q1:
+        canvas.via_stack(*centre(row, column), top="met3")
+    first, last = centre(*q1[0]), centre(*q1[-1])
+    canvas.rect("met3", first[0] - LANE_W / 2, first[1] - LANE_W / 2, last[0] + LANE_W / 2, last[1] + LANE_W / 2)
 
     return {
-        "q1": centre(2, 2),
-        "e2": centre(1, 1),
-        "top": y0 + 4 * PNP_PITCH + PNP_SIZE,
+        "q1": first,
+        "e2": centre(rows[0], columns[0]),
+        "top": y0 + (PNP_ROWS - 1) * PNP_PITCH + PNP_SIZE,
         "left": x0,
-        "right": x0 + 4 * PNP_PITCH + PNP_SIZE,
+        "right": x0 + (PNP_COLUMNS - 1) * PNP_PITCH + PNP_SIZE,
     }
 
 
@@ -527,7 +539,7 @@ def draw_core(layout):
     canvas = Canvas(layout, "iq_core")
 
     # place the array beside the resistor block
-    array_size = 4 * PNP_PITCH + PNP_SIZE
+    array_size = (PNP_ROWS - 1) * PNP_PITCH + PNP_SIZE
     array = draw_array(canvas, pnp, 0.0, R2_L / 2 + HEAD - array_size)
     block = draw_resistors(canvas, array["right"] + ARRAY_TO_BLOCK + UNIT_W / 2 + IMPLANT_MARGIN)
 
