@@ -4,7 +4,7 @@
 * Q1, two units
 * W0p68L0p68 unit: its flicker at this current is about six times below the W3p40L3p40 unit
 * Two units halve Q1's current density. The unit's emitter resistance and high-injection knee
-* (re 219 Ohm, ikf 33 uA falling with temperature) add about 0.9 kOhm in series with one unit,
+* (re 219 Ohm, ikf 33 uA falling with temperature) act like 1 to 1.6 kOhm in series with one unit,
 * which does not follow the poly corner, so with one unit the resistor corner moved the slope of Vref
 * by -18 and +24 ppm/C.
 xq1a VSS VSS V1 sky130_fd_pr__pnp_05v5_W0p68L0p68
