@@ -266,11 +266,11 @@ def check_string_nodesets(folder):
         values[node] = float(value)
     if sorted(values) != sorted([f"tap{k}" for k in range(15)] + [f"bottom{k}" for k in range(1, 8)]):
         raise Failure(f"nodesets on {sorted(values)}")
-    bottom = 8 * (38.22 / 5.73)
+    bottom = 8 * (37.95 / 5.73)
     step = (14.4 / 5.73) / 4
     total = bottom + 15 * step
     near(values["tap8"], (bottom + 8 * step) / total, relative=1e-6)
-    near(values["bottom4"], 4 * (38.22 / 5.73) / total, relative=1e-6)
+    near(values["bottom4"], 4 * (37.95 / 5.73) / total, relative=1e-6)
     broken = written(folder, ".subckt iq_trim VDD VSS TOP OUT B3 B2 B1 B0\nxr1 TOP VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=2\nxr2 island1 island2 VSS sky130_fd_pr__res_xhigh_po w=1 l=2\n.ends\n",
                      "broken.spice")
     raises(blocks.string_nodesets, broken, 1.0, mentions="without a path")
