@@ -122,6 +122,8 @@ Every row was run on the extracted leaves with the TC restored at commit 04210d0
 | trim_step_max (%) | at most 1.25 | 1.087 | 1.086 | 1.088 | 13% |
 | trim_step_min (%) | at least 0.75 | 1.083 | 1.034 | 1.087 | 38% |
 
+The stretch row `tc_mismatch` (`signoff sim signoff/iq_vref.toml tc --corner tt --samples 20 -j 2`, commit 04210d0) reads 47.1 ppm/C at worst (sample 10) against its 100 ppm/C goal, with the 20 samples from 9.3 to 47.1 ppm/C, a slope sigma of 22.2 ppm/C and a Vref sigma at 27 C of 7.8 mV. The row `ladder_trimmed` (`signoff sim signoff/iq_vref.toml ladder --corner tt --samples 5 -j 2`) reads 2.48 mV at worst (sample 4) against 4 mV.
+
 The vref row is judged on a window of 15 mV about 0.600 V, and the worst corner keeps 12.9 mV of it. `trim_up` keeps 8.6%, more than the 7.9% of before, for the reason given in the design notes on the upward trim range. The filter's 88.5 us at slow_cold is the restored TC at -40 C and did not move with this change.
 
 The supply current at tt rose from 31.4 to 31.7 uA. The noise rose by 0.5, 0.4 and 1.0 uVrms at tt, slow_cold and fast_hot (31.1, 23.3 and 42.4 uVrms before, with the TC restored) and the density at 1 kHz from 596.8, 551.8 and 639.0 to 604.5, 559.8 and 650.0 nV/rtHz. R2/R1 rose by 7%, so the noise of R1, of the PNPs' delta-VEB and of the amplifier's input reaches Vref with 6% more gain (R3/R1 of 4.06 against 3.82).
