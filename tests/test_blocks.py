@@ -298,7 +298,7 @@ def check_head_share():
 
     # The string's steps are four units in parallel, so a sum over its units would count their heads four times
     step_head, step_body = blocks.unit_resistances(5.73, 14.4, 2000.0)
-    bottom_head, bottom_body = blocks.unit_resistances(5.73, 38.22, 2000.0)
+    bottom_head, bottom_body = blocks.unit_resistances(5.73, 37.95, 2000.0)
     heads = 15 * step_head / 4 + 8 * bottom_head
     total = 15 * (step_head + step_body) / 4 + 8 * (bottom_head + bottom_body)
     near(blocks.string_head_share(ROOT / "cells" / "iq_trim.spice", 2000.0), heads / total, relative=1e-9)
