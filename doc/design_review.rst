@@ -40,8 +40,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R6
      - The zero-TC ratio differs with and without the kit's resistor TC, which ngspice drops.
      - Costs TC margin
-     - The real-number model carries the kit's resistor TC as an option. With R2/R1 at 7.68 its estimate at fast_hot was 64.0 ppm/C, so R2/R1 is now 7.62, which balances the simulated TC against the estimate (design notes, TC with the resistors' temperature coefficient).
-     - ``tc`` row at every corner (52.1 ppm/C worst, at slow_cold); the ``model`` bench prints ``tc_silicon_ppm`` (51.5 ppm/C worst, at fast_hot) in the clean-clone CI run at commit 9735a2c; the datasheet's silicon estimate.
+     - Every bench now simulates the kit's resistor TC (T1), and R2/R1 is centred on it at 8.15 (T3).
+     - ``tc`` and ``tc_restored`` rows at every corner with the TC restored.
    * - R7
      - M3's drain does not follow M1 and M2 over temperature, so a single mirror ratio misses the model agreement.
      - Blocks model_agreement
@@ -81,7 +81,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The body-noise sources name schematic paths, which an extracted ``iq_core`` no longer has, so the run turns singular or the core's body noise drops out.
      - Blocks the noise row once drawn
      - The noise bench is a command bench (``benches/noise.py``) that writes the sources from ``$SIGNOFF_NETLIST`` with the extracted w and l.
-     - The bench prints ``body_sources`` and ``xhigh_bodies`` and fails when they differ; ``tests/test_body_noise.py`` (schematic and extracted netlists, a body that cannot be placed, a leaf defined twice).
+     - The bench prints ``body_sources`` and ``xhigh_bodies`` and fails when they differ; ``tests/test_poly_body.py`` (schematic and extracted netlists, a body that cannot be placed, a leaf defined twice).
    * - F5
      - Row R2 of this table cited a planted fault that no configuration holds.
      - Misleads the record
@@ -100,8 +100,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F8, V3
      - ngspice drops the TC of ``res_xhigh_po``, so the output time constants are about 18% longer at -40 C in silicon than simulated.
      - Costs margin, invisible in CI
-     - Start-up at slow_cold and -40 C held to 425 us as simulated. The model's estimate with the resistor TC is 96.0 us for its filter pole (81.3 us as simulated) and 452 us for the start-up at slow_cold and -40 C, and the datasheet gives it beside the simulated figures.
-     - Project row ``startup_cold`` (388.9 us); the ``model`` bench prints ``tau_silicon_m40c_us`` and ``startup_silicon_m40c_us``, clean-clone CI run at commit 9735a2c.
+     - Every bench now simulates the TC (T1), so the time constants at -40 C are simulated with the kit's TC, and the bypass switch takes the filter out of the start-up (I5).
+     - Rows ``filter_tau``, ``startup_cold`` and ``startup_fast`` at every corner with the TC restored; the ``model`` bench prints ``tau_model_m40c_us`` and ``startup_model_m40c_us``.
    * - F9, V5
      - CI time: 13 transients a ``tc`` run with 20 mismatch samples, the start-up samples, extraction and three more configurations.
      - Costs the 30 minute aim
@@ -132,3 +132,98 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Misleads verification
      - The ``ladder`` bench sets ``chgtol`` to 1e-16 C, so the step control sees the femtofarad nodes of the resistor ends (design notes, filter string runaway at a code change).
      - Fault ``trim_select_swapped`` caught at all three corners (``trim_step_min`` -1.08 % worst) in the clean-clone CI run at commit 9735a2c, whose four ``ladder`` range and step rows equal, to four digits, those of the CI run at commit 40a6260.
+
+Second phase
+------------
+
+The plan for the work beyond the specification was reviewed by one reviewer who had the specification, the locked limits, the plan, the cells and the measured results (P1 to P5). Runs with a brown-out bench, a slow-ramp bench and the kit's resistor TC put back checked what the reviewer could only estimate (B1, B2, T1 to T3, N1). The pieces of work that followed were read together for faults between them (I1 to I5). Rows whose work is not built yet say so. The figures named here come from the runs given in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Box TC is the end-to-end slope wherever Vref is monotonic in temperature, so a curvature branch lowers neither end of a monotonic corner.
+     - Blocks the curvature budgets
+     - The branch is to be judged by its bow, and box TC is set by centring and by the corner spread, which is taken apart element by element (design notes, TC spread by corner element).
+     - Not built yet: the bow row belongs to the curvature branch. The ``tc`` bench prints ``bow_mv`` and ``slope_ppm`` at every corner today, and the project row ``tc_restored`` holds the box TC.
+   * - P2
+     - The trim search would compare the filtered tap while Cf holds VREF at the previous code.
+     - Blocks the trimmed figure of the search
+     - A sense tree of its own on the R3 string, loaded only by the comparator.
+     - Not built yet: the trim search.
+   * - P3
+     - A brown-out leaves the start-up released, and the restart rests on the VG pull alone.
+     - Latent failure
+     - A current-loss detector that re-arms the start-up, as EN low does.
+     - Not built yet: enable and re-arm.
+   * - P4
+     - EN low would leave about 2.3 uA flowing in static paths.
+     - Blocks the EN-low budget
+     - EN opens every static path.
+     - Not built yet: enable and re-arm.
+   * - P5
+     - At 10 MHz the search would read a compliant comparator before it resolves.
+     - Blocks the search at 10 MHz
+     - A fixed wait a trial and a comparator decision within 350 ns.
+     - Not built yet: the trim search.
+   * - B1
+     - A dip to 0.9 V for 20 us restarts the core on the VG pull alone, with no HOLD edge at slow_cold and oscillation at fast_hot.
+     - Latent, costs start-up time
+     - As P3, with the bypass closed again on re-arm.
+     - Not built yet: enable and re-arm. The bypass of ``iq_settle`` stays open until the supply is lost.
+   * - B2
+     - On a 1 ms supply ramp HOLD falls while the core is still dead.
+     - Latent failure on slow ramps
+     - HOLD held until the core current is good.
+     - Not built yet: enable and re-arm.
+   * - T1
+     - The tc row was met only because ngspice drops the TC of every ``res_xhigh_po`` body. With it back, fast_hot read 70.5 ppm/C and the start-up at slow_cold and -40 C 455.9 us, and the model's silicon estimate was 14 to 19 ppm/C low.
+     - Blocks the tc and start-up rows in silicon
+     - Every bench and every block run puts the kit's tc1, tc2 and dtemp back on each body, written by ``scripts/poly_body.py`` from the simulated netlist with a count check, and the noise sources carry the same TC. The core was centred again on it, the model follows the restored circuit, and the bypass switch shortens the start-up.
+     - Each run prints ``tc_bodies`` against ``xhigh_bodies`` and fails when they differ; ``tests/test_poly_body.py`` (lone resistor at -40, 25 and 105 C at the typical and high resistor corners, with a missing and a doubled TC shown to fail); rows ``tc``, ``tc_restored``, ``startup_fast``, ``model_agreement`` and ``model_27c`` at every corner.
+   * - T2
+     - With the TC restored the bow is convex, the opposite of ngspice's view without it, so a branch sized on that view would double the bow.
+     - Blocks the curvature item
+     - The branch is to be sized on the restored circuit. Halving Q1's current density took out most of the bow's hot-end bend along with the resistor share of the spread (design notes, TC spread by corner element).
+     - Not built yet: the bow row belongs to the curvature branch. The ``tc`` bench prints ``bow_mv`` at every corner with the TC restored.
+   * - T3
+     - Making R1 longer moves every corner's slope but not their spread of about 37 ppm/C, so centring alone leaves about 21 ppm/C.
+     - Budgets that do not bind
+     - The spread was taken apart by corner element (``make spread``). Its largest design share, the excess VEB of Q1 at its current density, was halved with two Q1 units and sixteen Q2, and R2/R1 was centred at 8.15.
+     - Project row ``tc_restored`` (at most 20 ppm/C at every corner); the share table in the design notes.
+   * - N1
+     - The stretch row ``spot_noise`` is missed by about 2x at every corner, with no attempt recorded.
+     - Stretch row missed
+     - The noise work: the split by block, the floor from the equations, three recorded attempts, integrated noise at most 30 uVrms.
+     - Not built yet: the noise work. ``spot_noise`` is printed as missed at every corner.
+   * - I1
+     - A box-TC row of 30 ppm/C would be met by centring alone and leave the spread untouched.
+     - Budget that does not bind
+     - The row is 20 ppm/C at every corner, which centring alone misses.
+     - Project row ``tc_restored``; the spread's shares in the design notes.
+   * - I2
+     - A bypass switch leaking 50 pA at 105 C would put 50 to 70 uV on VREF that no tc or bow figure sees.
+     - Misleads verification
+     - The switch is one 1/0.15 ``nfet_01v8``, off with about -0.6 V of VGS. The ``tc`` bench also reads VREF at 105 C.
+     - Project rows ``bypass_leak`` (``leak`` bench, at most 10 pA at fast_hot) and ``hot_offset`` (VREF minus the tap at 105 C, at most 20 uV).
+   * - I3
+     - The first noise split left the amplifier's ``res_high_po`` resistors out and did not add up.
+     - Misleads the noise work
+     - A split that must add up to the total within 1%.
+     - Not built yet: the noise work.
+   * - I4
+     - The noise work could leave its 34 uA supply ceiling to a later pending row.
+     - Order of work
+     - 34 uA at tt is a ceiling on every noise attempt.
+     - Not built yet: the noise work. The ``iq`` row reads the supply current at tt today.
+   * - I5
+     - A timer of twice the core's settling would open the bypass while VREF is still 3% short, and the open filter would then take about 145 us.
+     - Blocks the start-up row if built to the rule
+     - The timer covers at least twice the time VREF takes, through the closed switch, to come within 0.1% of the tap, measured at slow_cold, -40 C and high cap (85 us, timer 193 us).
+     - Project rows ``bypass_cover`` (at least 2), ``bypass_step`` (at most 0.2 mV), ``startup_fast`` and ``startup_fast_mismatch`` (at most 100 us); the ``startup`` bench prints VREF minus the tap before the opening.

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes record each design failure met while the first transistor cut was brought up, with its cause and the fix that is now in the cells. Figures come from `signoff sim signoff/iq_vref.toml BENCH --corner CORNER` runs of the named bench on the schematic, unless a note says otherwise.
+These notes record each design failure met since the first transistor cut was brought up, with its cause and the fix that is now in the cells, and the attempts and analyses behind the later changes. Figures come from `signoff sim signoff/iq_vref.toml BENCH --corner CORNER` runs of the named bench on the schematic, unless a note says otherwise.
 
 ## PNP unit
 
@@ -98,6 +98,8 @@ The body-noise sources were written from the schematic cells, with each node nam
 
 ngspice drops the temperature coefficient of the `res_xhigh_po` body, which the kit gives as tc1 = -1.47e-3 - 5e-7 Rs per K and tc2 = 2.7e-6 per K2 about 25 C. At about 2 kOhm per square that is -2.5e-3 per K, so the body is about 18% higher at -40 C than at 27 C in silicon. The filter resistor and every resistor of the core scale together, so the output path's time constants at -40 C grow by the same 18%. The start-up at slow_cold and -40 C reads 389.7 us as simulated (`signoff sim signoff/iq_vref.toml startup --corner slow_cold --samples 0 --schematic`), so it would reach about 460 us in silicon if the whole of it scaled with the resistors, against the 500 us limit. The project row `startup_cold` holds the simulated figure to at most 425 us, which keeps that silicon estimate at or under 500 us. The model will carry the kit's TC as an option for the datasheet's estimate.
 
+The benches now simulate the TC. With it the start-up at slow_cold and -40 C read 455.9 us, and the bypass switch of `iq_settle` (see Fast settle) has since brought it to about 46 us. `startup_cold` stays at 425 us as a ceiling.
+
 ## Temperature sweep read at the trim tap
 
 The `tc` bench ran thirteen 1 ms transients (a 27 C guard run and twelve temperatures) and read VREF after the filter had settled. With its 20 mismatch samples that was the largest share of the CI time. VREF carries no DC current, because the regulator input is a gate, so at DC it equals the trim tap, which settles without the filter's tau. The bench now runs one 1.2 ms transient at 27 C, where it reads VREF and the tap, and six 0.9 ms transients at -40, -10, 10, 55, 85 and 105 C, where it reads the tap alone and fails when the tap still moves by more than 5 uV over the last 30 us. The box TC refines each inner peak or dip with the parabola through it and its two neighbours. The project row `tap_offset` holds VREF and the tap within 5 uV at 27 C at every corner.
@@ -183,6 +185,8 @@ The model's filter pole is (Rf + R3 tap) Cf, the pole that the mirror current se
 
 The first `model` runs, with R2/R1 at 7.68, gave a box TC of 25.9, 41.7 and 12.9 ppm/C at tt, slow_cold and fast_hot as simulated, but 43.9, 28.9 and 64.0 ppm/C with the kit's TC of `res_xhigh_po` applied in the model (`signoff sim signoff/iq_vref.toml model --corner C --samples 0`). The estimate at fast_hot was over the specification's 60 ppm/C. The resistor TC cancels in R3/R2 and R2/R1, but a lower R1 at high temperature raises the emitter currents, and VEB rises by VT ln of that ratio, so Vref tilts upward by about 6 mV over the range at every corner. A sweep of R1 in the model's parameter files showed that 1% on R1 moves the box TC by about 11 ppm/C, in opposite directions in the two views, and that about +0.85% balances them. R1 is now two units of l = 43.87 um (R2/R1 = 7.62). The `model` and `tc` runs at the three corners then gave 35.4, 52.1 and 15.5 ppm/C as simulated and 31.5, 16.7 and 51.5 ppm/C with the resistor TC, and the model still agreed with the transistors within 0.115 mV. The slow_cold figure as simulated keeps 13% margin on the `tc` row. `iq_core` passed its DRC, LVS and balance row again with the longer units (`signoff run signoff/iq_core.toml`). The worst mismatch sample of the `tc_mismatch` stretch row at tt rose from 62.0 ppm/C (CI run at commit 40a6260) to 89.3 ppm/C (sample 18, CI run at commit 9735a2c), under its 100 ppm/C goal, while the TC without mismatch at tt rose by 9.6 ppm/C (25.9 to 35.4 ppm/C). Whether other samples moved as much was not read.
 
+That balance leaned on the model's estimate, which later proved 14 to 19 ppm/C low (see Model with the kit's resistor TC). The benches now simulate the TC, and the core is centred on the restored circuit (see Centring with the resistors' temperature coefficient).
+
 ## False state in the trim string's block run
 
 The clean-clone CI run at commit 8f845a4 failed the `trimmed` row with no value at tt, sample 18: in the `iq_trim` block run, code 10 came out with OUT at 1.47 V and 21.6 mA flowing back into the source on TOP, while the other 15 codes took I3 within 1e-6 of each other. The same deck cut down to code 10 alone converged normally, so Newton had started from the previous code's solution and, with only OUT given a nodeset, walked into the negative-resistance state of `res_xhigh_po`. The fixture now gives every node of the string a nodeset at its share of TOP, computed from the units' L/W in the simulated netlist (`string_nodesets` in `benches/blocks.py`). The trim decks of all 60 samples of that run (20 at each corner) were run again with the nodesets, and every code took the same current within 4e-7 of each other at every sample.
@@ -210,3 +214,331 @@ The sigmas agree within 1%. The means differ by 1.36 mV, which is one standard e
 ngspice builds the kit's `res_xhigh_po` body as a B source (`b.<path>.brbody`, with `reciproctc=1`) and leaves the tc1 and tc2 of the kit's `resbody` model behind. The source takes tc1, tc2 and dtemp as instance parameters, so `scripts/poly_body.py` writes an `alter` of each for every body, with dtemp = 2 K because ngspice measures the TC from its TNOM of 27 C while the kit's is 25 C. With the TC back on all 128 bodies, `signoff sim signoff/iq_vref.toml tc --corner tt --samples 0` at commit 1bcc211 (schematic leaves) reads 49.02 ppm/C, the figure measured before the benches carried the TC. At 27 C the TC moves Vref by only 0.08 mV (0.60170 V against 0.60163 V from the `vref` bench), because the kit's TC is referred to 25 C.
 
 The amplifier's degeneration resistors are `res_high_po`, which the kit builds from plain resistors with a model (`rbody_model`, tc1 = 0.514e-3 and tc2 = 1.22e-6 about 30 C, and a head with no TC). ngspice keeps that TC: a lone w = 1, l = 200 `res_high_po` at tt reads 63490, 65280 and 68403 Ohm at -40, 25 and 105 C, within 0.0001% of the kit's formula. `tests/test_poly_body.py` runs that check in CI beside the one for `res_xhigh_po`. The heads of `res_xhigh_po` (`reshead`, tc1 = -4.3e-4, tc2 = -1.3e-5) are plain resistors too and keep theirs.
+
+## Centring with the resistors' temperature coefficient
+
+The reference is now centred with the kit's body TC of `res_xhigh_po` put back on every body, and its box TC is at most 14.8 ppm/C at tt, slow_cold and fast_hot on the extracted leaves. Q1 is two units and Q2 sixteen, in a 7 x 7 PNP array with a full dummy ring, and R1 is two units of l = 40.97 um (R2/R1 = 8.15). The bottom of the trim string was shortened to 37.95 um to bring Vref at mid code back to 0.601 V. The project row `tc_restored` in `signoff/iq_vref.toml` holds the box TC to 20 ppm/C at every corner.
+
+Unless a figure says otherwise, it comes from a run of the `tc` bench on the extracted leaves with the body TC restored. "Before" is the circuit of commit 1bcc211 and "after" the circuit of commit 04210d0.
+
+### Slope spread by corner element
+
+`benches/spread.toml` has corners that change one element of a locked corner at a time against tt, and `make spread` runs the `tc` bench at each of them and at tt with 1.62 V and 1.98 V. CI does not run it. The corners are listed below.
+
+| Corner | Transistors | Resistors and capacitors | Supply |
+|---|---|---|---|
+| `tt` | tt | typical | 1.8 V |
+| `tt_high_r` | tt | high | 1.8 V |
+| `tt_low_r` | tt | low | 1.8 V |
+| `ss_typical_r` | ss | typical | 1.8 V |
+| `ff_typical_r` | ff | typical | 1.8 V |
+
+The share of an element is its corner's `slope_ppm` (the slope of the least-squares line of Vref over the bench's temperatures) less the slope at tt. The commands were:
+
+    signoff sim benches/spread.toml tc --corner tt,tt_high_r,tt_low_r,ss_typical_r,ff_typical_r --samples 0 -j 2 --out build/spread/corners
+    signoff sim benches/spread.toml tc --corner tt --at vdd=1.62,1.98 --samples 0 -j 2 --out build/spread/supply
+    signoff sim signoff/iq_vref.toml tc --corner slow_cold,fast_hot --samples 0 -j 2
+
+The "before" column was run at commit 76fabf0, which holds the circuit of 1bcc211 and adds the configuration, and the "after" column is `make spread` at commit 04210d0.
+
+| Element | Slope before (ppm/C) | Share before | Slope after (ppm/C) | Share after |
+|---|---|---|---|---|
+| none (tt) | 45.78 | | 0.64 | |
+| high resistors | 28.14 | -17.64 | -8.62 | -9.26 |
+| low resistors | 69.68 | +23.89 | 13.24 | +12.61 |
+| ss transistors | 49.61 | +3.83 | 3.73 | +3.09 |
+| ff transistors | 42.52 | -3.27 | -1.71 | -2.34 |
+| supply 1.62 V | 42.68 | -3.10 | -2.53 | -3.16 |
+| supply 1.98 V | 46.74 | +0.96 | 1.61 | +0.98 |
+| slow_cold, measured | 28.46 | -17.32 | -9.03 | -9.66 |
+| slow_cold, sum of shares | | -16.91 | | -9.33 |
+| fast_hot, measured | 67.28 | +21.50 | 11.88 | +11.24 |
+| fast_hot, sum of shares | | +21.58 | | +11.25 |
+
+The shares add up to the locked corners within 0.4 ppm/C. Note that the transistor corner pulls the other way from the resistor corner at both locked corners (ss goes with high resistors, ff with low), so it narrows the spread, while the supply share widens it. The spread between slow_cold and fast_hot fell from 38.8 to 20.9 ppm/C.
+
+### Where the shares come from
+
+The causes were taken apart in copies of a run's deck, on the schematic at tt, with the nodes of the core and the amplifier saved at each temperature of the bench. A copied deck must also get the run's own ngspice init file (see the failures below).
+
+#### Resistor corner
+
+The resistor corner moves four things at once: the body value (rs of 2300 or 1700 Ohm/sq against 2000), the body's tc1 (-1.47e-3 - 5e-7 rs, so -2.62e-3 and -2.32e-3 against -2.47e-3), the PNP's saturation current (divided by sw_rdp/197, so it follows rs), and the heads, widths and metal. Each was changed alone in the tt deck of commit 1bcc211.
+
+| Change in the tt deck | Slope (ppm/C) | Against tt |
+|---|---|---|
+| none | 45.79 | |
+| tc1 of the high corner on every body | 51.53 | +5.74 |
+| tc1 of the low corner on every body | 40.13 | -5.66 |
+| high corner with tc1 kept at tt | 22.83 | -22.96 |
+| low corner with tc1 kept at tt | 75.86 | +30.07 |
+| rs at 2300 Ohm/sq alone | 11.36 | -34.42 |
+| rs at 2300 Ohm/sq and sw_rdp at 228 | 21.97 | -23.81 |
+
+The kit's own tc1 difference is worth +5.7 and -5.7 ppm/C, and it narrows the spread, because the more negative tc1 of high resistors raises the currents faster with temperature while their higher value lowers the slope. The PNP's saturation current follows rs and gives back +10.6 ppm/C of the -34.4 that rs alone costs, so the current level moves VEB by almost nothing at the kit's own corners. These parts belong to the kit and stay.
+
+What remains is a share of the design. Q1 was one unit at about 1.2 to 2.6 uA, and the unit's emitter resistance (re = 219 Ohm) and high-injection knee (ikf = 33 uA, falling by 0.38%/K) add about VT IC/ikf + IC re to its VEB, like a resistor of about 1 kOhm in series at 27 C and 1.6 kOhm at 105 C. The eight Q2 units carry an eighth of that density each, so delta-VEB carries the difference, and the PTAT term passes it to Vref with the gain R3/R1 (3.8). The saved core nodes show it directly as delta-VEB less nf (kT/q) ln 8:
+
+| Corner element (before) | at -40 C (mV) | at 27 C (mV) | at 105 C (mV) |
+|---|---|---|---|
+| tt | 0.98 | 2.21 | 4.53 |
+| high resistors | 0.89 | 2.00 | 4.05 |
+| low resistors | 1.10 | 2.50 | 5.18 |
+
+From -40 to 105 C this excess rises by 3.55 mV at tt, which is about 155 ppm/C of upward slope that the old R2/R1 of 7.62 was centred against. The excess is a fixed resistance against R1, which follows the poly corner, so it moves by -0.39 and +0.53 mV with the high and low resistors. Through R3/R1 that is -17 and +23 ppm/C, nearly the whole resistor share. The same excess also makes most of the convex bow that is heavier at the hot end. It is reduced by lowering Q1's current density (below).
+
+#### Transistor corner
+
+The amplifier's systematic offset drifts with temperature. V1 - V2 moves from -0.57 to +0.13 mV between -40 and 105 C at tt (0.70 mV), and 0.66 mV at ss and 0.73 mV at ff. Through R3/R1 that is -30.5 ppm/C at tt, and +1.8 and -1.4 ppm/C of the ss and ff shares. The Early effect of M3 adds its own part. D3 sits at the tap string's top (0.65 V) while D1 and D2 follow VEB1, so VSD3 - VSD1 moves by 0.22 V over temperature. A diagnostic copy of the deck at commit 04210d0, in which an ideal source held M3's drain at V(D1) and copied its current into D3, gave slopes of 4.67, 6.78 and 3.28 ppm/C at tt, ss and ff against 0.64, 3.73 and -1.71. So the Early effect is worth -4.0 ppm/C at tt and +1.0 and -1.0 ppm/C of the ss and ff shares. The rest of the transistor share (about 1 ppm/C either way) includes the PNP's beta, which the kit ties to the transistor corner (sw_nw_rs_mult, bf times 1.22 at ss and 0.85 at ff).
+
+Both design parts of the transistor share narrow the spread, because ss goes with high resistors at slow_cold and ff with low resistors at fast_hot. Removing them would widen the spread by about 5 ppm/C, so they were left in place.
+
+#### Supply
+
+The offset's drift is 0.74 mV at 1.62 V and 0.69 mV at 1.98 V, against 0.70 mV at 1.8 V, which gives -1.7 and +0.4 ppm/C of the -3.1 and +1.0 ppm/C supply shares. The first stage folds up to VDD, so the drain voltages of the fold and second-stage devices follow the supply while the diode loads do not. The remaining -1.4 ppm/C at 1.62 V comes from the mirror's and the tail's drain voltages. The share is 4.1 ppm/C from end to end and is left as it is, because the amplifier is being reworked for its noise and the row is met with 26% margin.
+
+#### Start-up
+
+After release the injection into V1 is 0.9 fA at -40 C and 34 fA at fast_hot and 105 C (`startup` bench, `isu_release_na`), well under a microvolt at Vref. The sense leg is a branch of its own from VG and its comparator reads the SU tap through a gate, so it takes no current from the core. Neither has a measurable share.
+
+### Q1 current density
+
+Q1 is now two units and Q2 sixteen, so the ratio stays 8 and Q1's current density halves. The 7 x 7 array keeps a full ring of dummies. Q2 takes rows 1, 2, 4 and 5 at columns 1, 2, 4 and 5, Q1 sits at row 3, columns 2 and 4, and both have their centroid at the array's centre. The Q2 emitters are joined on met2 along their rows and down columns 1 and 5, and the Q1 emitters on met3 along row 3. VEB1 falls by VT ln 2, and the excess of delta-VEB falls to 0.64, 1.41 and 2.57 mV at -40, 27 and 105 C. With R1 kept at 43.87 um the slope at tt fell from 45.8 to -98.3 ppm/C, and the high-resistor share from -17.6 to -8.2 ppm/C (schematic).
+
+R1 was then centred. On the schematic, R1 units of 40.36 and 39.92 um gave slopes of 22.5 and 38.5 ppm/C at tt, so 1% of R1 moves the slope by about 16 ppm/C, and 40.97 um gave 0.6 ppm/C. A shorter R1 stays inside the R2 block's implants and lanes, so the drawing only changed its length. Vref at 27 C rose to 0.6049 V at tt, and the eight bottom units of the trim string went from 38.22 to 37.95 um (tap 8 from 118.3 to 117.6 kOhm), which brought it back to 0.6010 V. The trim step grew from 1.08% to 1.09% of the mid-code value.
+
+`signoff run signoff/iq_core.toml` passes with the new array: zero DRC errors, an LVS match, `tap_balance` at 0.737 mV at worst (slow_cold, sample 9, against 2.1 mV), and the planted fault, which now leaves fifteen Q2 units on E2, is caught by LVS.
+
+### Attempts
+
+| Attempt | Change | tt (ppm/C) | slow_cold (ppm/C) | fast_hot (ppm/C) | Run |
+|---|---|---|---|---|---|
+| 0 | commit 1bcc211 as it was | 49.02 | 31.50 | 70.52 | extracted, commit 76fabf0 |
+| 1 | Q1 two units, Q2 sixteen, R1 40.97 um, trim bottom 37.95 um | 9.59 | 13.18 | 14.74 | extracted, commit 04210d0 |
+
+Attempt 1 came from `signoff sim signoff/iq_vref.toml tc --corner tt,slow_cold,fast_hot --samples 0 -j 2`. Its slopes are 0.64, -9.03 and 11.88 ppm/C, and its bows 0.50, 0.54 and 0.43 mV. The worst corner is fast_hot with 26% margin on the 20 ppm/C row. At fast_hot the saved waveforms of the 27 C and 105 C transients show HOLD with two edges, VG within 0.1 mV of its final value 50 to 64 us after the ramp and never turning back after 200 us, and VREF, the tap, V1 and V2 moving by under 20 nV over the last 200 us.
+
+### Other rows
+
+Every row was run on the extracted leaves with the TC restored at commit 04210d0, with `signoff sim signoff/iq_vref.toml vref iq line psrr noise loop filter ladder --corner tt,slow_cold,fast_hot --samples 0 -j 2`. The "before" figures of noise and start-up come from the same command at commit 1bcc211.
+
+| Row | Limit | tt | slow_cold | fast_hot | Margin |
+|---|---|---|---|---|---|
+| vref (V) | 0.585 to 0.615 | 0.6010 | 0.6001 | 0.6021 | 12.9 mV of 15 |
+| tc (ppm/C) | at most 60 | 9.59 | 13.18 | 14.74 | 75% |
+| tc_restored (ppm/C) | at most 20 | 9.59 | 13.18 | 14.74 | 26% |
+| tap_offset (uV) | at most 5 | 0 | 1 | 0 | 80% |
+| line (mV) | at most 1.5 | 0.20 | 0.26 | 0.25 | 82% |
+| psrr (dB) | at least 45 | 53.9 | 52.8 | 53.0 | 17% |
+| noise (uVrms) | at most 60 | 31.6 | 23.8 | 43.4 | 28% |
+| iq (uA) | at most 40 | 31.7 | | | 21% |
+| loop_pm (deg) | at least 50 | 85.9 | 82.8 | 89.4 | 66% |
+| filter_tau (us) | at most 100 | 58.0 | 88.5 | 36.6 | 12% |
+| trim_down (%) | at least 7 | 8.69 | 8.63 | 8.70 | 23% |
+| trim_up (%) | at least 7 | 7.61 | 7.60 | 7.61 | 8.6% |
+| trim_step_max (%) | at most 1.25 | 1.087 | 1.086 | 1.088 | 13% |
+| trim_step_min (%) | at least 0.75 | 1.083 | 1.034 | 1.087 | 38% |
+
+The stretch row `tc_mismatch` (`signoff sim signoff/iq_vref.toml tc --corner tt --samples 20 -j 2`, commit 04210d0) reads 47.1 ppm/C at worst (sample 10) against its 100 ppm/C goal, with the 20 samples from 9.3 to 47.1 ppm/C, a slope sigma of 22.2 ppm/C and a Vref sigma at 27 C of 7.8 mV. The row `ladder_trimmed` (`signoff sim signoff/iq_vref.toml ladder --corner tt --samples 5 -j 2`) reads 2.48 mV at worst (sample 4) against 4 mV.
+
+The vref row is judged on a window of 15 mV about 0.600 V, and the worst corner keeps 12.9 mV of it. `trim_up` keeps 8.6%, more than the 7.9% of before, for the reason given in the design notes on the upward trim range. The filter's 88.5 us at slow_cold is the restored TC at -40 C and did not move with this change.
+
+The supply current at tt rose from 31.4 to 31.7 uA. The noise rose by 0.5, 0.4 and 1.0 uVrms at tt, slow_cold and fast_hot (31.1, 23.3 and 42.4 uVrms before, with the TC restored) and the density at 1 kHz from 596.8, 551.8 and 639.0 to 604.5, 559.8 and 650.0 nV/rtHz. R2/R1 rose by 7%, so the noise of R1, of the PNPs' delta-VEB and of the amplifier's input reaches Vref with 6% more gain (R3/R1 of 4.06 against 3.82).
+
+The start-up (`signoff sim signoff/iq_vref.toml startup --corner tt,slow_cold,fast_hot --samples 0 -j 2`) moved by under 0.3 us at every corner and both temperature ends, and HOLD keeps exactly two edges. The peak supply current at fast_hot and -40 C rose from 44.1 to 46.4 uA and at 105 C fell from 50.1 to 48.9 uA. The start-up at slow_cold and -40 C read 455.9 us as before, over the 425 us of `startup_cold`, until the bypass switch of the next section took the filter out of the start-up.
+
+### Failures met
+
+#### Copied decks at ss without the run's init file
+
+A copy of a run's `run.sp`, run with `ngspice -b` in a scratch folder, stopped at ss with "Fatal: Pclm = -0.00102272 is not positive" for the amplifier's 0.42/20 keeper device (`xmk3`), although the same deck passed under signoff. At ff the copy ran but read 43.39 ppm/C where the run read 42.51. Signoff runs ngspice with an init file of its own (`ng_nomodcheck`, `ngbehavior=hsa` and others) in the run's `spice` folder. Every copied deck now gets that `.spiceinit` in its folder, and the copies then agree with signoff's runs to 0.01 ppm/C at tt, ss and ff.
+
+#### Copied decks that kept the first header
+
+The first copies of the tt deck were given another corner's header by replacing the file in the copy's folder, but `run.sp` still included the header by the old run's absolute path, so every "corner" read exactly the tt figures. The copies now rewrite the header and cell includes of `run.sp` to their own folder, and a corner copy that reads exactly the tt figures is treated as a setup fault.
+
+## Model with the kit's resistor TC
+
+These notes record the work that made the real-number model follow the circuit with the kit's TC of `res_xhigh_po` put back, the cause of the earlier silicon estimate's error, and the failures met on the way. Unless a note says otherwise, the figures come from runs with `iq_core`, `iq_mirror` and `iq_pair` extracted.
+
+### Earlier estimate against the restored circuit
+
+At commit 1bcc211 the block runs still simulated without the body TC, and the model applied the body TC to every resistor only under its option `+silicon_tc`. `signoff sim signoff/iq_vref.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 2` at that commit compared the plain model with the restored circuit and missed `model_agreement` at every corner (5.59, 5.64 and 5.43 mV at tt, slow_cold and fast_hot), while `model_27c` held (0.023, 0.074 and 0.013 mV). The silicon estimate of the same run gave 31.5, 16.7 and 51.5 ppm/C against 49.0, 31.5 and 70.5 ppm/C on the transistors. At tt it stood 0.33 mV below the circuit at -40 C, within 0.05 mV at 27 C and 1.85 mV below at 105 C.
+
+### Why the earlier estimate was low
+
+The earlier estimate fitted every transistor parameter at the operating point that ngspice found without the TC, and then scaled the resistors. With the TC the branch current is 14 to 16% lower at -40 C and 21 to 25% higher at 105 C than without it (5.07 against 6.24 uA at tt and 105 C), so every parameter that depends on the operating current was taken at the wrong current.
+
+The gap was taken apart with the parameter files of the two runs: the run at 1bcc211 above, and `signoff sim signoff/iq_vref.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 2` at commit 48de5ae, whose block runs carry the TC. The model's own solve (`model_tap` of the block-run script) was run on the earlier estimate's parameters (the old resistances times the body TC), and one group of parameters at a time was then taken from the restored block runs. The steps add up in either order to within 0.01 mV. The table gives each step's change in Vref(105 C) - Vref(-40 C) at mid code, with the change in box TC in parentheses.
+
+| Step | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Earlier estimate, end to end | 2.750 mV (31.5 ppm/C) | 1.457 mV (16.7 ppm/C) | 4.503 mV (51.5 ppm/C) |
+| Heads keep their own TC instead of the body's, core and trim string | +0.292 mV (+3.3) | +0.271 mV (+3.1) | +0.321 mV (+3.7) |
+| PNP law fitted at the restored current (n, VEB1, delta-VEB, and R1 from the same fit) | +3.591 mV (+41.1) | +3.447 mV (+39.6) | +3.809 mV (+43.5) |
+| Amplifier offset at the restored operating point | -2.363 mV (-27.1) | -2.373 mV (-27.3) | -2.517 mV (-28.8) |
+| Mirror ratios and slopes at the restored operating point | -0.008 mV (-0.1) | -0.002 mV (0.0) | -0.011 mV (-0.1) |
+| Tap fractions of R2 and R2' | 0.000 mV | 0.000 mV | 0.000 mV |
+| Model now, end to end | 4.261 mV (48.8 ppm/C) | 2.800 mV (32.2 ppm/C) | 6.104 mV (69.8 ppm/C) |
+| Transistors, end to end | 4.277 mV (49.0 ppm/C) | 2.742 mV (31.5 ppm/C) | 6.169 mV (70.5 ppm/C) |
+
+The PNP law is the largest share. The model writes VEB1 as VEB1(Iref) + n VT ln(I/Iref) with n fitted 3 mV either side of the operating point. The kit's `pnp_05v5_W0p68L0p68` has IKF = 33 uA at 30 C with TIKF1 = -3.78e-3 per K (23.7 uA at 105 C), RE = 219 Ohm and RB = 316 Ohm, and Q1 runs at 1.1 to 3.4 uA of emitter current over the corners. The local slope is then n = NF (1 + IE/IKF) + IE (RE + RB/(BF + 1))/VT, which grows with the current. At tt and 105 C the fit gave n = 1.149 at 2.38 uA without the TC and 1.175 at 2.92 uA with it, and the formula gives 1.148 and 1.176. Each Q2 unit carries an eighth of Q1's current density, so the excess does not cancel in delta-VEB, and an n taken at one current cannot be carried to another. The R1 of the fit absorbs the rest of the branch's excess, which is why it moved by -0.96% at 105 C and +0.34% at -40 C against the old R1 times the body TC, while the measured R2 moved by under 3 ppm once the heads kept their own TC.
+
+The amplifier's offset works the other way. Its first stage is biased from VG, so its currents follow the core current, and its input offset (INN - INP in the block run) moved from -271.7 to -419.7 uV at tt and -40 C and from -96.9 to +99.0 uV at 105 C, 170 to 200 uV per uA of branch current. Without `iq_startup` on its output the same two operating points gave -239.4 to -379.2 uV and -64.6 to +125.0 uV, so the start-up's standing pull accounts for under 10 uV of the change. With dVref/dVos of -6.8 at tt that is -2.3 mV end to end. The mirror, the tap fractions and the trim string's tap resistance (within 6e-5 of the old value once the heads kept their own TC) contribute under 0.05 mV. The heads alone account for about 3 ppm/C in the model, near the 1.7 ppm/C that the circuit moved when its heads were given the body's TC (design review, T1).
+
+The earlier estimate was therefore low by 14 to 19 ppm/C because the PNP's excess over a pure exponential, which rises with the current that the TC moves, outweighed the amplifier's offset, which moves the other way.
+
+### Block runs with the body TC
+
+Every block run of `benches/blocks.py` now runs through `run_block`. It writes a listing deck of the block's fixture, walks every top instance of the fixture down to the kit's bodies with `poly_body.find_all_bodies`, writes one `alter` of tc1, tc2 and dtemp a body with `poly_body.tc_control` at the start of the control section, and compares the list with ngspice's own listing (`poly_body.survey`, `poly_body.compare_tc`). A body missed or named twice stops the block run. The listing costs about 0.2 s a deck. At commit 48de5ae the runs put the TC on 35 bodies in each `iq_core` deck, 68 in each `iq_trim` deck, 15 in the `iq_erramp` deck (the sense string of `iq_startup` on its output) and 10 in the `iq_filter` deck, and on none in the `iq_mirror` decks. The sheet resistance is read by `poly_body.sheet_resistance`, so the header must set MC_PR_SWITCH to 0 as it does for the benches.
+
+The filter's port list is the constant `FILTER_PORTS` beside the filter fixture in `benches/blocks.py`. A filter with the bypass switch takes `"in out 0 0"`, which ties BYPASS to VSS and leaves the switch open.
+
+### Model with the kit's TC
+
+The option `+silicon_tc` is gone, and the TC is part of every model run. The parameter file is now version 2. It adds the filter's measurement temperature (`filter_temp_c`) and the heads' share of the resistance at 25 C for the core, the trim string and the filter (`head_share`), which the block runs compute from the kit's equations and the simulated netlist (0.338%, 0.491% and 0.096% at tt). The core's and the filter's units are all of one width and nearly one length, so their heads and bodies are summed. The trim string's units are weighted by the power each takes between TOP and VSS.
+
+The model carries a resistance measured at one temperature to another along R(T)/R(25 C) = h (1 + tc1h dT + tc2h dT^2) + (1 - h)(1 + tc1b dT + tc2b dT^2), with the body's tc1b = -1.47e-3 - 5e-7 rs and tc2b = 2.7e-6, the heads' tc1h = -4.3e-4 and tc2h = -1.3e-5, dT = T - 25 C and h the head share. R1, R2, R2', the string's top and the 16 tap resistances are measured at every grid temperature, so at a grid temperature the model uses them as measured, and between two grid temperatures it carries each neighbour to the temperature before blending. Rf is measured at 27 C and carried to the temperature of the pole, the start-up time and the noise density. Cf is Rf's tau over Rf at the measurement temperature, since the kit's MIM capacitor has no TC. `res_high_po` appears only inside the amplifier, whose offset and noise come from its block runs with the TC that ngspice keeps.
+
+The `model` bench prints `tc_model_ppm` beside `tc_circuit_ppm` (the box TC of the same run's transistor taps), and `tau_model_m40c_us` and `startup_model_m40c_us` at -40 C. `model.data` holds the model and the transistors, and the model plot no longer draws a silicon curve.
+
+### Figures
+
+`signoff sim signoff/iq_vref.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 2` at commit 48de5ae:
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| `model_agreement` (vref_err_mv) | 0.060 mV | 0.034 mV | 0.118 mV | at most 2 mV |
+| `model_27c` (vref_err_27c_mv) | 0.055 mV | 0.006 mV | 0.089 mV | at most 0.5 mV |
+| Box TC, model | 48.8 ppm/C | 32.2 ppm/C | 69.8 ppm/C | |
+| Box TC, transistors | 49.0 ppm/C | 31.5 ppm/C | 70.5 ppm/C | at most 60 ppm/C |
+| tau at -40 C, model | 74.0 us | 96.0 us | 55.4 us | |
+| Start-up at -40 C, model | 350.9 us | 452.2 us | 265.0 us | |
+
+`signoff sim signoff/iq_vref.toml trimmed --corner tt,slow_cold,fast_hot --samples 20 -j 2` at commit 48de5ae gave `trimmed` at most 3.157, 3.222 and 2.759 mV at tt, slow_cold and fast_hot (worst slow_cold, sample 5), against 4 mV. The three-sample runs while iterating gave at most 2.759 mV. `signoff sim signoff/iq_vref.toml startup --corner slow_cold --samples 0` at the same commit read 456.2 us at -40 C on the transistors, against the model's 452.2 us.
+
+### Failures met
+
+- The first listing deck of a block run had no analysis and no `quit`, so ngspice ended with "incomplete or empty netlist" and the survey failed. The listing is now followed by `quit 0`, as in the benches' own survey.
+- The trim string's head share was first summed over all its units, which counts the heads of each four-unit step four times and gave 0.872% against 0.491% along the string. With it, the heads-only correction of the old trim resistances left the tap at mid code 6e-4 off at -40 C. The share now comes from a nodal solve of the string, and the tap then agrees within 6e-5.
+- The testbench's check of tau at -40 C failed by 1.8e-15 s against an absolute tolerance of 1e-15 s, because the parameter file holds ten digits and the carried resistances no longer round exactly. The check is now relative, at 1e-9 of tau.
+
+## Fast settle
+
+A switch across Rf now carries the output while the core starts, so the start-up is set by the core and not by the output filter. `iq_settle` holds the switch closed from power-up until its timer has run for a fixed time after HOLD falls, then opens it for good and raises READY. The start-up to 1% of the final Vref takes 27 to 47 us at every corner and both temperature ends with the kit's resistor TC restored, where it took about 456 us at slow_cold and -40 C before.
+
+Unless a section says otherwise, the figures come from `signoff run signoff/iq_vref.toml -j 2` at commit 72b5365, with `iq_core`, `iq_mirror` and `iq_pair` extracted and the kit's body TC on every `res_xhigh_po`.
+
+### Ports
+
+| Cell | Ports, in order |
+|---|---|
+| `iq_filter` | IN OUT VSS BYPASS |
+| `iq_settle` | VDD VSS HOLD BYPASS READY |
+
+BYPASS high closes the switch. READY rises once the switch has opened and stays high until the supply is lost. Neither pin leaves `iq_loop`, and `iq_vref` keeps its ports.
+
+### Bypass switch
+
+The switch is one `nfet_01v8` of 1/0.15 between TAP and VREF, with its gate on BYPASS. With the gate at VDD it gives about 5.4 kOhm at ss, -40 C and 1.62 V with both ends at 0.6 V, against the tap's share of R3 of about 160 kOhm there. A 0.42/0.15 device gave 29 kOhm in the same lone-device run, because of the narrow-width bin. Open, the switch has its gate at VSS and about -0.6 V of VGS, so its channel is far off and only its drain diode on VREF leaks.
+
+The `leak` bench holds both ends of `iq_filter` at 0.600 V with BYPASS at VSS and reads the current in the source on OUT. It also puts 1 mV across Rf for the open resistance and reads the switch's channel conductance.
+
+| Figure | tt | slow_cold | fast_hot | Budget |
+|---|---|---|---|---|
+| Leakage into VREF (pA) | 0.60 | 0.60 | 3.47 | 10 at fast_hot |
+| Rf with the switch open (MOhm) | 1.411 | 1.927 | 1.003 | |
+| Rf lowered by the open channel (%) | 5e-14 | 2e-21 | 3.5e-9 | 2 |
+
+The tt and slow_cold leakage is ngspice's gmin on the two junctions. These three columns come from `signoff sim signoff/iq_vref.toml leak --corner tt,slow_cold,fast_hot --samples 0 --schematic` on the working tree before commit c0e635f, with the same switch.
+
+### Timer
+
+The timer charges a 2 pF MIM capacitor (31.5 x 31.5 um) with about 8 nA from a stack of three 0.42/15 PMOS. The stack mirrors a bias leg of one 0.42/1 PMOS diode and one `res_xhigh_po` unit of 0.35 x 400 um, so the bias is (VDD - VSG)/R, 0.13 uA at slow_cold and -40 C and 0.50 uA at fast_hot and 105 C. An NMOS held on by HOLD keeps the capacitor at VSS through the supply ramp and the hold. Once HOLD falls the capacitor charges until a long inverter (0.5/10 and 0.42/10) trips at about 0.7 V. A weak PMOS (0.42/20) then pulls the capacitor to VDD and keeps it there, the bias leg switches off, and the logic drops BYPASS and raises READY. The resistor is `res_xhigh_po` and the capacitor MIM so that the timer follows Rf, R3 and Cf in process and temperature.
+
+After the timer has ended the block draws only leakage: 0.015 nA at tt (`timer` bench, row `settle_static`). While the timer runs it draws 0.14 to 0.55 uA (`idd_running_na`). The `iq` bench reads 31.518 uA at tt, equal to its figure at 1bcc211 with the TC restored (31.518 uA, `signoff sim signoff/iq_vref.toml iq --corner tt --samples 0 --schematic` on a copy of that commit).
+
+#### Sizing
+
+The rule is that the timer covers twice the time that VREF takes, from the release and through the closed switch, to come within 0.1% of the tap at slow_cold, -40 C and high cap. The `startup` bench prints that time as `t_track_us`: the time from HOLD's fall until VREF stays within 0.1% of the tap's final value (the mean of the last 5% of the run). It was measured with the timer capacitor made ten times larger, so that the switch stayed closed for 531 us: 85.28 us after a release at 15.55 us (`signoff sim signoff/iq_vref.toml startup --corner slow_cold --samples 0 --schematic`, on the working tree before commit c0e635f).
+
+The capacitor was then sized for 2.26 times that time, so that the row `bypass_cover` (timer over tracking time, at least 2) keeps its 10% margin. The extracted run gives a timer of 192.77 us and a tracking time of 85.04 us there, 2.27 times.
+
+Note that the 0.1% time is set by the core and not by the filter pole. Through the closed switch VREF differs from the tap only by the switch's drop (about 2 mV while the tap rises at 35 mV/us, microvolts once it has settled), and the tap's share of R3 against Cf is a pole of about 7 us. The core itself settles slowly: the amplifier's sink-bias filter (NBF in `iq_erramp`) starts from 0 V and charges through its four triode NMOS with a time constant of 20 to 30 us. At slow_cold and -40 C NBF rises from 0.45 V at 20 us to 0.695 V by 200 us, and the tap overshoots to 1.42 mV over its final value at 70 us and is within 0.62 mV at 100 us. At slow_cold and 105 C it overshoots by 3.1 mV at 50 us. A shorter tail of NBF would shorten the timer and READY.
+
+#### Spread
+
+The `timer` bench runs `iq_settle` alone with HOLD falling at 20 us (`signoff sim signoff/iq_vref.toml timer --corner tt,slow_cold,fast_hot --at temp=-40,27,105 --samples 0 --schematic` at commit f1df96d). The timer is longest at slow_cold and 105 C and shortest at fast_hot, where it is 11% under its slow_cold and -40 C length.
+
+| Corner | -40 C | 27 C | 105 C |
+|---|---|---|---|
+| tt | 189.0 us | 221.5 us | 237.6 us |
+| slow_cold | 192.7 us | 260.5 us | 323.1 us |
+| fast_hot | 179.9 us | 181.6 us | 171.6 us |
+
+In the whole circuit the timer covers 2.27 to 8.31 times the tracking time at the six corner and temperature points. On the 20 mismatch samples the timer spans 169.8 to 231.7 us at slow_cold (cover 1.99 to 2.77) and 154.4 to 199.8 us at fast_hot (cover 3.35 to 4.37). Even at the shortest sample VREF is within 0.1% of the tap when the switch opens, and the start-up time moves by under 1 us.
+
+### Results
+
+| Figure (row) | tt -40 C | tt 105 C | slow_cold -40 C | slow_cold 105 C | fast_hot -40 C | fast_hot 105 C | Limit |
+|---|---|---|---|---|---|---|---|
+| Start-up to 1% (`startup_fast`), us | 34.79 | 31.19 | 46.37 | 42.77 | 27.11 | 34.32 | 100 |
+| Release (HOLD falls), us | 12.25 | 17.10 | 15.95 | 23.93 | 10.47 | 14.60 | |
+| VREF within 0.1% of the tap, us after release | 47.62 | 63.11 | 85.04 | 92.21 | 21.68 | 46.02 | |
+| Timer, us | 189.0 | 237.5 | 192.8 | 323.1 | 180.1 | 171.8 | |
+| Timer over tracking time (`bypass_cover`) | 3.97 | 3.76 | 2.27 | 3.50 | 8.31 | 3.73 | at least 2 |
+| VREF minus the tap 0.5 us before the opening, uV | -0.0002 | -0.006 | 0.11 | -0.014 | 0.0001 | -0.0001 | |
+| Vref step at the opening (`bypass_step`), uV | 17.2 | 18.3 | 12.4 | 13.1 | 24.4 | 28.6 | 200 |
+| READY rises, us | 201.3 | 254.6 | 208.7 | 347.1 | 190.6 | 186.4 | |
+| Peak supply current (`startup_peak`), uA | 36.2 | 45.0 | 26.7 | 46.6 | 47.2 | 50.9 | 60 |
+| HOLD, BYPASS, READY edges | 2, 2, 1 | 2, 2, 1 | 2, 2, 1 | 2, 2, 1 | 2, 2, 1 | 2, 2, 1 | 2, 2, 1 |
+
+On the 20 mismatch samples at slow_cold and at fast_hot the start-up takes 33.6 to 46.7 us (`startup_fast_mismatch`), with two HOLD edges in every sample. VREF minus the tap at 105 C, read by the `tc` bench over the last 30 us of its 105 C run, is 4.0, 4.6 and 3.5 uV at tt, slow_cold and fast_hot (`hot_offset`, at most 20 uV). The `startup_cold` row reads 46.37 us against its 425 us ceiling.
+
+The other rows are met with the switch in place: noise 31.10, 23.35 and 42.37 uVrms, psrr 54.05, 53.01 and 53.36 dB, loop phase margin 85.1, 81.6 and 88.3 degrees, filter tau 58.04, 88.46 and 36.63 us, line 0.25 mV at most, and Vref 0.6017, 0.6004 and 0.6033 V at tt, slow_cold and fast_hot. The trim range is 8.58% down and 7.55% up at least, with steps of 1.026 to 1.080%. At tt the psrr, noise, loop, filter, vref and iq benches read the same on the schematic as at 1bcc211 with the TC restored, to the printed digits except the filter tau (58.044 against 58.042 us). The operating points of the psrr, noise, loop and filter runs have BYPASS at 28 nV and READY at the supply at tt, and the measure now fails an operating point whose bypass is not open. The `tc` row missed at fast_hot (70.51 ppm/C) at that commit, as it did at 1bcc211 with the TC restored, until the core was centred (previous section).
+
+#### Crossings
+
+`signoff run signoff/iq_crossings.toml -j 2` at commit 72b5365 runs the start-up at ff with high resistors and ss with low resistors, at -40, 10 and 105 C and 1.62 and 1.98 V. The start-up takes 25.7 to 45.2 us, BYPASS has two edges and READY one everywhere, and the step at the opening is 10 to 24 uV. The timer's cover is smallest at ss with low resistors, -40 C and 1.62 V (2.02), where the low resistors shorten the timer and the slow transistors lengthen the core's tail. The row `peak_crossed` fails there at 105 C and 1.62 V with 72.19 uA. The peak is a spike of the core at the release, 25.1 us into the run, and commit 1bcc211 with the TC restored already gives 69.97 uA at that point. With the switch held open or the timer's bias removed in a copy of the run it reads 71.88 and 72.35 uA, so the spike's sampled height moves by about 2 uA with the time steps and not with the new blocks.
+
+### Attempts and failures
+
+#### Timer of the first cut
+
+The first `iq_settle` used two `res_xhigh_po` units of 0.35 x 100 um, a single 0.42/15 charger, a 37 x 37 um capacitor, a 0.5/4 and 0.42/4 sense inverter and a 0.42/1 snap device. At slow_cold the timer ran 54.7 us at -40 C and 79.8 us at 105 C, and the start-up took 46.1 us (`signoff sim signoff/iq_vref.toml startup --corner slow_cold --samples 0 --schematic`, working tree before c0e635f). The timer was far under twice the 85 us tracking time, so it was lengthened.
+
+#### Charger longer than the kit's bins
+
+A single 0.42/45 charger stopped ngspice with "could not find a valid modelname", because the kit's `pfet_01v8` bins end at 20 um of length. The charger is a stack of three 0.42/15 devices.
+
+#### Supply spike when the timer ends
+
+With the charger stack, still with two 100 um resistor units and the 37 x 37 um capacitor, the peak supply current at fast_hot and 105 C rose to 57.4 uA at 136.6 us, the end of the timer. A run with the device currents saved showed the 0.42/1 snap PMOS charging the timer capacitor with 9 uA in one step, on top of the sense inverter's crossover current. The snap device is now 0.42/20 (about 1 uA), the sense inverter and the second stage are 10 um long, and the peak there is 49.6 uA on the schematic, set by the release as before (49.5 uA at 1bcc211 with the TC restored).
+
+#### READY glitch during the supply ramp
+
+At tt and slow_cold, 105 C, READY showed three edges. The saved READY reached 72% of a 0.71 V supply during the ramp: the long second stage had not yet pulled DONE down, so BYPASS lagged and READY followed the supply. An NMOS on DONE, held on by HOLD, now keeps DONE low while the start-up holds, and READY has one edge at every corner.
+
+#### READY against BYPASS in one time step
+
+The bench first compared the 50% crossings of BYPASS and READY and failed at fast_hot and -40 C with READY "before" the switch opened. Both edges fell inside one time step of about 90 ns, so the interpolated crossings said nothing about their order. The measure now fails only when a sample has both above half the supply, and the READY inverter is skewed (0.42/0.5 NMOS, 0.42/4 PMOS) so that it trips at 0.60 to 0.63 V, where the switch has no gate drive left. For the same reason the bench prints the time at which READY rises and not its edge time, which ngspice does not resolve.
+
+#### Bias string in the negative-resistance state
+
+On mismatch sample 8 at slow_cold the timer ended after 42.8 us. A copy of the run with the bias string saved showed its three inner nodes jump in one step at 14.93 us to -619, 955 and 3470 V, with 1.4 mA flowing, into the kit's negative-resistance state of `res_xhigh_po`. The inner nodes between units carry only femtofarads and no transistor. The bias resistor is now one 400 um unit, whose ends sit on transistor nodes, and the 20 samples of the extracted run end their timers at 170 to 232 us.
+
+#### Trim string in the negative-resistance state
+
+With the single bias unit, mismatch sample 5 at slow_cold ended with VREF at -0.82 V. The trim string's nodes jumped at 4.16 us, with the supply at 0.67 V, to near -1 V in one step. The trim string is unchanged, and the same sample started with the four-unit bias string, so the new devices only changed the time steps and with them the Newton path. This is the hazard of the ladder bench's code change, and the fix is the same: the `startup` bench now sets `chgtol=1e-16`, so the step control sees the femtofarad nodes. All 20 samples then start (`signoff sim signoff/iq_vref.toml startup --corner slow_cold --samples 20 --schematic`, working tree before c0e635f), the nominal start-up and timer moved by under 0.3 us, and the extracted run's 40 samples at slow_cold and fast_hot all start.
+
+### Waveforms looked at
+
+- slow_cold, 105 C, first cut: the tap, VREF, VG, V1, V2, S1, S2, the amplifier's NBF, NB, X, FP and CC, the start-up's latch, HOLDW, CA and CMP, the tail and D3, from 0 to 1 ms. The tap's slow tail follows NBF, which charges with a time constant of about 25 us, and X, CC and VG move with it. The start-up's nodes settle within 10 us of the release.
+- fast_hot, 105 C, with the 0.42/1 snap device: the supply current and the drain currents of the sense inverter, the snap device, the second stage and the charger, around the end of the timer. The spike came from the snap device.
+- slow_cold at -40 and 105 C and fast_hot at 105 C, final cell: HOLD, TIMER, RUN, DONE, BYPASS, READY, PB, NB, the tap, VREF and the supply from 0 to 1 ms. TIMER rises linearly from the release, RUN falls over about 10 us, BYPASS and READY switch once, VREF steps by 12 to 25 uV, and PB floats up towards VDD once the bias leg is off. BYPASS follows the supply only above about 1 V of the ramp, while the core is still dead and the tap under 20 mV.
+- slow_cold, samples 8 and 5: the bias string's and the trim string's inner nodes, finely around the jumps.
+- slow_cold, -40 C, final cell: the tap, VREF, NBF and VG to 400 us, for the tracking time above.
+
+No node chattered, rang or rested in a false state in the final runs.
+
+The model's filter block run ties BYPASS to VSS, so that it measures Rf and the pole with the switch open, as the circuit has them after start-up.
