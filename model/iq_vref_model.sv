@@ -640,8 +640,9 @@ module iq_vref_model;
     return filter_c_f * (at_filter_r + at_rtap[code]);
   endfunction
 
+  // the bypass holds Rf shorted through start-up, so VREF settles with the tap's share of R3 against Cf
   function automatic real startup(input real vref);
-    return trise_s + tau(MID_CODE) * $ln(vref / (SETTLE_BAND * vref));
+    return trise_s + filter_c_f * at_rtap[MID_CODE] * $ln(vref / (SETTLE_BAND * vref));
   endfunction
 
   // dVtap/d(amp_vos_v) by a central difference, leaving the point's own solution in place

@@ -185,7 +185,8 @@ module tb_iq_vref_model;
     model.solve_core();
     tau = FILTER_TAU_S * (1 + (RTAP_BASE_OHM + 8 * RTAP_STEP_OHM) / FILTER_R_OHM);
     check("tau at code 8, 27 C", model.tau(8), tau, 1e-15);
-    check("start-up, 27 C", model.startup(model.vtap(8)), TRISE_S + tau * $ln(100.0), 1e-12);
+    check("start-up, 27 C", model.startup(model.vtap(8)),
+          TRISE_S + FILTER_TAU_S / FILTER_R_OHM * (RTAP_BASE_OHM + 8 * RTAP_STEP_OHM) * $ln(100.0), 1e-12);
 
     // check them at -40 C, with Rf carried from 27 C along its heads' and body's TC
     model.set_point(-40, 1.8);
@@ -194,7 +195,7 @@ module tb_iq_vref_model;
     tau = FILTER_TAU_S / FILTER_R_OHM * (kit_scale(-40, FILTER_HEADS) * FILTER_R_OHM + rtap);
     // the file holds ten digits, so the checks are relative
     check("tau at code 8, -40 C", model.tau(8), tau, 1e-9 * tau);
-    check("start-up, -40 C", model.startup(model.vtap(8)), TRISE_S + tau * $ln(100.0), 1e-12);
+    check("start-up, -40 C", model.startup(model.vtap(8)), TRISE_S + FILTER_TAU_S / FILTER_R_OHM * rtap * $ln(100.0), 1e-12);
   endtask
 
   // Broken files, one per run, since the load ends the run with $fatal

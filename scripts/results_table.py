@@ -87,15 +87,20 @@ def main():
     extracted = read_figures(arguments.extracted)
     schematic = read_figures(arguments.schematic) if arguments.schematic else {}
 
-    # one line a row, schematic then extracted at each corner
-    heads = " | ".join(f"{corner} sch. | {corner} ext." for corner in CORNERS)
+    # one line a row, schematic then extracted at each corner, or extracted alone
+    if schematic:
+        heads = " | ".join(f"{corner} sch. | {corner} ext." for corner in CORNERS)
+    else:
+        heads = " | ".join(CORNERS)
+    columns = len(heads.split(" | "))
     print(f"| Row | Limit | {heads} | Margin | Status |")
-    print("|---|---|" + "---|" * (2 * len(CORNERS)) + "---|---|")
+    print("|---|---|" + "---|" * columns + "---|---|")
     for row in load_rows(pathlib.Path(arguments.config)):
         cells, seen, pending = [], [], False
         for corner in CORNERS:
-            text, _ = corner_cell(schematic, row, corner, "not run")
-            cells.append(text)
+            if schematic:
+                text, _ = corner_cell(schematic, row, corner, "not run")
+                cells.append(text)
             text, figure = corner_cell(extracted, row, corner, "no figure")
             cells.append(text)
             if figure is not None:

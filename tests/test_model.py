@@ -152,7 +152,8 @@ def wrapper_carries_the_filter_to_minus_40c():
     rtap = 108e3 * kit_scale(-40.0, CORE_HEADS)
     expected = FILTER_TAU_S / FILTER_R_OHM * (FILTER_R_OHM * kit_scale(-40.0, FILTER_HEADS) + rtap)
     assert abs(cold["tau"][8] / expected - 1) < 1e-9, f"tau at -40 C {cold['tau'][8]:.6g} s against {expected:.6g} s"
-    assert abs(cold["startup"] - (10e-6 + expected * math.log(100))) < 1e-12, cold["startup"]
+    bypassed = FILTER_TAU_S / FILTER_R_OHM * rtap
+    assert abs(cold["startup"] - (10e-6 + bypassed * math.log(100))) < 1e-12, cold["startup"]
     assert cold["tau"][8] > 1.15 * warm["tau"][8], (cold["tau"][8], warm["tau"][8])
     print(f"wrapper: tau {warm['tau'][8] * 1e6:.2f} us at 27 C, {cold['tau'][8] * 1e6:.2f} us at -40 C", flush=True)
 

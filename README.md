@@ -1,10 +1,10 @@
 # iridium-quiet
 
-iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:8 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed at the two amplifier inputs, so both mirror drains rest at VEB1. A third mirror branch copies the sum into the trimmed string R3, and an RC filter smooths the tap before it reaches the regulators.
+iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:8 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed at the two amplifier inputs, so both mirror drains rest at VEB1. A third mirror branch copies the sum into the trimmed string R3, and an RC filter smooths the tap before it reaches the regulators. A switch across the filter resistor carries the tap straight to VREF while the core starts, so the output settles within 50 us of power-up.
 
     Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 8)
 
-The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror` and `iq_pair` are laid out by `layout/draw.py`, and every row of `signoff/iq_vref.toml` simulates their extraction, with the other leaves (`iq_startup`, `iq_trim`, `iq_filter`) and the parent cells on the schematic. A SystemVerilog real-number model (`model/iq_vref_model.sv`), fitted at each corner from block runs, predicts Vref against temperature, supply and trim code, and picks the trim code of each mismatch sample. The datasheet for a team that integrates the macro is `doc/datasheet.md`.
+The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror` and `iq_pair` are laid out by `layout/draw.py`, and every row of `signoff/iq_vref.toml` simulates their extraction, with the other leaves (`iq_startup`, `iq_trim`, `iq_filter`, `iq_settle`) and the parent cells on the schematic. Every bench puts back the temperature coefficient of the kit's `res_xhigh_po` body, which ngspice drops (see Benches). A SystemVerilog real-number model (`model/iq_vref_model.sv`), fitted at each corner from block runs, predicts Vref against temperature, supply and trim code, and picks the trim code of each mismatch sample. The datasheet for a team that integrates the macro is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror
  |  sense,  |--INJ->V1    V2      D3=TOP   | lvt pair,   |
  | compare, |     |       |       |        | folded 1st  |
  | inject   |<-SU-+ iq_core       |        | stage, PMOS |
- +----------+   Q1, R2 | R1, 8xQ2, R2'     | 2nd stage   |
+ +----------+ 2xQ1, R2 | R1, 16xQ2, R2'    | 2nd stage   |
    |  HOLD        S1 --|-------- S2 ------>| INN   INP   |
    |              |    |                   |             |
    +------------->|----|------------------>| HOLD   OUT  |--+ VG
@@ -27,6 +27,8 @@ The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror
 
    D3 --> iq_trim (R3 string, 16 taps, 16:1 NMOS tree, TRIM3..0)
             --> TAP --> iq_filter (Rf 1.42 MOhm, Cf 40.8 pF) --> VREF
+                          bypass switch across Rf, closed by iq_settle
+                          (HOLD in, BYPASS and READY out) until its timer ends
 ```
 
 The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so that VG rises when V2 rises above V1. The start-up compares SU, a tap of R2 at 8/15, with the same tap of a string carrying a quarter of the mirror current. It injects into V1 and holds the amplifier's second stage off until the current passes a fixed share of its final value, about 78% by hand calculation.
@@ -74,19 +76,20 @@ The whole `.ci/run` took 18 min 31 s on a clean clone with an empty HOME on 8 co
 |---|---|
 | Draw the core, mirror and pair into `build/gds` | `make layout` |
 | Redraw the layout pictures in `doc/img` | `make images` |
-| The whole circuit at tt, every bench, printing its figures and rows | `make tt` |
+| The whole circuit at tt, every bench side by side on the machine's cores, printing its figures and rows | `make tt` |
+| The TC bench with one element of a corner changed at a time, outside CI, into `build/signoff/spread` | `make spread` |
 | Every bench at the crossings, outside CI, into `build/crossings` | `make crossings` |
 | The real-number model's testbench in Icarus Verilog | `make model-test` |
 | The datasheet plots from a run's bench files, installing matplotlib into `build/plot-venv` | `make plots RUN=build/signoff/iq_vref` |
 | The datasheet's characteristics table from a run's figures | `make datasheet RUN=build/signoff/iq_vref` |
-| The tests: measurement code, body-noise placement, the block-run parsers, the model, and `signoff run` on every configuration in `signoff/` side by side, then `signoff/pending` | `make ci` |
+| The tests: measurement code, the body TC and body-noise placement, the block-run parsers, the model, and `signoff run` on every configuration in `signoff/` side by side, then `signoff/pending` | `make ci` |
 
 `make ci` is what `.ci/run` calls. The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Magic, Netgen, Icarus Verilog, the klayout Python module and the SKY130 kit under `PDK_ROOT`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, each with its reason.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | `signoff/iq_vref.toml` | models | the specification's rows and the project's rows on the whole circuit and on the model, with the drawn leaves extracted, and two planted trim faults (swapped select lines, a short unit in the trim string) |
-| `signoff/iq_crossings.toml` | models | the start-up at ff with high resistors and ss with low resistors, at both supply and temperature ends |
+| `signoff/iq_crossings.toml` | models | the start-up and the bypass at ff with high resistors and ss with low resistors, at both supply and temperature ends |
 | `signoff/iq_core.toml` | analog | DRC and LVS of `iq_core`, the tap balance on mismatch, and the planted layout fault (a Q2 unit left off the emitter net) |
 | `signoff/iq_mirror.toml` | analog | DRC and LVS of `iq_mirror`, and the M3/M1 ratio error on mismatch |
 | `signoff/iq_pair.toml` | analog | DRC and LVS of `iq_pair`, and its input offset on mismatch |
@@ -103,9 +106,10 @@ The whole `.ci/run` took 18 min 31 s on a clean clone with an empty HOME on 8 co
 | `iq_pair` | S G1 G2 D1 D2 |
 | `iq_mirror` | VDD VG D1 D2 D3 |
 | `iq_trim` | VDD VSS TOP OUT B3 B2 B1 B0 |
-| `iq_filter` | IN OUT VSS |
+| `iq_filter` | IN OUT VSS BYPASS |
+| `iq_settle` | VDD VSS HOLD BYPASS READY |
 
-Six ports were added to the architecture's list. SU on `iq_core` is the start-up's tap of R2 at 8/15, which `iq_startup` reads on SENSE. INJ is the start-up's injection into V1, and HOLD (high while the start-up holds) drives the amplifier's keeper. BIAS is the gate line of the amplifier's mirror legs, tied to VG at the top, so that the loop bench can open the loop at VG on every path. TRIM pins are 1.8 V CMOS inputs, TRIM3 is the MSB, and mid code is 1000.
+Six ports were added to the architecture's list. SU on `iq_core` is the start-up's tap of R2 at 8/15, which `iq_startup` reads on SENSE. INJ is the start-up's injection into V1, and HOLD (high while the start-up holds) drives the amplifier's keeper. BIAS is the gate line of the amplifier's mirror legs, tied to VG at the top, so that the loop bench can open the loop at VG on every path. BYPASS high closes the switch across Rf. `iq_settle` holds it high from power-up until its timer has run for about 170 to 320 us after HOLD falls, then opens it until the supply is lost, and raises READY once it has opened. BYPASS and READY stay inside `iq_loop`. TRIM pins are 1.8 V CMOS inputs, TRIM3 is the MSB, and mid code is 1000.
 
 ## Benches
 
@@ -114,14 +118,16 @@ Every bench is a plain ngspice deck under `benches/`. `signoff` runs each one at
 | Bench | Method |
 |---|---|
 | `vref`, `iq` | transient from the supply ramp |
-| `startup` | transient from the supply ramp, with the injection current into V1 and the HOLD node, counting HOLD edges and the peak supply current |
-| `tc` | one 1.2 ms ramp transient at 27 C reading VREF and the trim tap, then one 0.9 ms transient at each of -40, -10, 10, 55, 85 and 105 C reading the tap |
+| `startup` | transient from the supply ramp, with the injection current into V1 and the HOLD, BYPASS and READY nodes, counting their edges, and the peak supply current, the timer against VREF's tracking time and the Vref step when the bypass opens |
+| `tc` | one 1.2 ms ramp transient at 27 C reading VREF and the trim tap, then one 0.9 ms transient at each of -40, -10, 10, 55, 85 and 105 C reading the tap, and VREF as well at 105 C; prints the box TC, the slope of the least-squares line and the bow about it |
 | `line` | one transient, settled for 1 ms at 1.62 V, then a 2 ms supply ramp to 1.98 V |
 | `psrr` | AC at the supply source from the guarded operating point |
 | `noise` | `benches/noise.py`, which also places the body noise of every `res_xhigh_po` in the simulated netlist, then runs `.noise` without KLU |
 | `loop` | `iq_loop` with the amplifier output apart from VG, the loop opened there for AC, return ratio |
 | `filter` | VREF over the trim tap in the supply's AC run of the whole circuit |
 | `ladder` | one transient through all 16 codes, 500 us each |
+| `leak` | `iq_filter` alone with both ends at 0.600 V and the bypass open, for the switch's leakage into VREF |
+| `timer` | `iq_settle` alone with HOLD falling at 20 us, for the timer length and the static current afterwards |
 | `model` | a command bench (`benches/model.py`): block runs of `iq_core`, `iq_mirror`, `iq_erramp`, `iq_trim` and `iq_filter` (`benches/blocks.py`), the model from their parameters, and the `tc` deck on the whole circuit, compared at mid code and 1.8 V from -40 to 105 C |
 | `trimmed` | a command bench (`benches/trimmed.py`): the block runs of one mismatch sample at 27 C and 1.8 V, and the model's pick of the 16 codes |
 
@@ -131,7 +137,7 @@ The temperature and line benches use transients, because a DC sweep here can jum
 
 ## Model
 
-`model/iq_vref_model.sv` solves the core in real numbers. Q1 follows VEB1(I) = VEB1(Iref) + n VT ln(I/Iref), and the eight Q2 units the same law less delta-VEB. The amplifier holds the taps S1 and S2 apart by its offset, the mirror sets I2 = k2 I1 and I3 = k3 I1 with ratios that move with the drain voltages, and Vref at a code is I3 times the resistance from that tap to ground. The solve scans V1 down from the top of its range and bisects the first root it meets, so it lands on the working state and never on the zero-current one. The model also gives the filter pole, the start-up delay and an estimate of the output noise density.
+`model/iq_vref_model.sv` solves the core in real numbers. Q1 (two units) follows VEB1(I) = VEB1(Iref) + n VT ln(I/Iref), and Q2 (sixteen units) the same law less delta-VEB. The amplifier holds the taps S1 and S2 apart by its offset, the mirror sets I2 = k2 I1 and I3 = k3 I1 with ratios that move with the drain voltages, and Vref at a code is I3 times the resistance from that tap to ground. The solve scans V1 down from the top of its range and bisects the first root it meets, so it lands on the working state and never on the zero-current one. The model also gives the filter pole, the start-up delay and an estimate of the output noise density.
 
 Its parameters come from block runs at the same corner and sample, never from the whole circuit. `benches/blocks.py` runs them on the cells of the simulated netlist, so the drawn leaves enter as extracted.
 
@@ -152,7 +158,7 @@ The block runs put the kit's body TC back on every `res_xhigh_po` as the benches
 
 | Cell | Arrangement | Size |
 |---|---|---|
-| `iq_core` | 5 x 5 PNP array, Q1 at the centre, the eight Q2 units around it, 16 dummies on the outer ring; R2 and R2' interleaved with dummy ends and R1 beside them in the same orientation | 243.21 x 57.92 um |
+| `iq_core` | 7 x 7 PNP array, the two Q1 units on the middle row and the sixteen Q2 units around them with a common centroid, 31 dummies on the outer ring and the middle cross; R2 and R2' interleaved with dummy ends and R1 beside them in the same orientation | 250.65 x 57.92 um |
 | `iq_mirror` | the M1, M2 and M3 units in a common-centroid row with end dummies | 83.98 x 15.89 um |
 | `iq_pair` | the input pair split into fingers in a common centroid with dummies | 71.58 x 22.83 um |
 

@@ -17,7 +17,7 @@ A 4-bit trim code selects one of 16 taps of R3, so you can take out the process 
  |  sense,  |--INJ->V1    V2      D3=TOP   | lvt pair,   |
  | compare, |     |       |       |        | folded 1st  |
  | inject   |<-SU-+ iq_core       |        | stage, PMOS |
- +----------+   Q1, R2 | R1, 8xQ2, R2'     | 2nd stage   |
+ +----------+ 2xQ1, R2 | R1, 16xQ2, R2'    | 2nd stage   |
    |  HOLD        S1 --|-------- S2 ------>| INN   INP   |
    |              |    |                   |             |
    +------------->|----|------------------>| HOLD   OUT  |--+ VG
@@ -27,6 +27,8 @@ A 4-bit trim code selects one of 16 taps of R3, so you can take out the process 
 
    D3 --> iq_trim (R3 string, 16 taps, 16:1 NMOS tree, TRIM3..0)
             --> TAP --> iq_filter (Rf 1.42 MOhm, Cf 40.8 pF) --> VREF
+                          bypass switch across Rf, closed by iq_settle
+                          (HOLD in, BYPASS and READY out) until its timer ends
 ```
 
 The start-up injects a small current into V1 and holds the amplifier's second stage until the branch current passes a fixed share of its final value. It then releases once and stays idle, so the macro needs no enable or reset pin.
@@ -175,7 +177,7 @@ The three matched leaves are drawn by `layout/draw.py`, and the pictures are mad
 
 ![iq_core](img/iq_core.png)
 
-`iq_core`, 243.21 x 57.92 um: the 5 x 5 PNP array with Q1 at the centre, the eight Q2 units around it and 16 dummies on the outer ring, and R2 and R2' interleaved with dummy ends, with R1 beside them in the same orientation.
+`iq_core`, 250.65 x 57.92 um: the 7 x 7 PNP array with the two Q1 units on the middle row, the sixteen Q2 units around them on a common centroid and dummies on the outer ring and the middle cross, and R2 and R2' interleaved with dummy ends, with R1 beside them in the same orientation.
 
 ![iq_mirror](img/iq_mirror.png)
 
