@@ -9,6 +9,10 @@ xmpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 xrb PB NB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=400
 * off once the timer has ended, so the block draws only leakage after start-up
 xmne NB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* PB and NB held at VDD once the leg is off, which also keeps the charger off
+* Left floating, the string's ends carried only leakage and femtofarads, and a supply ramp after
+* start-up cut the line bench's time step from 0.5 us to 16 ns.
+xmpp PB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * charge current, a stack of three 0.42/15 for 7.6 to 7.8 nA at the two extreme corners
 * stacked because the kit's pfet bins end at 20 um of length
