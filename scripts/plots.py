@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 import iqmeasure  # noqa: E402
 
 LIMITS = tomllib.loads((ROOT / "signoff" / "iq_vref.limits.toml").read_text())
+STARTUP_WINDOW_US = 400
 CORNERS = [corner["name"] for corner in LIMITS["corner"]]
 ROWS = {row["name"]: row for row in LIMITS["spec"]}
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
@@ -207,6 +208,10 @@ def plot_startup(spec, out, caption):
     upper.set_ylabel("Vref (V)", fontsize=9)
     lower.set_ylabel("Supply current (uA)", fontsize=9)
     lower.set_xlabel("Time (us)", fontsize=9)
+
+    # show the release and the bypass opening rather than the settled tail
+    for axis in (upper, lower):
+        axis.set_xlim(0, STARTUP_WINDOW_US)
     save(figure, [upper, lower], out, "startup.png", caption)
 
 
