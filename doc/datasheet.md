@@ -157,7 +157,7 @@ Rejection of ripple at the supply source. Source: extraction.
 
 ![Start-up](img/startup.png)
 
-VREF and the supply current after a 10 us supply ramp, at both temperature ends of each corner. Source: extraction.
+VREF and the supply current over the first 400 us after a 10 us supply ramp, at both temperature ends of each corner. The spike in the supply current at the release is the core taking up its current, and the small step later is the end of the bypass timer. Source: extraction.
 
 ![Vref at the 16 trim codes](img/trim_codes.png)
 
