@@ -66,26 +66,6 @@ xmrf4 NF3 VDD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.
 xcf1 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* sink bias preset while HOLD is high
-* Three tail-sized chains feed a narrow replica of the bias diode, about 0.3 uA at 1/16 of its width,
-* and a switch ties NBF to it, so the sink is near its final strength before the core nears its
-* operating point. With NBF still charging through the filter the second stage was cut off
-* during the approach, and on release the fall of X came through the Miller capacitor and
-* pulled the supply current to 72 uA at ss, low resistors, 105 C and 1.62 V.
-xmq1 Q1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmq2 Q2 VSS Q1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmq3 Q3 VSS Q2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmq4 Q4 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmq5 Q5 VSS Q4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmq6 Q3 VSS Q5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmq7 Q7 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmq8 Q8 VSS Q7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmq9 Q3 VSS Q8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-xmqs NQ HOLDB Q3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-* 0.5 wide, since the kit gives NaN for a 0.42 um wide, 20 um long nfet at ss and -40 C
-xmnq NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-xmqf NQ HOLD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-
 * PMOS common-source second stage, 6 uA
 * wide, so X rests at least 0.3 V above VSS at slow_cold, and so it always outruns the sink:
 * the sink bias comes from VG, so at high current the sink grows with it and could latch VG low

@@ -1,6 +1,8 @@
 # Supply-current peak at the start-up release
 
-The sink bias of the amplifier's second stage (NBF in `iq_erramp`) is now preset while HOLD is high. Three tail-sized PMOS chains (about 0.3 uA) feed a narrow replica of the bias diode (`xmnq`, 0.5/20, 1/16 of `xmnb`), and an NMOS switch (`xmqf`, 0.5/1) ties NBF to it. The sink is then close to its final strength before the core nears its operating point, the first stage stays in its linear range through the approach, and the release no longer pulls VG down through the Miller capacitor. After release the chains and the switch are off, and NBF follows NB through the filter as before.
+The row `peak_crossed` is still missed at ss with low resistors, 105 C and 1.62 V (71.7 uA), and the amplifier is back at its circuit of commit 6c73c6e. A preset of the second stage's sink bias met the row at every crossing point but broke the locked row `startup_peak` at fast_hot and 105 C, as the attempts below show.
+
+In the preset, the sink bias of the amplifier's second stage (NBF in `iq_erramp`) was preset while HOLD was high. Three tail-sized PMOS chains (about 0.3 uA) feed a narrow replica of the bias diode (`xmnq`, 0.5/20, 1/16 of `xmnb`), and an NMOS switch (`xmqf`, 0.5/1) ties NBF to it. The sink was then close to its final strength before the core nears its operating point, the first stage stayed in its linear range through the approach, and the release no longer pulled VG down through the Miller capacitor. After release the chains and the switch were off, and NBF followed NB through the filter.
 
 ## Cause
 
@@ -19,7 +21,7 @@ Through most of the hold X sits near 0.75 V and the second stage is active. As V
 
 At ff with high resistors, 105 C and 1.62 V the peak is 37.3 uA in the same probe. X never goes above 0.84 V there, and the release comes at 88% of the final current instead of 72%.
 
-Two probes located the cause. With NBF held at 0.6 V by an ideal source (analysis only), the peak at ss with low resistors fell to 39.4 uA with no ringing. With a switch that tied NBF straight to NB while HOLD was high, the peak read 62.2 uA. The sink then tracked VG with no delay, and that positive path made the final approach steeper, so the current ran to 50 uA before HOLD fell. The preset avoids both, because the replica does not follow VG.
+Two probes located the cause. With NBF held at 0.6 V by an ideal source (analysis only), the peak at ss with low resistors fell to 39.4 uA with no ringing. With a switch that tied NBF straight to NB while HOLD was high, the peak read 62.2 uA. The sink then tracked VG with no delay, and that positive path made the final approach steeper, so the current ran to 50 uA before HOLD fell. The preset avoided both, because the replica does not follow VG.
 
 ## Attempts
 
@@ -32,3 +34,11 @@ Two probes located the cause. With NBF held at 0.6 V by an ideal source (analysi
 | 1 | Preset from three chains (0.3 uA) | 44.7 uA, no ringing |
 
 The 0.42/20 switch stopped on the kit's NaN for a narrow, long nfet. Every long nfet of the preset is 0.5 um wide.
+
+## Results of the attempts
+
+Attempt 1 (commit 89cf752) passed `signoff run signoff/iq_crossings.toml -j 2` with every row met. The peaks at 1.62 V were 27.3 to 44.4 uA, but at 1.98 V they rose to 38.2 to 58.2 uA (ss with low resistors, 105 C), which leaves 3% of margin. `signoff sim signoff/iq_vref.toml startup --corner tt,slow_cold,fast_hot --samples 0 -j 1` met every row except `startup_peak`, which read 62.04 uA at fast_hot and 105 C against 50.9 uA before the change. `bypass_cover` improved to 2.61 at slow_cold and -40 C (2.27 before), because NBF starts near its final level.
+
+Attempt 2 widened the replica to 1/8 of `xmnb` (1/20) to lower the preset level. The peak at ss with low resistors and 105 C read 44.3 uA at 1.62 V and 57.2 uA at 1.98 V, and `startup_peak` at fast_hot and 105 C read 61.3 uA, so the level of the preset is not what sets the peak there.
+
+The chains' current grows with the supply, because their gates sit at VSS. At 1.98 V and at fast_hot the sink is then stronger than at its final point during the approach, and the core overshoots on its own before the release. A preset that does not follow the supply, or one that ends before the core reaches the release threshold, is the next step. Note that the loop, psrr, noise, line, tc and iq benches and the mismatch runs were not run on either attempt.
