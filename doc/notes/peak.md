@@ -39,6 +39,6 @@ The 0.42/20 switch stopped on the kit's NaN for a narrow, long nfet. Every long 
 
 Attempt 1 (commit 89cf752) passed `signoff run signoff/iq_crossings.toml -j 2` with every row met. The peaks at 1.62 V were 27.3 to 44.4 uA, but at 1.98 V they rose to 38.2 to 58.2 uA (ss with low resistors, 105 C), which leaves 3% of margin. `signoff sim signoff/iq_vref.toml startup --corner tt,slow_cold,fast_hot --samples 0 -j 1` met every row except `startup_peak`, which read 62.04 uA at fast_hot and 105 C against 50.9 uA before the change. `bypass_cover` improved to 2.61 at slow_cold and -40 C (2.27 before), because NBF starts near its final level.
 
-Attempt 2 widened the replica to 1/8 of `xmnb` (1/20) to lower the preset level. The peak at ss with low resistors and 105 C read 44.3 uA at 1.62 V and 57.2 uA at 1.98 V, and `startup_peak` at fast_hot and 105 C read 61.3 uA, so the level of the preset is not what sets the peak there.
+Attempt 2 widened the replica to 1/8 of `xmnb` (1.0/20) to lower the preset level. The peak at ss with low resistors and 105 C read 44.3 uA at 1.62 V and 57.2 uA at 1.98 V, and `startup_peak` at fast_hot and 105 C read 61.3 uA, so the level of the preset is not what sets the peak there.
 
 The chains' current grows with the supply, because their gates sit at VSS. At 1.98 V and at fast_hot the sink is then stronger than at its final point during the approach, and the core overshoots on its own before the release. A preset that does not follow the supply, or one that ends before the core reaches the release threshold, is the next step. Note that the loop, psrr, noise, line, tc and iq benches and the mismatch runs were not run on either attempt.
