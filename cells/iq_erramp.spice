@@ -66,6 +66,27 @@ xmrf4 NF3 VDD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.
 xcf1 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2 NBF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
+* sink bias preset while HOLD is high
+* Three tail-sized chains charge NBF to a replica of the bias diode, so the sink has most of its
+* strength before the core nears its operating point. Without it NBF was still charging at release,
+* the second stage was cut off, and the fall of X reached VG through the Miller capacitor.
+xmq1 Q1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmq2 Q2 VSS Q1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmq3 Q3 VSS Q2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmq4 Q4 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmq5 Q5 VSS Q4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmq6 Q3 VSS Q5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmq7 Q7 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmq8 Q8 VSS Q7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmq9 Q3 VSS Q8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmqs NQ HOLDB Q3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* replica at twice the width of xmnb
+* The chains' current rises with the supply. At twice the width their current, about 0.3 uA, sets a
+* bias well under the final one of xmnb, so the sink does not run stronger during the approach than
+* at its operating point. Narrower replicas preset the sink above it and the current overshot at fast_hot.
+xmnq NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+xmqf NQ HOLD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+
 * PMOS common-source second stage, 6 uA
 * wide, so X rests at least 0.3 V above VSS at slow_cold, and so it always outruns the sink:
 * the sink bias comes from VG, so at high current the sink grows with it and could latch VG low
