@@ -618,5 +618,9 @@ The checks of attempt 3 gave the figures below. Every row listed was met.
 | | `line` | 0.263 mV worst (slow_cold, 105 C) |
 | | `tc`, `tc_restored` | 14.7 ppm/C worst (fast_hot) |
 | | `iq` (tt only) | 31.68 uA at tt |
+| `signoff sim signoff/iq_vref.toml startup --corner slow_cold,fast_hot --samples 20 -j 3` | `startup_mismatch`, `startup_fast_mismatch` | 47.0 us worst (slow_cold, sample 6) |
+| | `startup_edges_mismatch` | 2 on all 40 samples |
 
-Note that the same `iq` bench read 45.0 uA at fast_hot, which the row does not judge, and that the stretch row `spot_noise` read 560 to 650 nV/rtHz against its 300 nV/rtHz goal. Neither figure was compared with commit ec7b00d. The preset's chains and switch are off after release.
+Note that the same `iq` bench read 45.0 uA at fast_hot, which the row does not judge, and that the stretch row `spot_noise` read 560 to 650 nV/rtHz against its 300 nV/rtHz goal. `signoff sim signoff/iq_vref.toml noise iq --corner fast_hot,tt,slow_cold --samples 0 -j 3` on the amplifier of commit ec7b00d gave the same figures (45.0 uA, 560 to 650 nV/rtHz), so neither comes from the preset.
+
+Over the 40 mismatch samples the start-up peak read 26.4 to 30.2 uA at slow_cold and 49.2 to 53.5 uA at fast_hot, and the figure of `bypass_cover` read 2.14 least (slow_cold). That row is judged on the nominal runs only.
