@@ -200,6 +200,18 @@ end
 """
 
 
+# Read the resistance and head value echoed at each temperature
+def resistance_results(output):
+    values = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "result":
+            values[int(float(fields[1]))] = (float(fields[2]), float(fields[3]))
+    if sorted(values) != sorted(TC_TEMPERATURES):
+        raise Failure(f"results at {sorted(values)} C, expected {list(TC_TEMPERATURES)}")
+    return values
+
+
 def kit_resistance(total_25, head_25, sheet, celsius):
     delta = celsius - 25.0
     body_tc1 = -1.47e-3 - 5e-7 * sheet
@@ -229,14 +241,7 @@ def simulate_tc(corner, folder, variant="restored"):
     run_deck = run / "run.sp"
     run_deck.write_text(poly_body.compose(deck, header, netlist, None, prologue=prologue))
     output = poly_body.ngspice(run_deck, run, run / "run.log", minutes=2)
-    values = {}
-    for line in output.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0] == "result":
-            values[int(float(fields[1]))] = (float(fields[2]), float(fields[3]))
-    if sorted(values) != sorted(TC_TEMPERATURES):
-        raise Failure(f"results at {sorted(values)} C, expected {list(TC_TEMPERATURES)}")
-    return values
+    return resistance_results(output)
 
 
 def tc_errors(values, corner):
@@ -289,13 +294,7 @@ def check_high_po_tc(folder):
     deck.write_text(f"* lone res_high_po\n.include {header}\n" +
                     HIGH_PO_DECK.format(temperatures=" ".join(str(celsius) for celsius in TC_TEMPERATURES)).split("\n", 1)[1])
     output = poly_body.ngspice(deck, run, run / "run.log", minutes=2)
-    values = {}
-    for line in output.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0] == "result":
-            values[int(float(fields[1]))] = (float(fields[2]), float(fields[3]))
-    if sorted(values) != sorted(TC_TEMPERATURES):
-        raise Failure(f"results at {sorted(values)} C, expected {list(TC_TEMPERATURES)}")
+    values = resistance_results(output)
     tc1, tc2, tnom = HIGH_PO_TC
 
     def factor(celsius):
