@@ -35,40 +35,52 @@ The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so tha
 
 ## Results
 
-The table gives each row of `signoff/iq_vref.toml` at each locked corner, on the schematic and with `iq_core`, `iq_mirror` and `iq_pair` extracted, with the worst figure where a row has several conditions or samples. The extracted figures come from the `signoff run signoff/iq_vref.toml` of the clean-clone CI run at commit 9735a2c. The schematic figures come from `signoff sim signoff/iq_vref.toml vref iq tc line psrr noise startup loop filter ladder --corner tt,slow_cold,fast_hot --schematic --samples 0` at the same commit, which runs no mismatch samples and no command benches ("not run"). The margin is the worst extracted figure's distance to the limit, in percent of the limit. Signoff labels every row "on the schematic" in its own log, because three leaves have no layout, but the extracted columns do simulate the three drawn leaves from their extraction.
+The table gives each row of `signoff/iq_vref.toml` at each locked corner, with `iq_core`, `iq_mirror` and `iq_pair` extracted and the kit's resistor TC put back on every body, and with the worst figure where a row has several conditions or samples. The figures come from the `signoff run signoff/iq_vref.toml` of the clean-clone CI run at commit f2c99ed. The margin is the worst figure's distance to the limit, in percent of the limit. Signoff labels every row "on the schematic" in its own log, because four leaves have no layout, but the figures do simulate the three drawn leaves from their extraction.
 
-| Row | Limit | tt sch. | tt ext. | slow_cold sch. | slow_cold ext. | fast_hot sch. | fast_hot ext. | Margin | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| function_tt | at least 0.585 and at most 0.615 V | 0.6016 | 0.6016 | n/a | n/a | n/a | n/a | 2.2% | met |
-| vref | at least 0.585 and at most 0.615 V | 0.6016 | 0.6016 | 0.6003 | 0.6003 | 0.6033 | 0.6033 | 1.9% | met |
-| tc | at most 60 ppm/C | 35.43 | 35.43 | 52.07 | 52.07 | 15.48 | 15.48 | 13.2% | met |
-| line | at most 1.5 mV | 0.2372 | 0.2372 | 0.1909 | 0.1913 | 0.2968 | 0.2967 | 80.2% | met |
-| psrr | at least 45 dB | 54.07 | 54.05 | 52.42 | 52.4 | 53.4 | 53.38 | 16.5% | met |
-| noise | at most 60 uVrms | 31.08 | 31.08 | 23.95 | 23.95 | 41.18 | 41.17 | 31.4% | met |
-| iq | at most 40 uA | 31.37 | 31.37 | n/a | n/a | n/a | n/a | 21.6% | met |
-| startup | at most 500 us | 305.2 | 305.3 | 394.1 | 394.3 | 231.3 | 231.3 | 21.1% | met |
-| loop_pm | at least 50 deg | 86.42 | 85.02 | 86.82 | 84.99 | 85.48 | 84.44 | 68.9% | met |
-| filter_tau | at most 100 us | 58.34 | 58.34 | 75.01 | 75.01 | 44.01 | 44.01 | 25.0% | met |
-| trim_down | at least 7 % | 8.634 | 8.634 | 8.615 | 8.615 | 8.633 | 8.633 | 23.1% | met |
-| trim_up | at least 7 % | 7.558 | 7.558 | 7.556 | 7.556 | 7.554 | 7.554 | 7.9% | met |
-| trim_step_max | at most 1.25 % | 1.08 | 1.08 | 1.079 | 1.079 | 1.079 | 1.079 | 13.6% | met |
-| trim_step_min | at least 0.75 % | 1.076 | 1.076 | 1.059 | 1.059 | 1.079 | 1.079 | 41.2% | met |
-| model_agreement | at most 2 mV | not run | 0.05683 | not run | 0.04034 | not run | 0.1146 | 94.3% | met |
-| trimmed | at most 4 mV | not run | 3.229 | not run | 3.214 | not run | 2.669 | 19.3% | met |
-| spot_noise | at most 300 nV/rtHz | 597.7 | 597.7 | 531.1 | 531.2 | 675 | 674.8 | -124.9% | missed, stretch |
-| tc_mismatch | at most 100 ppm/C | not run | 89.27 | n/a | n/a | n/a | n/a | 10.7% | met, stretch |
-| startup_cold | at most 425 us | n/a | n/a | 388.7 | 388.9 | n/a | n/a | 8.5% | met |
-| tap_offset | at most 5 uV | 0 | 0 | 1 | 0 | 0 | 0 | 100.0% | met |
-| startup_mismatch | at most 500 us | n/a | n/a | not run | 389.1 | not run | 231.4 | 22.2% | met |
-| startup_edges | at least 2 and at most 2 | 2 | 2 | 2 | 2 | 2 | 2 | 0.0% | met |
-| startup_edges_mismatch | at least 2 and at most 2 | n/a | n/a | not run | 2 | not run | 2 | 0.0% | met |
-| startup_peak | at most 60 uA | 36.31 | 37.48 | 34.08 | 34.11 | 46.89 | 50.06 | 16.6% | met |
-| ladder_trimmed | at most 4 mV | not run | 2.328 | n/a | n/a | n/a | n/a | 41.8% | met |
-| model_27c | at most 0.5 mV | not run | 0.05469 | not run | 0.005681 | not run | 0.08886 | 82.2% | met |
+| Row | Limit | tt | slow_cold | fast_hot | Margin | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 0.585 and at most 0.615 V | 0.601 | n/a | n/a | 2.3% | met |
+| vref | at least 0.585 and at most 0.615 V | 0.601 | 0.6001 | 0.6021 | 2.1% | met |
+| tc | at most 60 ppm/C | 9.593 | 13.2 | 14.73 | 75.4% | met |
+| line | at most 1.5 mV | 0.2019 | 0.2633 | 0.2471 | 82.4% | met |
+| psrr | at least 45 dB | 53.94 | 52.83 | 53.04 | 17.4% | met |
+| noise | at most 60 uVrms | 31.64 | 23.79 | 43.35 | 27.7% | met |
+| iq | at most 40 uA | 31.68 | n/a | n/a | 20.8% | met |
+| startup | at most 500 us | 35.18 | 46.43 | 27.51 | 90.7% | met |
+| loop_pm | at least 50 deg | 85.93 | 82.81 | 89.38 | 65.6% | met |
+| filter_tau | at most 100 us | 58.04 | 88.46 | 36.63 | 11.5% | met |
+| trim_down | at least 7 % | 8.691 | 8.631 | 8.699 | 23.3% | met |
+| trim_up | at least 7 % | 7.607 | 7.599 | 7.612 | 8.6% | met |
+| trim_step_max | at most 1.25 % | 1.087 | 1.086 | 1.087 | 13.0% | met |
+| trim_step_min | at least 0.75 % | 1.083 | 1.033 | 1.087 | 37.7% | met |
+| model_agreement | at most 2 mV | 0.05132 | 0.02559 | 0.1027 | 94.9% | met |
+| trimmed | at most 4 mV | 2.874 | 3.061 | 2.96 | 23.5% | met |
+| spot_noise | at most 300 nV/rtHz | 604.5 | 559.8 | 650 | -116.7% | missed, stretch |
+| tc_mismatch | at most 100 ppm/C | 47.97 | n/a | n/a | 52.0% | met, stretch |
+| startup_cold | at most 425 us | n/a | 46.43 | n/a | 89.1% | met |
+| tap_offset | at most 5 uV | 1 | 1 | 0 | 80.0% | met |
+| tc_restored | at most 20 ppm/C | 9.593 | 13.2 | 14.73 | 26.3% | met |
+| startup_mismatch | at most 500 us | n/a | 46.87 | 24.68 | 90.6% | met |
+| startup_edges | at least 2 and at most 2 | 2 | 2 | 2 | 0.0% | met |
+| startup_edges_mismatch | at least 2 and at most 2 | n/a | 2 | 2 | 0.0% | met |
+| startup_fast | at most 100 us | 35.18 | 46.43 | 27.51 | 53.6% | met |
+| startup_fast_mismatch | at most 100 us | n/a | 46.87 | 24.68 | 53.1% | met |
+| bypass_cover | at least 2 | 4.489 | 2.482 | 4.514 | 24.1% | met |
+| bypass_step | at most 200 uV | 18.46 | 13.8 | 29.95 | 85.0% | met |
+| bypass_edges | at least 2 and at most 2 | 2 | 2 | 2 | 0.0% | met |
+| ready_edges | at least 1 and at most 1 | 1 | 1 | 1 | 0.0% | met |
+| bypass_leak | at most 10 pA | n/a | n/a | 3.468 | 65.3% | met |
+| hot_offset | at most 20 uV | 4 | 4.5 | 3.4 | 77.5% | met |
+| settle_static | at most 300 nA | 0.01441 | n/a | n/a | 100.0% | met |
+| startup_peak | at most 60 uA | 40.87 | 34.98 | 53.23 | 11.3% | met |
+| ladder_trimmed | at most 4 mV | 2.437 | n/a | n/a | 39.1% | met |
+| model_27c | at most 0.5 mV | 0.03853 | 0.0004098 | 0.06896 | 86.2% | met |
 
-`startup_cold` keeps 8.5% because it is set at 425 us to keep the silicon start-up under 500 us (see the design notes on the resistors' temperature coefficient), and `trim_up` keeps 7.9% for the reason given in the design notes on the upward trim range. `tc` keeps 13.2% at slow_cold, where R2/R1 = 7.62 leaves it to balance the model's silicon estimate at fast_hot (51.5 ppm/C). `startup_edges` counts edges, so its only passing value is exactly 2. The model's rows `model_agreement`, `trimmed` and `model_27c` and the transistors' trim row `ladder_trimmed` are met, and `signoff/pending` is empty. The stretch row `spot_noise` gates nothing and is printed as missed, and the stretch row `tc_mismatch` is met with 10.7% margin (89.3 ppm/C at tt, sample 18). Both planted faults were caught: `trim_select_swapped` by `trim_step_min` at all three corners and `trim_bottom_unit_length` by `trimmed` in 57 of its 60 samples.
+Every row is met and `signoff/pending` is empty. `trim_up` keeps 8.6%, under the 10% that the architecture asks, for the reason given in the design notes on the upward trim range. `startup_edges`, `startup_edges_mismatch`, `bypass_edges` and `ready_edges` count edges, so their only passing value is exactly the limit. `startup_cold` is kept at 425 us as a ceiling from the time when ngspice dropped the resistor TC, and the start-up now takes 46.4 us there because the bypass switch takes the output filter out of it. The stretch row `spot_noise` gates nothing and is printed as missed, and the stretch row `tc_mismatch` is met (48.0 ppm/C at tt, sample 13). Both planted trim faults were caught in the same run: `trim_select_swapped` by `trim_step_min` and `trim_bottom_unit_length` by `trimmed`.
 
-The whole `.ci/run` took 18 min 31 s on a clean clone with an empty HOME on 8 cores (112 CPU-minutes), of which the five configurations, run side by side, took 1102 s. The schematic run ran on the same machine at the same time. A second clean-clone `.ci/run` at commit 3879a72, which changed only documents, plots and the datasheet table script since 9735a2c, ended in SIGNOFF PASS on all five configurations in 29 min 35 s (151 CPU-minutes, configurations 1764 s) while `make crossings` ran on the same machine. A third at commit 7477963, which changed only documents since 3879a72, ended in SIGNOFF PASS on all five configurations in 10 min 50 s (configurations 642 s) with nothing else running on the machine; the longer times above came from the runs that shared the cores.
+The `tc` bench also prints the slope of Vref's least-squares line over its temperatures and the bow about it (the largest distance from that line), which no row judges yet. In the same run the slope is 0.64, -9.09 and 11.87 ppm/C and the bow 0.50, 0.54 and 0.43 mV at tt, slow_cold and fast_hot.
+
+The whole `.ci/run` took 17 min 49 s on a clean clone of commit f2c99ed with an empty HOME on 8 cores, of which the five configurations, run side by side, took 1061 s. Nothing else ran on the machine during that run. `make tt` then took 1 min 59 s of wall time (7 min 5 s of CPU) in the same clone, against about 12.9 minutes when its benches ran one after another.
 
 ## Commands
 

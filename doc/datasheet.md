@@ -74,11 +74,11 @@ Trim the part once on the tester, at 27 C and 1.8 V:
 3. Compute the code as `code = 8 + round((0.600 - Vmeasured) / step)` with `step = 0.0108 x Vmeasured`, and clamp it to 0..15.
 4. Store the code in the fuses or register that drive TRIM3..TRIM0.
 
-The step is the tap spacing of R3 read by the `ladder` bench, about 1.08% of Vref (6.5 mV). The trim range given in the characteristics table is wide enough for every part whose untrimmed Vref meets the Vref row. As an example, Vmeasured = 0.6120 V gives a step of 6.61 mV, (0.600 - 0.612) / 0.00661 = -1.82, and code 8 - 2 = 6 (0110).
+The step is the tap spacing of R3 read by the `ladder` bench, about 1.09% of Vref (6.5 mV). The trim range given in the characteristics table is wide enough for every part whose untrimmed Vref meets the Vref row. As an example, Vmeasured = 0.6120 V gives a step of 6.65 mV, (0.600 - 0.612) / 0.00665 = -1.80, and code 8 - 2 = 6 (0110).
 
 After trim, the residual error is at most half a step (about 3.2 mV) plus the mismatch of the R3 taps and the error of your measurement.
 
-In the clean-clone CI run at commit 9735a2c, the best code left at most 3.23 mV on the 20 mismatch samples of each corner, as the model picks it from each sample's block runs (row `trimmed`, source: model), and at most 2.33 mV on the first five mismatch samples at tt, as the `ladder` bench reads the whole circuit through the 16 codes (row `ladder_trimmed`, source: extraction). The model's Vref at 27 C was within 0.09 mV of the transistors at every corner (row `model_27c`).
+In the clean-clone CI run at commit f2c99ed, the best code left at most 3.06 mV on the 20 mismatch samples of each corner, as the model picks it from each sample's block runs (row `trimmed`, source: model), and at most 2.44 mV on the first five mismatch samples at tt, as the `ladder` bench reads the whole circuit through the 16 codes (row `ladder_trimmed`, source: extraction). The model's Vref at 27 C was within 0.07 mV of the transistors at every corner (row `model_27c`).
 
 ## Electrical characteristics
 
@@ -96,26 +96,26 @@ The Limit column gives the specification's bound. The Margin column gives the di
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|---|---|
-| Vref before trim, typical corner | 27 C, 1.8 V, tt only | 0.6016 | 0.6016 | 0.6016 | V | at least 0.585 and at most 0.615 V | 2.2% | extraction |
-| Vref before trim | 27 C, 1.8 V | 0.6003 | 0.6016 | 0.6033 | V | at least 0.585 and at most 0.615 V | 1.9% | extraction |
-| Temperature coefficient, box method | every corner | 15.48 | 35.43 | 52.07 | ppm/C | at most 60 ppm/C | 13.2% | extraction |
-| Line regulation, 1.62 to 1.98 V | -40 and 105 C | 0.01447 | 0.2372 | 0.2967 | mV | at most 1.5 mV | 80.2% | extraction |
-| PSRR at 10 kHz | every corner | 52.4 | 54.05 | 54.05 | dB | at least 45 dB | 16.5% | extraction |
-| Output noise, 1 kHz to 1 MHz | every corner | 23.95 | 31.08 | 41.17 | uVrms | at most 60 uVrms | 31.4% | extraction |
-| Supply current | tt only | 31.37 | 31.37 | 31.37 | uA | at most 40 uA | 21.6% | extraction |
-| Start-up time to 1% of final Vref | -40 and 105 C | 229 | 305.3 | 394.3 | us | at most 500 us | 21.1% | extraction |
-| Loop phase margin | every corner | 84.44 | 85.02 | 85.02 | deg | at least 50 deg | 68.9% | extraction |
-| Output filter time constant | every corner | 44.01 | 58.34 | 75.01 | us | at most 100 us | 25.0% | extraction |
-| Trim range below mid code | every corner | 8.615 | 8.634 | 8.634 | % | at least 7 % | 23.1% | extraction |
-| Trim range above mid code | every corner | 7.554 | 7.558 | 7.558 | % | at least 7 % | 7.9% | extraction |
-| Largest trim step | every corner | 1.079 | 1.08 | 1.08 | % | at most 1.25 % | 13.6% | extraction |
-| Smallest trim step | every corner | 1.059 | 1.076 | 1.079 | % | at least 0.75 % | 41.2% | extraction |
-| Model against transistors, -40 to 105 C | every corner | 0.04034 | 0.05683 | 0.1146 | mV | at most 2 mV | 94.3% | model |
-| Vref error after trim | 27 C, 1.8 V, 20 mismatch samples | 0.006924 | 3.229 | 3.229 | mV | at most 4 mV | 19.3% | model |
-| Noise density at 1 kHz (goal) | every corner | 531.2 | 597.7 | 674.8 | nV/rtHz | at most 300 nV/rtHz | -124.9% | extraction |
-| Temperature coefficient with mismatch (goal) | 20 mismatch samples, tt only | 16.34 | 89.27 | 89.27 | ppm/C | at most 100 ppm/C | 10.7% | extraction |
+| Vref before trim, typical corner | 27 C, 1.8 V, tt only | 0.601 | 0.601 | 0.601 | V | at least 0.585 and at most 0.615 V | 2.3% | extraction |
+| Vref before trim | 27 C, 1.8 V | 0.6001 | 0.601 | 0.6021 | V | at least 0.585 and at most 0.615 V | 2.1% | extraction |
+| Temperature coefficient, box method | every corner | 9.593 | 9.593 | 14.73 | ppm/C | at most 60 ppm/C | 75.4% | extraction |
+| Line regulation, 1.62 to 1.98 V | -40 and 105 C | 0.1057 | 0.2019 | 0.2633 | mV | at most 1.5 mV | 82.4% | extraction |
+| PSRR at 10 kHz | every corner | 52.83 | 53.94 | 53.94 | dB | at least 45 dB | 17.4% | extraction |
+| Output noise, 1 kHz to 1 MHz | every corner | 23.79 | 31.64 | 43.35 | uVrms | at most 60 uVrms | 27.7% | extraction |
+| Supply current | tt only | 31.68 | 31.68 | 31.68 | uA | at most 40 uA | 20.8% | extraction |
+| Start-up time to 1% of final Vref | -40 and 105 C | 24.6 | 35.18 | 46.43 | us | at most 500 us | 90.7% | extraction |
+| Loop phase margin | every corner | 82.81 | 85.93 | 89.38 | deg | at least 50 deg | 65.6% | extraction |
+| Output filter time constant | every corner | 36.63 | 58.04 | 88.46 | us | at most 100 us | 11.5% | extraction |
+| Trim range below mid code | every corner | 8.631 | 8.691 | 8.699 | % | at least 7 % | 23.3% | extraction |
+| Trim range above mid code | every corner | 7.599 | 7.607 | 7.612 | % | at least 7 % | 8.6% | extraction |
+| Largest trim step | every corner | 1.086 | 1.087 | 1.087 | % | at most 1.25 % | 13.0% | extraction |
+| Smallest trim step | every corner | 1.033 | 1.083 | 1.087 | % | at least 0.75 % | 37.7% | extraction |
+| Model against transistors, -40 to 105 C | every corner | 0.02559 | 0.05132 | 0.1027 | mV | at most 2 mV | 94.9% | model |
+| Vref error after trim | 27 C, 1.8 V, 20 mismatch samples | 0.07017 | 2.874 | 3.061 | mV | at most 4 mV | 23.5% | model |
+| Noise density at 1 kHz (goal) | every corner | 559.8 | 604.5 | 650 | nV/rtHz | at most 300 nV/rtHz | -116.7% | extraction |
+| Temperature coefficient with mismatch (goal) | 20 mismatch samples, tt only | 8.413 | 47.97 | 47.97 | ppm/C | at most 100 ppm/C | 52.0% | extraction |
 
-Figures come from the clean-clone CI run at commit 9735a2c (signoff run signoff/iq_vref.toml, with iq_core, iq_mirror and iq_pair extracted).
+Figures come from the clean-clone CI run at commit f2c99ed (signoff run signoff/iq_vref.toml, with iq_core, iq_mirror and iq_pair extracted).
 <!-- end characteristics -->
 
 The table is generated by `scripts/datasheet_table.py` from the `values.csv` of a signoff run (`make datasheet RUN=FOLDER RUN_NAME="..."`), and you should not edit it by hand.
@@ -124,24 +124,24 @@ The noise figures come from ngspice `.noise` with the thermal noise of every `re
 
 ## Resistor temperature coefficient
 
-The kit gives the body of `res_xhigh_po` a temperature coefficient of tc1 = -1.47e-3 - 5e-7 rs per K and tc2 = 2.7e-6 per K2 about 25 C, where rs is the sheet resistance of the resistor corner, so the body is about 17% higher at -40 C and 18% lower at 105 C than at 25 C. ngspice builds each body as a behavioural source and drops that coefficient. Every bench of the whole circuit and every block run of the model puts it back. The bodies are listed from the netlist that is simulated, extracted leaves included, each body gets an `alter` of its tc1, tc2 and dtemp at the start of the control section, and the run stops unless the bodies so listed are exactly the bodies that ngspice builds. The heads of `res_xhigh_po` and the `res_high_po` resistors of the amplifier keep the coefficients that ngspice already gives them. The characteristics table and the plots come from the run at commit 9735a2c, before the coefficient was put back, and the figures below include it.
+The kit gives the body of `res_xhigh_po` a temperature coefficient of tc1 = -1.47e-3 - 5e-7 rs per K and tc2 = 2.7e-6 per K2 about 25 C, where rs is the sheet resistance of the resistor corner, so the body is about 17% higher at -40 C and 18% lower at 105 C than at 25 C. ngspice builds each body as a behavioural source and drops that coefficient. Every bench of the whole circuit and every block run of the model puts it back. The bodies are listed from the netlist that is simulated, extracted leaves included, each body gets an `alter` of its tc1, tc2 and dtemp at the start of the control section, and the run stops unless the bodies so listed are exactly the bodies that ngspice builds. The heads of `res_xhigh_po` and the `res_high_po` resistors of the amplifier keep the coefficients that ngspice already gives them. Every figure of this datasheet includes it.
 
 The model takes its parameters from block runs at each temperature, so they carry the coefficient where they were measured. Where the model needs a resistance at a temperature that no block run measured, it carries the measured value there along the kit's coefficients, with the heads and the body weighted by their shares of the resistance at 25 C. This applies to the filter resistor, measured at 27 C, in the filter pole, the start-up time and the noise density at other temperatures, and to the core and trim string resistances between the temperatures of the block runs.
 
 | Quantity | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Temperature coefficient, box method, -40 to 105 C, mid code | 48.8 ppm/C | 32.2 ppm/C | 69.8 ppm/C | at most 60 ppm/C | model |
-| | 49.0 ppm/C | 31.5 ppm/C | 70.5 ppm/C | | extraction |
-| Model against transistors, -40 to 105 C | 0.060 mV | 0.034 mV | 0.118 mV | at most 2 mV | model |
-| Filter pole that the mirror current sees, (Rf + R3 tap) Cf, at -40 C | 74.0 us | 96.0 us | 55.4 us | | model |
-| Start-up time to 1% of final Vref, at -40 C | 350.9 us | 452.2 us | 265.0 us | at most 500 us | model |
-| | | 456.2 us | | | extraction |
+| Temperature coefficient, box method, -40 to 105 C, mid code | 9.46 ppm/C | 12.87 ppm/C | 13.94 ppm/C | at most 60 ppm/C | model |
+| | 9.59 ppm/C | 13.20 ppm/C | 14.73 ppm/C | | extraction |
+| Model against transistors, -40 to 105 C | 0.051 mV | 0.026 mV | 0.103 mV | at most 2 mV | model |
+| Filter pole that the mirror current sees, (Rf + R3 tap) Cf, at -40 C | 74.0 us | 96.0 us | 55.3 us | | model |
+| Start-up time to 1% of final Vref, at -40 C | 36.0 us | 43.8 us | 29.5 us | at most 500 us | model |
+| | 35.2 us | 46.4 us | 27.5 us | | extraction |
 
-The model's figures and the transistors' temperature coefficient come from `signoff sim signoff/iq_vref.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 2`, and the transistors' start-up from `signoff sim signoff/iq_vref.toml startup --corner slow_cold --samples 0`, both at commit 48de5ae with `iq_core`, `iq_mirror` and `iq_pair` extracted. The temperature coefficient at fast_hot is over its limit with the coefficient restored. The model's pole includes the tap's share of R3, so it is longer than the `filter` row, which takes VREF over the trim tap.
+The figures come from the `model` and `startup` benches of the clean-clone CI run at commit f2c99ed, with `iq_core`, `iq_mirror` and `iq_pair` extracted. The model's pole includes the tap's share of R3, so it is longer than the `filter` row, which takes VREF over the trim tap. During start-up the bypass switch shorts Rf, so the model's start-up time uses the tap's share of R3 against Cf instead.
 
 ## Plots
 
-The plots below come from the clean-clone CI run at commit 9735a2c (`signoff run signoff/iq_vref.toml`, folder `build/signoff/iq_vref`), with `iq_core`, `iq_mirror` and `iq_pair` extracted. They are drawn by `scripts/plots.py` (`make plots RUN=build/signoff/iq_vref RUN_NAME="..."`), and each names its run at the bottom left.
+The plots below come from the clean-clone CI run at commit f2c99ed (`signoff run signoff/iq_vref.toml`, folder `build/signoff/iq_vref`), with `iq_core`, `iq_mirror` and `iq_pair` extracted. They are drawn by `scripts/plots.py` (`make plots RUN=build/signoff/iq_vref RUN_NAME="..."`), and each names its run at the bottom left.
 
 ![Vref at the trim tap against temperature](img/vref_temperature.png)
 
@@ -173,7 +173,7 @@ Vref at mid code and 1.8 V against temperature: the model (lines) and the whole 
 
 ## Layout
 
-The three matched leaves are drawn by `layout/draw.py`, and the pictures are made from the drawn GDS by `layout/snapshot.py` (`make images`); these come from the GDS of the same CI run. `iq_startup`, `iq_trim` and `iq_filter` have no layout yet.
+The three matched leaves are drawn by `layout/draw.py`, and the pictures are made from the drawn GDS by `layout/snapshot.py` (`make images`); these were drawn from the GDS of commit f2c99ed, the commit of the CI run above. `iq_startup`, `iq_trim`, `iq_filter` and `iq_settle` have no layout yet.
 
 ![iq_core](img/iq_core.png)
 
