@@ -80,7 +80,7 @@ Every row is met and `signoff/pending` is empty. `trim_up` keeps 8.6%, under the
 
 The `tc` bench also prints the slope of Vref's least-squares line over its temperatures and the bow about it (the largest distance from that line), which no row judges yet. In the same run the slope is 0.64, -9.09 and 11.87 ppm/C and the bow 0.50, 0.54 and 0.43 mV at tt, slow_cold and fast_hot.
 
-The whole `.ci/run` took 17 min 49 s on a clean clone of commit f2c99ed with an empty HOME on 8 cores, of which the five configurations, run side by side, took 1061 s. Nothing else ran on the machine during that run. `make tt` then took 1 min 59 s of wall time (7 min 5 s of CPU) in the same clone, against about 12.9 minutes when its benches ran one after another.
+The whole `.ci/run` took 17 min 49 s on a clean clone of commit f2c99ed with an empty HOME on 8 cores, of which the five configurations, run side by side, took 1061 s. Only the short plotting and layout-picture jobs for these documents shared the machine during that run. `make tt` then took 1 min 59 s of wall time (7 min 5 s of CPU) in the same clone, against about 12.9 minutes when its benches ran one after another.
 
 ## Commands
 

@@ -624,3 +624,11 @@ The checks of attempt 3 gave the figures below. Every row listed was met.
 Note that the same `iq` bench read 45.0 uA at fast_hot, which the row does not judge, and that the stretch row `spot_noise` read 560 to 650 nV/rtHz against its 300 nV/rtHz goal. `signoff sim signoff/iq_vref.toml noise iq --corner fast_hot,tt,slow_cold --samples 0 -j 3` on the amplifier of commit ec7b00d gave the same figures (45.0 uA, 560 to 650 nV/rtHz), so neither comes from the preset.
 
 Over the 40 mismatch samples the start-up peak read 26.4 to 30.2 uA at slow_cold and 49.2 to 53.5 uA at fast_hot, and the figure of `bypass_cover` read 2.14 least (slow_cold). That row is judged on the nominal runs only.
+
+## Line bench slowed by a floating bias string
+
+The first clean-clone CI run after the fast-settle and centring work (commit 6c73c6e) stopped the `line` bench at fast_hot and 105 C on its 25-minute ngspice time-out. A copy of the deck ran to 1 ms in 14 s, but from the start of the supply ramp at 1 ms the time step fell from 0.5 us to 16 ns, with many Newton iterations a step. Once `iq_settle`'s timer had ended, its bias leg was off and both ends of its `res_xhigh_po` unit floated at about 1.38 V, held only by leakage and femtofarads, and the ramp moved them. A PMOS driven by RUN now holds PB, and through the unit NB, at VDD once the timer has ended, which also keeps the charger off. The copy then kept its 0.5 us step through the ramp, and `signoff sim signoff/iq_vref.toml line --corner fast_hot --samples 0` read 0.247 and 0.106 mV at -40 and 105 C in 35 s.
+
+## Trim fault patch after the trim change
+
+The same run also reported the planted fault `trim_bottom_unit_length` as an error, because its patch still named the bottom units of the trim string at 38.22 um after they had become 37.95 um. The patch now shortens one unit to 3.795 um, and the clean-clone CI run at commit f2c99ed caught it with `trimmed` on all 60 samples (5.5 to 25.6 mV).
