@@ -10,18 +10,13 @@ sys.dont_write_bytecode = True
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "benches"))
 import iqmeasure  # noqa: E402
 import poly_body  # noqa: E402
+from bench import environment  # noqa: E402
 
 DECK = ROOT / "benches" / "noise.sp"
 RUN_NAME = "noise_run"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise poly_body.NetlistError(f"{name} is not set, so this bench must be run by signoff")
-    return pathlib.Path(value).resolve()
 
 
 # Integrate the added body noise over the row's band
