@@ -81,10 +81,12 @@ xmq8 Q8 VSS Q7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42
 xmq9 Q3 VSS Q8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xmqs NQ HOLDB Q3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 * replica at twice the width of xmnb
-* The chains' current rises with the supply. At twice the width their current, about 0.3 uA, sets a
-* bias well under the final one of xmnb, so the sink does not run stronger during the approach than
-* at its operating point. Narrower replicas preset the sink above it and the current overshot at fast_hot.
+* The chains' current rises with the supply. At twice the width their current, about 0.3 uA, sets by
+* hand estimate the bias of about 0.15 uA in xmnb, under its final 1 uA, so the sink does not run stronger
+* during the approach than at its operating point. Narrower replicas preset the sink above it and the
+* current overshot at fast_hot.
 xmnq NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* small switch onto NBF, off after release so that the filter alone sets NBF
 xmqf NQ HOLD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 
 * PMOS common-source second stage, 6 uA

@@ -21,8 +21,9 @@ xmpc2 PC2 PB PC1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.
 xmpc3 TIMER PB PC2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * timer capacitor, about 2 pF of MIM so that it follows Cf's cap corner
-* Sized for 193 us at slow_cold and -40 C, 2.26 times the 85 us that VREF takes there from the
-* release to come within 0.1% of the tap's final value through the closed switch.
+* Sized for 193 us at slow_cold and -40 C, 2.26 times the 85 us that VREF took there from the
+* release to come within 0.1% of the tap's final value through the closed switch. The amplifier's
+* sink-bias preset later shortened that time, and the ratio is now about 2.5.
 xct TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * reset while HOLD is high, strong enough to pull TIMER down against the snap device below

@@ -1,6 +1,6 @@
 # iridium-quiet
 
-iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:8 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed at the two amplifier inputs, so both mirror drains rest at VEB1. A third mirror branch copies the sum into the trimmed string R3, and an RC filter smooths the tap before it reaches the regulators. A switch across the filter resistor carries the tap straight to VREF while the core starts, so the output settles within 50 us of power-up.
+iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:8 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed at the two amplifier inputs, so both mirror drains rest at VEB1. A third mirror branch copies the sum into the trimmed string R3, and an RC filter smooths the tap before it reaches the regulators. A switch across the filter resistor carries the tap straight to VREF while the core starts, so the output settles within 50 us of power-up (46.4 us at worst in the CI run of the Results section).
 
     Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 8)
 
@@ -121,7 +121,7 @@ The whole `.ci/run` took 17 min 49 s on a clean clone of commit f2c99ed with an 
 | `iq_filter` | IN OUT VSS BYPASS |
 | `iq_settle` | VDD VSS HOLD BYPASS READY |
 
-Six ports were added to the architecture's list. SU on `iq_core` is the start-up's tap of R2 at 8/15, which `iq_startup` reads on SENSE. INJ is the start-up's injection into V1, and HOLD (high while the start-up holds) drives the amplifier's keeper. BIAS is the gate line of the amplifier's mirror legs, tied to VG at the top, so that the loop bench can open the loop at VG on every path. BYPASS high closes the switch across Rf. `iq_settle` holds it high from power-up until its timer has run for about 170 to 320 us after HOLD falls, then opens it until the supply is lost, and raises READY once it has opened. BYPASS and READY stay inside `iq_loop`. TRIM pins are 1.8 V CMOS inputs, TRIM3 is the MSB, and mid code is 1000.
+Six ports were added to the architecture's list. SU on `iq_core` is the start-up's tap of R2 at 8/15, which `iq_startup` reads on SENSE. INJ is the start-up's injection into V1, and HOLD (high while the start-up holds) drives the amplifier's keeper. BIAS is the gate line of the amplifier's mirror legs, tied to VG at the top, so that the loop bench can open the loop at VG on every path. BYPASS high closes the switch across Rf. `iq_settle` holds it high from power-up until its timer has run for about 170 to 320 us after HOLD falls (the `timer` bench at the three corners and both temperature ends, design notes, Fast settle), then opens it until the supply is lost, and raises READY once it has opened. BYPASS and READY stay inside `iq_loop`. TRIM pins are 1.8 V CMOS inputs, TRIM3 is the MSB, and mid code is 1000.
 
 ## Benches
 

@@ -31,7 +31,7 @@ A 4-bit trim code selects one of 16 taps of R3, so you can take out the process 
                           (HOLD in, BYPASS and READY out) until its timer ends
 ```
 
-The start-up injects a small current into V1 and holds the amplifier's second stage until the branch current passes a fixed share of its final value. It then releases once and stays idle, so the macro needs no enable or reset pin. From power-up until a fixed time after the release, `iq_settle` closes a switch across Rf, so VREF follows the tap while the core settles and the output filter takes no part in the start-up. The switch then opens for good, with a step at VREF of a few tens of microvolts, and the filter is in place for every figure below.
+The start-up injects a small current into V1 and holds the amplifier's second stage until the branch current passes a fixed share of its final value. It then releases once and stays idle, so the macro needs no enable or reset pin. From power-up until a fixed time after the release, `iq_settle` closes a switch across Rf, so VREF follows the tap while the core settles and the output filter takes no part in the start-up. The switch then opens for good, with a step at VREF of at most 30 uV (the `bypass_step` row of the CI run at commit f2c99ed), and the filter is in place for every figure below.
 
 ## Pins
 
