@@ -44,5 +44,6 @@ noise v(vref) vsup dec 20 100 2meg 1
 setplot noise1
 let onoise = onoise_spectrum
 wrdata noise.data onoise
+wrdata spectra.data all
 .endc
 .end

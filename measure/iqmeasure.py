@@ -52,6 +52,15 @@ NOISE_HIGH_HZ = 1e6
 SPOT_NOISE_HZ = 1e3
 FREQUENCY_SLACK_DECADES = 1e-6
 
+# noise split by block
+NOISE_BLOCKS = ("amplifier_devices", "amplifier_resistors", "mirror", "core_resistors", "pnp", "filter", "rest")
+SPLIT_CLOSURE = 0.01
+# Parts that ngspice lists under a device's own total: MOS, resistor and bipolar generators
+NOISE_PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd", ".rg",
+               ".rs", "_thermal", "_1overf", "_re", "_rc", "_rb", "_ic", "_ib")
+FLICKER_PARTS = (".1overf", "_1overf")
+BLOCK_INSTANCES = {"xamp": "amplifier", "xmirror": "mirror", "xcore": "core", "xfilter": "filter"}
+
 # trim ladder
 LADDER_CODES = 16
 LADDER_MID_CODE = 8
@@ -419,6 +428,112 @@ def integrated_noise(freq, onoise, low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ):
 
 def spot_noise(freq, onoise, at=SPOT_NOISE_HZ):
     return 10 ** at_log_frequency(freq, log_levels(onoise, "onoise"), at)
+
+
+# Noise split by block
+
+# Read ngspice's wrdata of every vector in the noise plot, where the scale comes twice
+def read_spectra(path):
+    name = os.path.basename(path)
+    try:
+        with open(path, encoding="ascii") as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except FileNotFoundError:
+        raise MeasureError(f"{name} is missing from {os.path.dirname(path) or '.'}") from None
+    except (OSError, UnicodeError) as exc:
+        raise MeasureError(f"{name} cannot be read ({exc})") from None
+    if not header or header[0] != "frequency":
+        raise MeasureError(f"{name} does not begin with the frequency column")
+    if not rows:
+        raise MeasureError(f"{name} has a header and no rows")
+
+    columns = {}
+    for index, vector in enumerate(header):
+        values = []
+        for number, fields in enumerate(rows, 2):
+            if len(fields) != len(header):
+                raise MeasureError(f"{name} line {number} has {len(fields)} fields for {len(header)} names")
+            field = fields[index]
+            if field.lower().lstrip("+-") in NOT_FINITE or not NUMBER.fullmatch(field):
+                raise MeasureError(f"{name} line {number} gives {vector} = {field}")
+            values.append(float(field))
+        if vector in columns and columns[vector] != values:
+            raise MeasureError(f"{name} names {vector} twice with different values")
+        columns[vector] = values
+    check_frequency(columns["frequency"])
+    return columns
+
+
+# Keep each noise generator once: a device's parts, or the device itself where it has none
+def noise_generators(names):
+    names = [name for name in names if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    present = set(names)
+    parts = {}
+    for name in names:
+        for suffix in NOISE_PARTS:
+            if name.endswith(suffix) and name[:-len(suffix)] in present:
+                parts[name] = name[:-len(suffix)]
+                break
+    totals = set(parts.values())
+    return [name for name in names if name in parts or name not in totals]
+
+
+def noise_block(name):
+    words = name.replace("_", ".").split(".")
+    kind = words[1] if len(words) > 1 else ""
+    resistor = kind in ("r", "rbody")
+    owner = next((BLOCK_INSTANCES[word] for word in words if word in BLOCK_INSTANCES), None)
+    if owner == "amplifier":
+        return "amplifier_resistors" if resistor else "amplifier_devices"
+    if owner == "core":
+        return "pnp" if kind == "q" else "core_resistors"
+    return owner or "rest"
+
+
+# Sum the generators' power by block, and check that the blocks add up to ngspice's total
+def noise_split(columns, total_name="onoise_spectrum"):
+    if total_name not in columns:
+        raise MeasureError(f"the spectra have no {total_name}")
+    freq = columns["frequency"]
+    generators = noise_generators(columns)
+    if not generators:
+        raise MeasureError("the spectra hold no noise generator")
+    power = {block: [0.0] * len(freq) for block in NOISE_BLOCKS}
+    flicker = {block: [0.0] * len(freq) for block in NOISE_BLOCKS}
+    for name in generators:
+        block = noise_block(name)
+        for index, density in enumerate(columns[name]):
+            power[block][index] += density * density
+            if name.endswith(FLICKER_PARTS):
+                flicker[block][index] += density * density
+
+    # closure at every frequency
+    total = columns[total_name]
+    worst = 0.0
+    for index, density in enumerate(total):
+        summed = math.sqrt(sum(power[block][index] for block in NOISE_BLOCKS))
+        if not density > 0:
+            raise MeasureError(f"{total_name} is {density:g} at {freq[index]:g} Hz")
+        worst = max(worst, abs(summed / density - 1))
+    if worst > SPLIT_CLOSURE:
+        raise MeasureError(f"the blocks' root sum square is {100 * worst:.3g}% off {total_name}, more than {100 * SPLIT_CLOSURE:g}%")
+    density = {block: [math.sqrt(value) for value in power[block]] for block in NOISE_BLOCKS}
+    return freq, density, flicker, worst
+
+
+# Spot density, flicker share and band noise of each block
+def split_figures(freq, density, flicker, at=SPOT_NOISE_HZ):
+    figures = []
+    index = min(range(len(freq)), key=lambda i: abs(math.log(freq[i] / at)))
+    if abs(math.log10(freq[index] / at)) > FREQUENCY_SLACK_DECADES:
+        raise MeasureError(f"the noise sweep has no point at {at:g} Hz")
+    for block in NOISE_BLOCKS:
+        spot = density[block][index]
+        share = flicker[block][index] / (spot * spot) if spot > 0 else 0.0
+        band = integrated_noise(freq, density[block]) if min(density[block]) > 0 else 0.0
+        figures.append((block, spot, share, band))
+    return figures
 
 
 def phase_margin(freq, t_re, t_im):
