@@ -67,14 +67,15 @@ xqd31 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=40.97
 xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=40.97
 
-* R2, fifteen units, tap S1 eleven units up and start-up tap SU eight units up
-* The tap at 0.73 of the height keeps the pair tail out of triode at 1.62 V and -40 C,
-* and leaves room under the pair for the first-stage loads at 105 C.
+* R2, fifteen units, tap S1 thirteen units up and start-up tap SU eight units up
+* The amplifier's noise reaches Vref divided by the tap share, and the divider adds its own
+* thermal noise at the tap, so the tap sits as high as the pair tail allows: at 13/15 the tail
+* keeps about 25 mV over its saturation voltage at ss, 1.62 V and -40 C.
 xr2a01 V1 R2A1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a02 R2A1 R2A2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a03 R2A2 R2A3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a04 R2A3 S1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2a05 S1 R2A5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a02 R2A1 S1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a03 S1 R2A3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a04 R2A3 R2A4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2a05 R2A4 R2A5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a06 R2A5 R2A6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a07 R2A6 SU VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a08 SU R2A8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
@@ -88,10 +89,10 @@ xr2a15 R2A14 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 
 * R2', the same string on V2
 xr2b01 V2 R2B1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2b02 R2B1 R2B2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2b03 R2B2 R2B3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2b04 R2B3 S2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
-xr2b05 S2 R2B5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b02 R2B1 S2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b03 S2 R2B3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b04 R2B3 R2B4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
+xr2b05 R2B4 R2B5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b06 R2B5 R2B6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b07 R2B6 R2B7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2b08 R2B7 R2B8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54

@@ -423,8 +423,8 @@ def draw_resistors(canvas, x0):
         return x, lane_y(end, 1)
 
     taps = {
-        "S1": tap_point("A", 4),
-        "S2": tap_point("B", 4),
+        "S1": tap_point("A", 2),
+        "S2": tap_point("B", 2),
         "SU": tap_point("A", 7),
     }
 
