@@ -25,6 +25,7 @@ CORNERS = [corner["name"] for corner in LIMITS["corner"]]
 ROWS = {row["name"]: row for row in LIMITS["spec"]}
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 STYLES = ("-", "--", ":", "-.")
+SPLIT_CORNER = "fast_hot"
 SIZE_IN = (6, 4)
 DPI = 100
 SIZE_LIMIT_BYTES = 60_000
@@ -182,6 +183,23 @@ def plot_noise(spec, out, caption):
     save(figure, [axis], out, "noise_density.png", caption)
 
 
+def plot_noise_split(spec, out, caption):
+    blocks = list(iqmeasure.NOISE_BLOCKS)
+    tables = corner_tables(spec, "noise", "noise_split.data", ["frequency", "total"] + blocks)
+    point, table = next((point, table) for point, table in tables if point.corner == SPLIT_CORNER)
+    figure, (axis,) = new_figure(f"Output noise density by block, mid code, {point.label}")
+    axis.loglog(table["frequency"], [value * 1e9 for value in table["total"]], color="k", linewidth=1.6,
+                label="total")
+    for number, block in enumerate(blocks):
+        axis.loglog(table["frequency"], [max(value, 1e-12) * 1e9 for value in table[block]],
+                    color=f"C{number}", linewidth=1.0, label=block.replace("_", " "))
+    axis.set_ylim(1, 3000)
+    axis.legend(fontsize=7, loc="lower left", ncol=2)
+    axis.set_xlabel("Frequency (Hz)", fontsize=9)
+    axis.set_ylabel("Noise density (nV/rtHz)", fontsize=9)
+    save(figure, [axis], out, "noise_split.png", caption)
+
+
 def plot_psrr(spec, out, caption):
     tables = corner_tables(spec, "psrr", "psrr.data", ["frequency", "h_mag"])
     figure, (axis,) = new_figure("PSRR against frequency, ripple at the supply source")
@@ -267,7 +285,8 @@ def plot_model(spec, out, caption):
     save(figure, [axis], out, "model_tc.png", caption)
 
 
-REQUIRED = {"vref_temperature.png": plot_temperature, "noise_density.png": plot_noise, "psrr.png": plot_psrr,
+REQUIRED = {"vref_temperature.png": plot_temperature, "noise_density.png": plot_noise,
+            "noise_split.png": plot_noise_split, "psrr.png": plot_psrr,
             "startup.png": plot_startup, "trim_codes.png": plot_trim}
 OPTIONAL = {"trimmed_error.png": plot_trimmed, "model_tc.png": plot_model}
 

@@ -484,6 +484,111 @@ def noise_band_not_covered_fails():
     fails(iq.integrated_noise, freqs, [40e-9] * len(freqs), mentions="outside")
 
 
+# Noise split by block
+
+SPLIT_FREQS = [100 * 10 ** (step / 20) for step in range(81)]
+
+# One generator of each kind that the noise run lists, with its density at every point
+SPLIT_GENERATORS = {
+    "onoise.m.xdut.xloop.xamp.xpair.x1.msky130_fd_pr__pfet_01v8_lvt.id": 30e-9,
+    "onoise.m.xdut.xloop.xamp.xpair.x1.msky130_fd_pr__pfet_01v8_lvt.1overf": 40e-9,
+    "onoise_r.xdut.xloop.xamp.xrn1.rbody_thermal": 20e-9,
+    "onoise.m.xdut.xloop.xmirror.x2.msky130_fd_pr__pfet_01v8.1overf": 50e-9,
+    "onoise_rbody_xdut_xloop_xcore_x53_x0_thermal": 60e-9,
+    "onoise_r.xdut.xloop.xcore.x4.x1.rend1_thermal": 10e-9,
+    "onoise_q.xdut.xloop.xcore.x7.qsky130_fd_pr__pnp_05v5_w0p68l0p68_ic": 15e-9,
+    "onoise_rbody_xdut_xloop_xfilter_xrf01_thermal": 25e-9,
+    "onoise_rbody_xdut_xloop_xtrim_xstep1a_thermal": 5e-9,
+}
+
+
+def split_columns(generators=SPLIT_GENERATORS, total=None):
+    # each device's total sits beside its parts, as ngspice writes it
+    columns = {"frequency": SPLIT_FREQS}
+    devices = {}
+    for name, density in generators.items():
+        columns[name] = [density] * len(SPLIT_FREQS)
+        for suffix in iq.NOISE_PARTS:
+            if name.endswith(suffix):
+                base = name[:-len(suffix)]
+                devices[base] = devices.get(base, 0.0) + density * density
+    for base, power in devices.items():
+        columns[base] = [math.sqrt(power)] * len(SPLIT_FREQS)
+    if total is None:
+        total = math.sqrt(sum(density * density for density in generators.values()))
+    columns["onoise_spectrum"] = [total] * len(SPLIT_FREQS)
+    columns["onoise"] = columns["onoise_spectrum"]
+    return columns
+
+
+@case
+def split_blocks_add_up():
+    freq, density, flicker, closure = iq.noise_split(split_columns())
+    near(closure, 0.0, absolute=1e-12)
+    expected = {"amplifier_devices": math.hypot(30e-9, 40e-9), "amplifier_resistors": 20e-9, "mirror": 50e-9,
+                "core_resistors": math.hypot(60e-9, 10e-9), "pnp": 15e-9, "filter": 25e-9, "rest": 5e-9}
+    for block, value in expected.items():
+        near(density[block][0], value, 1e-12)
+    near(flicker["mirror"][0], 50e-9 ** 2, 1e-12)
+    near(flicker["amplifier_devices"][0], 40e-9 ** 2, 1e-12)
+
+
+@case
+def split_figures_at_1khz():
+    freq, density, flicker, _ = iq.noise_split(split_columns())
+    figures = {block: (spot, share, band) for block, spot, share, band in iq.split_figures(freq, density, flicker)}
+    near(figures["mirror"][0], 50e-9, 1e-9)
+    near(figures["mirror"][1], 1.0, 1e-9)
+    near(figures["amplifier_devices"][1], 0.64, 1e-9)
+    near(figures["filter"][2], 25e-9 * math.sqrt(1e6 - 1e3), 1e-6)
+
+
+@case
+def split_missing_generator_fails():
+    columns = split_columns()
+    del columns["onoise_rbody_xdut_xloop_xfilter_xrf01_thermal"]
+    del columns["onoise_rbody_xdut_xloop_xfilter_xrf01"]
+    fails(iq.noise_split, columns, mentions="root sum square")
+
+
+@case
+def split_total_without_parts_counts_once():
+    generators = dict(SPLIT_GENERATORS)
+    columns = split_columns(generators)
+    columns["onoise_r.xdut.xloop.xsettle.xrb.rend1"] = [7e-9] * len(SPLIT_FREQS)
+    total = math.sqrt(sum(value * value for value in generators.values()) + 49e-18)
+    columns["onoise_spectrum"] = [total] * len(SPLIT_FREQS)
+    freq, density, _, closure = iq.noise_split(columns)
+    near(closure, 0.0, absolute=1e-12)
+    near(density["rest"][0], math.hypot(5e-9, 7e-9), 1e-12)
+
+
+@case
+def split_no_point_at_1khz_fails():
+    columns = split_columns()
+    freq, density, flicker, _ = iq.noise_split(columns)
+    shifted = [f * 1.03 for f in freq]
+    fails(iq.split_figures, shifted, density, flicker, mentions="no point")
+
+
+@case
+def split_file_with_two_scales():
+    lines = [" frequency  onoise_spectrum  frequency  onoise_r.xdut.xloop.xfilter.xrf01.rbody_thermal"]
+    lines += [f" {f:.8e} 2.0e-08 {f:.8e} 2.0e-08" for f in SPLIT_FREQS]
+    with tempfile.TemporaryDirectory() as folder:
+        columns = iq.read_spectra(text_file(folder, "spectra.data", lines))
+    freq, density, _, _ = iq.noise_split(columns)
+    near(density["filter"][5], 20e-9, 1e-12)
+
+
+@case
+def split_file_with_clashing_scales_fails():
+    lines = [" frequency  onoise_spectrum  frequency"]
+    lines += [f" {f:.8e} 2.0e-08 {2 * f:.8e}" for f in SPLIT_FREQS]
+    with tempfile.TemporaryDirectory() as folder:
+        fails(iq.read_spectra, text_file(folder, "spectra.data", lines), mentions="twice")
+
+
 # Loop
 
 @case
