@@ -400,7 +400,7 @@ def branch1_current(core, voltage, temperature):
     return voltage / core["r2_ohm"] + core["iref_a"] * math.exp((voltage - core["veb1_v"]) / slope)
 
 
-# Solve for the emitter current of the 8-unit Q2 under R1
+# Solve for the emitter current of Q2 under R1
 def branch2_emitter(core, voltage, temperature):
     slope = core["n"] * thermal_voltage(temperature)
     low, high = math.log(1e-18), math.log(voltage / core["r1_ohm"])

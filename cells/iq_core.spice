@@ -10,25 +10,43 @@
 xq1a VSS VSS V1 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq1b VSS VSS V1 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* Q2, sixteen units in the rows around Q1
-xq2a VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2b VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2c VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2d VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2e VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2f VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2g VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2h VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2i VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2j VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2k VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2l VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2m VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2n VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2o VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-xq2p VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+* Q2, thirty-two units around Q1
+* A ratio of 16 raises delta-VEB, and R1 with it, by ln 16 / ln 8 over a ratio of 8 at the same
+* PTAT current, so the amplifier's and the taps' noise reach Vref with that much less gain.
+xq2_01 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_02 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_03 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_04 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_05 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_06 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_07 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_08 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_09 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_10 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_11 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_12 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_13 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_14 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_15 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_16 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_17 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_18 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_19 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_20 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_21 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_22 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_23 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_24 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_25 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_26 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_27 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_28 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_29 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_30 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_31 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq2_32 VSS VSS E2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* dummy ring and fill, shorted
+* dummy ring and centre, shorted
 xqd01 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd02 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd03 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -58,14 +76,15 @@ xqd26 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd27 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd28 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqd29 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
-xqd30 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
-xqd31 VSS VSS VSS sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* R1, two units of 14.48 kOhm
+* R1, four units of 9.62 kOhm in series
 * Units are 5.73 um wide because the taps turn any ratio error of R2 and R2' into V1 - V2.
-* R2/R1 = 8.15 centres the box TC between slow_cold and fast_hot with the kit's resistor TC on every body
-xr1a V2 R1M VSS sky130_fd_pr__res_xhigh_po w=5.73 l=40.97
-xr1b R1M E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=40.97
+* Four short units keep R1 inside the height of the R2 block.
+* R2/R1 = 6.13 centres the box TC between slow_cold and fast_hot with the kit's resistor TC on every body
+xr1a V2 R1A VSS sky130_fd_pr__res_xhigh_po w=5.73 l=27.19
+xr1b R1A R1B VSS sky130_fd_pr__res_xhigh_po w=5.73 l=27.19
+xr1c R1B R1C VSS sky130_fd_pr__res_xhigh_po w=5.73 l=27.19
+xr1d R1C E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=27.19
 
 * R2, fifteen units, tap S1 thirteen units up and start-up tap SU eight units up
 * The amplifier's noise reaches Vref divided by the tap share, and the divider adds its own

@@ -60,13 +60,13 @@ PAIR_FINGERS = ["dummy", "A", "A", "B", "B", "B", "B", "A", "A", "dummy"]
 PNP_CELL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 PNP_DIR = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp"
 PNP_ARRAY = [
-    "DDDDDDD",
-    "D22D22D",
-    "D22D22D",
-    "DD1D1DD",
-    "D22D22D",
-    "D22D22D",
-    "DDDDDDD",
+    "DDDDDDDDD",
+    "D2222222D",
+    "D2222222D",
+    "D221D122D",
+    "D2222222D",
+    "D2222222D",
+    "DDDDDDDDD",
 ]
 PNP_ROWS = len(PNP_ARRAY)
 PNP_COLUMNS = len(PNP_ARRAY[0])
@@ -78,7 +78,8 @@ PNP_PITCH = 3.72
 # core resistor units
 UNIT_W = 5.73
 R2_L = 44.54
-R1_L = 40.97
+R1_L = 27.19
+R1_UNITS = 4
 HEAD = 2.08
 UNIT_GAP = 0.6
 UNIT_PITCH = UNIT_W + UNIT_GAP
@@ -379,24 +380,25 @@ def draw_resistors(canvas, x0):
         return x0 + slot * UNIT_PITCH
 
     string_a, string_b = r2_positions()
-    dummies = [0, 31, 34]
-    r1_slots = [32, 33]
-    lengths = {slot: R2_L for slot in range(35)}
+    r1_slots = list(range(32, 32 + R1_UNITS))
+    last = r1_slots[-1] + 1
+    dummies = [0, 31, last]
+    lengths = {slot: R2_L for slot in range(last + 1)}
     for slot in r1_slots:
         lengths[slot] = R1_L
 
     # draw every unit
-    print("iq_core: resistors, 35 units")
-    for slot in range(35):
+    print(f"iq_core: resistors, {last + 1} units")
+    for slot in range(last + 1):
         resistor_unit(canvas, slot_x(slot), lengths[slot])
 
     # cover the block with implants
     half_w = UNIT_W / 2
     top = R2_L / 2 + HEAD
-    canvas.rect("psdm", slot_x(0) - half_w - 0.11, -top - 0.11, slot_x(34) + half_w + 0.11, top + 0.11)
-    canvas.rect("npc", slot_x(0) - half_w - 0.095, -top - 0.095, slot_x(34) + half_w + 0.095, top + 0.095)
+    canvas.rect("psdm", slot_x(0) - half_w - 0.11, -top - 0.11, slot_x(last) + half_w + 0.11, top + 0.11)
+    canvas.rect("npc", slot_x(0) - half_w - 0.095, -top - 0.095, slot_x(last) + half_w + 0.095, top + 0.095)
     canvas.rect("urpm", slot_x(0) - half_w - IMPLANT_MARGIN, -top - IMPLANT_MARGIN,
-                slot_x(34) + half_w + IMPLANT_MARGIN, top + IMPLANT_MARGIN)
+                slot_x(last) + half_w + IMPLANT_MARGIN, top + IMPLANT_MARGIN)
 
     # link the units in series
     # Odd units join the next one at the bottom and even units at the top.
@@ -428,9 +430,11 @@ def draw_resistors(canvas, x0):
         "SU": tap_point("A", 7),
     }
 
-    # link R1a and R1b
-    y = head_end(R1_L, -1)
-    canvas.rect("met1", slot_x(32), y, slot_x(33), y + 2.16)
+    # link the R1 units, alternately at the bottom and the top
+    for index, slot in enumerate(r1_slots[:-1]):
+        end = -1 if index % 2 == 0 else 1
+        y = head_end(R1_L, end)
+        canvas.rect("met1", slot_x(slot), y, slot_x(slot + 1), y - end * 2.16)
 
     # short the dummies to VSS
     for slot in dummies:
@@ -444,18 +448,18 @@ def draw_resistors(canvas, x0):
 
     # join V2 over the block
     stub(canvas, slot_x(string_b[0]), R2_L, 1, 3)
-    stub(canvas, slot_x(32), R1_L, 1, 3)
-    lane(canvas, slot_x(string_b[0]), slot_x(32), 1, 3)
+    stub(canvas, slot_x(r1_slots[0]), R1_L, 1, 3)
+    lane(canvas, slot_x(string_b[0]), slot_x(r1_slots[0]), 1, 3)
 
     # lead V1 and E2 out
     stub(canvas, slot_x(string_a[0]), R2_L, 1, 2)
-    stub(canvas, slot_x(33), R1_L, 1, 4)
+    stub(canvas, slot_x(r1_slots[-1]), R1_L, 1, 4)
 
     return {
         "v1": slot_x(string_a[0]),
-        "v2": (slot_x(string_b[0]) + slot_x(32)) / 2,
-        "e2": slot_x(33),
-        "right": slot_x(34) + half_w,
+        "v2": (slot_x(string_b[0]) + slot_x(r1_slots[0])) / 2,
+        "e2": slot_x(r1_slots[-1]),
+        "right": slot_x(last) + half_w,
         "taps": taps,
     }
 
@@ -469,6 +473,20 @@ def draw_array(canvas, pnp, x0, y0):
     def cells_of(role):
         return [(row, column) for row in range(PNP_ROWS) for column in range(PNP_COLUMNS)
                 if PNP_ARRAY[row][column] == role]
+
+    # find the runs of neighbouring Q2 units in each row, which met2 joins without crossing Q1
+    def q2_runs():
+        runs = []
+        for row in range(PNP_ROWS):
+            start = None
+            for column in range(PNP_COLUMNS + 1):
+                inside = column < PNP_COLUMNS and PNP_ARRAY[row][column] == "2"
+                if inside and start is None:
+                    start = column
+                elif not inside and start is not None:
+                    runs.append((row, start, column - 1))
+                    start = None
+        return runs
 
     # place the units and tie each base to its collector
     dbu = canvas.layout.dbu
@@ -492,16 +510,19 @@ def draw_array(canvas, pnp, x0, y0):
         canvas.rect("met1", left + 0.2, y - 0.3, x, y + 0.3)
         canvas.cuts("mcon", left + 0.13, y - 0.3, left + 0.635, y + 0.3, margin=0.06)
 
-    # join the Q2 emitters on met2, a line along each Q2 row and one down each outer Q2 column
+    # join the Q2 emitters on met2, a line along each run of Q2 in a row and one down each outer Q2 column
     for row, column in cells_of("2"):
         canvas.via_stack(*centre(row, column))
     rows = sorted({row for row, _ in cells_of("2")})
     columns = sorted({column for _, column in cells_of("2")})
     corner_low = centre(rows[-1], columns[0])
     corner_high = centre(rows[0], columns[-1])
-    for row in rows:
-        y = centre(row, 0)[1]
-        canvas.rect("met2", corner_low[0] - LANE_W / 2, y - LANE_W / 2, corner_high[0] + LANE_W / 2, y + LANE_W / 2)
+    for row, first, last in q2_runs():
+        if first not in (columns[0], columns[-1]) and last not in (columns[0], columns[-1]):
+            sys.exit(f"iq_core: Q2 run in row {row} reaches no outer Q2 column")
+        x1, y = centre(row, first)
+        x2 = centre(row, last)[0]
+        canvas.rect("met2", x1 - LANE_W / 2, y - LANE_W / 2, x2 + LANE_W / 2, y + LANE_W / 2)
     for x in (corner_low[0], corner_high[0]):
         canvas.rect("met2", x - LANE_W / 2, corner_low[1] - LANE_W / 2, x + LANE_W / 2, corner_high[1] + LANE_W / 2)
 

@@ -1,8 +1,8 @@
 # iridium-quiet
 
-iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:8 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed at the two amplifier inputs, so both mirror drains rest at VEB1. A third mirror branch copies the sum into the trimmed string R3, and an RC filter smooths the tap before it reaches the regulators. A switch across the filter resistor carries the tap straight to VREF while the core starts, so the output settles within 50 us of power-up (46.4 us at worst in the CI run of the Results section).
+iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:16 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed at the two amplifier inputs, so both mirror drains rest at VEB1. A third mirror branch copies the sum into the trimmed string R3, and an RC filter smooths the tap before it reaches the regulators. A switch across the filter resistor carries the tap straight to VREF while the core starts, so the output settles within 50 us of power-up (46.4 us at worst in the CI run of the Results section).
 
-    Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 8)
+    Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 16)
 
 The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror` and `iq_pair` are laid out by `layout/draw.py`, and every row of `signoff/iq_vref.toml` simulates their extraction, with the other leaves (`iq_startup`, `iq_trim`, `iq_filter`, `iq_settle`) and the parent cells on the schematic. Every bench puts back the temperature coefficient of the kit's `res_xhigh_po` body, which ngspice drops (see Benches). A SystemVerilog real-number model (`model/iq_vref_model.sv`), fitted at each corner from block runs, predicts Vref against temperature, supply and trim code, and picks the trim code of each mismatch sample. The datasheet for a team that integrates the macro is `doc/datasheet.md`.
 
@@ -149,7 +149,7 @@ The temperature and line benches use transients, because a DC sweep here can jum
 
 ## Model
 
-`model/iq_vref_model.sv` solves the core in real numbers. Q1 (two units) follows VEB1(I) = VEB1(Iref) + n VT ln(I/Iref), and Q2 (sixteen units) the same law less delta-VEB. The amplifier holds the taps S1 and S2 apart by its offset, the mirror sets I2 = k2 I1 and I3 = k3 I1 with ratios that move with the drain voltages, and Vref at a code is I3 times the resistance from that tap to ground. The solve scans V1 down from the top of its range and bisects the first root it meets, so it lands on the working state and never on the zero-current one. The model also gives the filter pole, the start-up delay and an estimate of the output noise density.
+`model/iq_vref_model.sv` solves the core in real numbers. Q1 (two units) follows VEB1(I) = VEB1(Iref) + n VT ln(I/Iref), and Q2 (thirty-two units) the same law less delta-VEB. The amplifier holds the taps S1 and S2 apart by its offset, the mirror sets I2 = k2 I1 and I3 = k3 I1 with ratios that move with the drain voltages, and Vref at a code is I3 times the resistance from that tap to ground. The solve scans V1 down from the top of its range and bisects the first root it meets, so it lands on the working state and never on the zero-current one. The model also gives the filter pole, the start-up delay and an estimate of the output noise density.
 
 Its parameters come from block runs at the same corner and sample, never from the whole circuit. `benches/blocks.py` runs them on the cells of the simulated netlist, so the drawn leaves enter as extracted.
 
@@ -170,7 +170,7 @@ The block runs put the kit's body TC back on every `res_xhigh_po` as the benches
 
 | Cell | Arrangement | Size |
 |---|---|---|
-| `iq_core` | 7 x 7 PNP array, the two Q1 units on the middle row and the sixteen Q2 units around them with a common centroid, 31 dummies on the outer ring and the middle cross; R2 and R2' interleaved with dummy ends and R1 beside them in the same orientation | 250.65 x 57.92 um |
+| `iq_core` | 9 x 7 PNP array, the two Q1 units on the middle row either side of a centre dummy and the thirty-two Q2 units around them with a common centroid, 28 dummies on the outer ring; R2 and R2' interleaved with dummy ends and R1's four shorter units beside them in the same orientation | 270.75 x 57.92 um |
 | `iq_mirror` | the M1, M2 and M3 units in a common-centroid row with end dummies | 83.98 x 15.89 um |
 | `iq_pair` | the input pair split into fingers in a common centroid with dummies | 71.58 x 22.83 um |
 

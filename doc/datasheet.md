@@ -1,8 +1,8 @@
 # iq_vref datasheet
 
-`iq_vref` is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:8 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed in two mirror branches. A third branch copies the sum into the trimmed string R3, and an RC filter smooths the selected tap before it reaches VREF.
+`iq_vref` is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:16 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed in two mirror branches. A third branch copies the sum into the trimmed string R3, and an RC filter smooths the selected tap before it reaches VREF.
 
-    Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 8)
+    Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 16)
 
 A 4-bit trim code selects one of 16 taps of R3, so you can take out the process and mismatch error of each part in one test step.
 
@@ -177,7 +177,7 @@ The three matched leaves are drawn by `layout/draw.py`, and the pictures are mad
 
 ![iq_core](img/iq_core.png)
 
-`iq_core`, 250.65 x 57.92 um: the 7 x 7 PNP array with the two Q1 units on the middle row, the sixteen Q2 units around them on a common centroid and dummies on the outer ring and the middle cross, and R2 and R2' interleaved with dummy ends, with R1 beside them in the same orientation.
+`iq_core`, 270.75 x 57.92 um: the 9 x 7 PNP array with the two Q1 units on the middle row either side of a centre dummy, the thirty-two Q2 units around them on a common centroid and dummies on the outer ring, and R2 and R2' interleaved with dummy ends, with R1's four shorter units beside them in the same orientation.
 
 ![iq_mirror](img/iq_mirror.png)
 
