@@ -79,6 +79,7 @@ PNP_PITCH = 3.72
 UNIT_W = 5.73
 R2_L = 44.54
 R1_L = 27.19
+# an even count, so both ends of R1 reach the lanes above the block
 R1_UNITS = 4
 HEAD = 2.08
 UNIT_GAP = 0.6

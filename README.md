@@ -17,7 +17,7 @@ The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror
  |  sense,  |--INJ->V1    V2      D3=TOP   | lvt pair,   |
  | compare, |     |       |       |        | folded 1st  |
  | inject   |<-SU-+ iq_core       |        | stage, PMOS |
- +----------+ 2xQ1, R2 | R1, 16xQ2, R2'    | 2nd stage   |
+ +----------+ 2xQ1, R2 | R1, 32xQ2, R2'    | 2nd stage   |
    |  HOLD        S1 --|-------- S2 ------>| INN   INP   |
    |              |    |                   |             |
    +------------->|----|------------------>| HOLD   OUT  |--+ VG
@@ -170,7 +170,7 @@ The block runs put the kit's body TC back on every `res_xhigh_po` as the benches
 
 | Cell | Arrangement | Size |
 |---|---|---|
-| `iq_core` | 9 x 7 PNP array, the two Q1 units on the middle row either side of a centre dummy and the thirty-two Q2 units around them with a common centroid, 28 dummies on the outer ring; R2 and R2' interleaved with dummy ends and R1's four shorter units beside them in the same orientation | 270.75 x 57.92 um |
+| `iq_core` | 9 x 7 PNP array, the two Q1 units on the middle row either side of a centre dummy and the thirty-two Q2 units around them with a common centroid, 29 dummies on the outer ring and at the centre; R2 and R2' interleaved with dummy ends and R1's four shorter units beside them in the same orientation | 270.75 x 57.92 um |
 | `iq_mirror` | the M1, M2 and M3 units in a common-centroid row with end dummies | 83.98 x 15.89 um |
 | `iq_pair` | the input pair split into fingers in a common centroid with dummies | 71.58 x 22.83 um |
 

@@ -17,7 +17,7 @@ A 4-bit trim code selects one of 16 taps of R3, so you can take out the process 
  |  sense,  |--INJ->V1    V2      D3=TOP   | lvt pair,   |
  | compare, |     |       |       |        | folded 1st  |
  | inject   |<-SU-+ iq_core       |        | stage, PMOS |
- +----------+ 2xQ1, R2 | R1, 16xQ2, R2'    | 2nd stage   |
+ +----------+ 2xQ1, R2 | R1, 32xQ2, R2'    | 2nd stage   |
    |  HOLD        S1 --|-------- S2 ------>| INN   INP   |
    |              |    |                   |             |
    +------------->|----|------------------>| HOLD   OUT  |--+ VG
@@ -177,7 +177,7 @@ The three matched leaves are drawn by `layout/draw.py`, and the pictures are mad
 
 ![iq_core](img/iq_core.png)
 
-`iq_core`, 270.75 x 57.92 um: the 9 x 7 PNP array with the two Q1 units on the middle row either side of a centre dummy, the thirty-two Q2 units around them on a common centroid and dummies on the outer ring, and R2 and R2' interleaved with dummy ends, with R1's four shorter units beside them in the same orientation.
+`iq_core`, 270.75 x 57.92 um: the 9 x 7 PNP array with the two Q1 units on the middle row either side of a centre dummy, the thirty-two Q2 units around them on a common centroid and dummies on the outer ring and at the centre, and R2 and R2' interleaved with dummy ends, with R1's four shorter units beside them in the same orientation.
 
 ![iq_mirror](img/iq_mirror.png)
 
