@@ -70,7 +70,7 @@ The commit before this change already missed `tc_restored` at fast_hot. Moving t
 
 Attempt 1 scaled the body of R1 by exactly ln 16 / ln 8, and came out 8.4 ppm/C low at every corner. Delta-VEB grows slightly less than that ratio, because Q1's excess VEB at its current density stays while Q2's halves. As before, 1% of R1 moves the slope by about 16 ppm/C, so attempt 2 shortened the body by 0.5%.
 
-The spread of slope between slow_cold and fast_hot fell from 21.7 to 17.1 ppm/C. The bow grew from 0.49, 0.48 and 0.42 mV to 0.64, 0.62 and 0.59 mV at tt, slow_cold and fast_hot,. The bow adds to the box TC at every corner, which is why tt reads 11.7 ppm/C with a slope of only -0.9 ppm/C.
+The spread of slope between slow_cold and fast_hot fell from 21.7 to 17.1 ppm/C. The bow grew from 0.49, 0.48 and 0.42 mV to 0.64, 0.62 and 0.59 mV at tt, slow_cold and fast_hot. The bow adds to the box TC at every corner, which is why tt reads 11.7 ppm/C with a slope of only -0.9 ppm/C.
 
 ## Rows
 
@@ -100,11 +100,11 @@ Every row below was met after the change. The `iq` bench was run at every corner
 
 The untrimmed Vref at mid code over the 20 samples at tt has a sigma of 4.03 mV after the change against 4.90 mV before, likely because the amplifier's offset reaches Vref with the same lower gain as its noise. The model's TC agrees with the circuit's to 0.5 ppm/C at every corner (11.62, 14.50 and 14.64 ppm/C against 11.66, 14.97 and 14.95).
 
-The loop's crossover rose from 521, 561 and 469 kHz to 703, 763 and 624 kHz, and its gain by about 2 dB, because the same larger Z2 - Z1 that lowers the noise gain raises the loop gain. The phase margin fell by 5 to 10 degrees and keeps 44% margin at slow_cold. The peak supply current at start-up rose by 1.2 uA at fast_hot and 105 C, which leaves 7.2% margin against 9.1% before, under the 10% that the architecture asks of a binding row. The same happens at the crossings. `signoff sim signoff/iq_crossings.toml startup --corner ss_low_r,ff_high_r --samples 0 -j 2` reads `peak_crossed` at 57.97 uA at worst (ss with low resistors, 10 C, 1.98 V), against 56.09 uA before, so its margin falls from 6.5% to 3.4% (runs `build/crossings_a2` and `build/base_tree/build/base_crossings`). At ss with low resistors and 1.62 V the peak rose most, by 6.7 to 7.2 uA, but stays under the 1.98 V figures. The other crossing rows are met (`startup_crossed` 45.0 us at worst, two HOLD edges everywhere). The peak is a spike of about 1 us at the release, after which the supply current settles with no ringing. A likely cause, not yet checked in a probe, is that the core's larger Z2 - Z1 drives the amplifier harder as the start-up lets go. The amplifier and mirror work both touch this row, so it needs to be checked again once their changes are merged.
+The loop's crossover rose from 521, 561 and 469 kHz to 703, 763 and 624 kHz, and its gain by about 2 dB, because the same larger Z2 - Z1 that lowers the noise gain raises the loop gain. The phase margin fell by 5 to 10 degrees and keeps 44% margin at slow_cold. The peak supply current at start-up rose by 1.2 uA at fast_hot and 105 C, which leaves 7.2% margin against 9.1% before, under the 10% that the architecture asks of a binding row. The same happens at the crossings. `signoff sim signoff/iq_crossings.toml startup --corner ss_low_r,ff_high_r --samples 0 -j 2` reads `peak_crossed` at 57.97 uA at worst (ss with low resistors, 10 C, 1.98 V), against 56.09 uA before, so its margin falls from 6.5% to 3.4% (runs `build/crossings_a2` and `build/base_tree/build/base_crossings`). At ss with low resistors and 1.62 V the peak rose most, by 6.3 to 7.2 uA, but stays under the 1.98 V figures. The other crossing rows are met (`startup_crossed` 45.0 us at worst, two HOLD edges everywhere). The peak is a spike of about 1 us at the release, after which the supply current settles with no ringing. A likely cause, not yet checked in a probe, is that the core's larger Z2 - Z1 drives the amplifier harder as the start-up lets go. The amplifier and mirror work both touch this row, so it needs to be checked again once their changes are merged.
 
 The start-up waveforms of `build/startup_a2` at fast_hot and 105 C and at slow_cold and -40 C show HOLD with two edges and one approach to the final value. At fast_hot and 105 C Vref overshoots once by 1.1 mV at 35 us and is within 0.2 mV from 60 us on. At slow_cold and -40 C it rises to 0.6000 V at 76 us and falls back by 0.6 mV to its final 0.5995 V by 150 us. No ringing and no false state were seen.
 
-The model bench at tt reads the 32-unit Q2 without change: the `iq_core` block run fits delta-VEB, which now sits near VT ln 16 and inside the block run's 0.02 to 0.12 V bound at every temperature of the bench.
+The model bench reads the 32-unit Q2 without change to `benches/blocks.py`. Its `iq_core` block run at tt fits delta-VEB at 0.058 V at -40 C and 0.093 V at 105 C, inside the block run's bound of 0.02 to 0.12 V.
 
 ## Layout sign-off
 
