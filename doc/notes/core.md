@@ -104,7 +104,7 @@ The loop's crossover rose from 521, 561 and 469 kHz to 703, 763 and 624 kHz, and
 
 The start-up waveforms of `build/startup_a2` at fast_hot and 105 C and at slow_cold and -40 C show HOLD with two edges and one approach to the final value. At fast_hot and 105 C Vref overshoots once by 1.1 mV at 35 us and is within 0.2 mV from 60 us on. At slow_cold and -40 C it rises to 0.6000 V at 76 us and falls back by 0.6 mV to its final 0.5995 V by 150 us. No ringing and no false state were seen.
 
-The model bench reads the 32-unit Q2 without change to `benches/blocks.py`. Its `iq_core` block run at tt fits delta-VEB at 0.058 V at -40 C and 0.093 V at 105 C, inside the block run's bound of 0.02 to 0.12 V.
+The model bench reads the 32-unit Q2 with no change to `benches/blocks.py` beyond a stale comment on the 8-unit Q2. Its `iq_core` block run at tt fits delta-VEB at 0.058 V at -40 C and 0.093 V at 105 C, inside the block run's bound of 0.02 to 0.12 V.
 
 ## Layout sign-off
 
