@@ -4,7 +4,7 @@
 * tail, 3 uA from a leg of the main mirror
 * BIAS is VG, so the main loop biases the amplifier and the start-up serves both.
 * The pair runs at 1.5 uA a side to lower its channel noise, the largest share left.
-xmt TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+xmt TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=24.4 l=20 ad=7.076 as=7.076 pd=49.38 ps=49.38 nf=1
 
 * input pair
 xpair TAIL INP INN DP DN iq_pair
@@ -50,7 +50,7 @@ xmks DP HOLDB K3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.4
 
 * bias leg for the second-stage sink, 1 uA
 * Half the width of each sink unit, so the sink keeps 6 uA and the saved 1 uA pays for the first stage.
-xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8.8 l=20 ad=2.552 as=2.552 pd=18.18 ps=18.18 nf=1
 xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * sink bias filter, 20 to 60 kHz over the corners

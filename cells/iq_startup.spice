@@ -1,8 +1,9 @@
 * iq_startup
 .subckt iq_startup VDD VSS VG SENSE INJ HOLD
 
-* sense leg, one mirror unit for a quarter of the branch current
-xms SB VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+* sense leg, two mirror units for a quarter of the branch current
+xmsa SB VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+xmsb SB VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 
 * sense string in the core's resistor, tapped like the start-up tap of R2, eight fifteenths up
 * At that height the comparator inputs sit near 0.45 V at -40 C and 0.34 V at 105 C, which leaves

@@ -46,9 +46,10 @@ RING_GAP = 0.6
 
 # mirror unit, gate length drawn vertically
 MIRROR_W = 5.0
-MIRROR_L = 10.0
+MIRROR_L = 20.0
 MIRROR_GAP = 0.8
-MIRROR_ORDER = ["dummy", "D1", "D2", "D3", "D3", "D2", "D1", "D1", "D2", "D3", "D3", "D2", "D1", "dummy"]
+MIRROR_CENTROID = ["D1", "D2", "D3", "D3", "D2", "D1", "D1", "D2", "D3", "D3", "D2", "D1"]
+MIRROR_ORDER = ["dummy"] + MIRROR_CENTROID * 2 + ["dummy"]
 
 # pair finger, gate length drawn horizontally
 PAIR_W = 16.0
@@ -121,6 +122,9 @@ class Canvas:
         rows = max(1, int(math.floor((y2 - y1 - 2 * margin + space) / pitch + 1e-9)))
         left = (x1 + x2) / 2 - (columns * pitch - space) / 2
         bottom = (y1 + y2) / 2 - (rows * pitch - space) / 2
+
+        # snap the array origin once, so that rounding never closes the space between two cuts
+        left, bottom = snap(left), snap(bottom)
         for column in range(columns):
             for row in range(rows):
                 x = snap(left + column * pitch)
@@ -208,7 +212,7 @@ def draw_mirror(layout):
         canvas.diff_contacts(left + 0.06, source_y - 0.085, left + MIRROR_W - 0.06, source_y + 0.085)
     canvas.rect("psdm", -0.125, gate_bottom - depth - 0.125, right_edge + 0.125, gate_top + depth + 0.125)
 
-    # run one gate line over the twelve units
+    # run one gate line over every unit
     first, last = lefts[1], lefts[-2] + MIRROR_W
     canvas.rect("poly", first - 0.13, gate_bottom, last + 0.13, gate_top)
     gate_mid = (gate_bottom + gate_top) / 2
