@@ -41,8 +41,13 @@ All figures come from `signoff sim signoff/iq_vref.toml BENCH --corner tt,slow_c
 | psrr_10k_db | tt, slow_cold, fast_hot | 54.77, 53.45, 54.45 | 54.60, 53.86, 54.14 | 54.73, 53.52, 54.39 |
 | vref_v at 27 C | tt, slow_cold, fast_hot | 0.60083, 0.60003, 0.60180 | 0.60191, 0.60119, 0.60278 | 0.60082, 0.59997, 0.60180 |
 | line dvref_mv, worst | | 0.273 | 0.214 | 0.236 |
+| tc_ppm | tt, slow_cold, fast_hot | 12.25, 9.00, 20.94 | 21.64, 34.33, 9.49 | 12.66, 8.46, 21.60 |
+| startup t_settle_us, worst | | 46.9 | 59.9 | 53.4 |
+| startup idd_peak_ua, worst | | 54.5 | 55.7 | 53.6 |
 
-The other blocks' shares did not move. The mirror's share of the output noise power at 1 kHz falls from 35% to 19% at tt and from 27% to 14% at fast_hot. The spot noise is still far above 300 nV/rtHz, and the amplifier's devices are now the largest share at every corner.
+The other blocks' shares did not move. Every start-up run gave two HOLD edges, two BYPASS edges and one READY edge, as in the base.
+
+Note that `tc_restored` (at most 20 ppm/C) is missed at fast_hot in the base as well (20.94 ppm/C), and the final mirror moves it to 21.60 ppm/C (slope 17.95 to 18.62 ppm/C). The 12/20 run with the old amplifier legs shows that the mirror itself moves the slope, so the 0.7 ppm/C most likely comes from the resized `xmt` and `xmb`, whose currents track the old ones within 0.3% and 2.7% only across the corners. The `iq` row (at most 40 uA at fast_hot) is also missed in the base (45.0 uA) and reads 45.3 uA. The mirror's share of the output noise power at 1 kHz falls from 35% to 19% at tt and from 27% to 14% at fast_hot. The spot noise is still far above 300 nV/rtHz, and the amplifier's devices are now the largest share at every corner.
 
 `signoff run signoff/iq_mirror.toml` ends in SIGNOFF PASS, with a worst `mirror_ratio` of 0.694% (slow_cold, sample 4) against 1.6%.
 
@@ -53,4 +58,4 @@ The other blocks' shares did not move. The mirror's share of the output noise po
 
 ## Not run
 
-Source degeneration with `res_high_po` was screened on single branches only (a 40/20 unit on 20 kOhm cut the branch noise by a further quarter at the same VG), but it needs four times the gate area and a resistor row in the layout and was not built. The mismatch rows of `signoff/iq_vref.toml` and `make crossings` were not run.
+Source degeneration with `res_high_po` was screened on single branches only (a 40/20 unit on 20 kOhm cut the branch noise by a further quarter at the same VG), but it needs four times the gate area and a resistor row in the layout and was not built. The mismatch rows of `signoff/iq_vref.toml`, the `startup` crossings of `signoff/iq_crossings.toml` (ss_low_r and ff_high_r) and the signoffs of `iq_core` and `iq_pair` were not run for the final mirror.
