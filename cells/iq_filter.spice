@@ -6,21 +6,19 @@
 * and its drain diode on OUT leaks 3.5 pA at ff and 105 C. A 0.42/0.15 device gave 29 kOhm.
 xmsw IN BYPASS OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
-* Rf, ten 142 kOhm units, 1.42 MOhm
-* 1.4 um wide for matching with the core, 4kTR noise of about 150 nV/rtHz below the pole
+* Rf, seven 142 kOhm units, 0.99 MOhm
+* 1.4 um wide for matching with the core. Its 4kTR noise of about 120 nV/rtHz at 1 kHz is the
+* largest part of the floor that the core current does not set, so Rf is short and Cf large.
 xrf01 IN RF1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 xrf02 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 xrf03 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 xrf04 RF3 RF4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 xrf05 RF4 RF5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 xrf06 RF5 RF6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf07 RF6 RF7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf08 RF7 RF8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf09 RF8 RF9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf10 RF9 OUT VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+xrf07 RF6 OUT VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
 
-* Cf, 22 units of 30 x 30 um, 40.8 pF
-* tau about 58 us, and by hand estimate 68 us at -40 C with the kit's resistor TC
+* Cf, 33 units of 30 x 30 um, 61.2 pF
+* tau about 61 us at tt and 92 us at slow_cold and -40 C, under the 100 us of the filter row
 xcf01 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf02 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf03 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -43,5 +41,16 @@ xcf19 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf20 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf21 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf22 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf23 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf24 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf25 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf26 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf27 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf28 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf29 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf30 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf31 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf32 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf33 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends iq_filter

@@ -26,7 +26,7 @@ The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror
    bias legs  <----------------------------------------------+
 
    D3 --> iq_trim (R3 string, 16 taps, 16:1 NMOS tree, TRIM3..0)
-            --> TAP --> iq_filter (Rf 1.42 MOhm, Cf 40.8 pF) --> VREF
+            --> TAP --> iq_filter (Rf 0.99 MOhm, Cf 61.2 pF) --> VREF
                           bypass switch across Rf, closed by iq_settle
                           (HOLD in, BYPASS and READY out) until its timer ends
 ```

@@ -26,7 +26,7 @@ A 4-bit trim code selects one of 16 taps of R3, so you can take out the process 
    bias legs  <----------------------------------------------+
 
    D3 --> iq_trim (R3 string, 16 taps, 16:1 NMOS tree, TRIM3..0)
-            --> TAP --> iq_filter (Rf 1.42 MOhm, Cf 40.8 pF) --> VREF
+            --> TAP --> iq_filter (Rf 0.99 MOhm, Cf 61.2 pF) --> VREF
                           bypass switch across Rf, closed by iq_settle
                           (HOLD in, BYPASS and READY out) until its timer ends
 ```
@@ -39,7 +39,7 @@ The start-up injects a small current into V1 and holds the amplifier's second st
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| VREF | analog output | 0.600 V after trim, through the 1.42 MOhm filter resistor |
+| VREF | analog output | 0.600 V after trim, through the 0.99 MOhm filter resistor |
 | TRIM3 | digital input | trim code, MSB |
 | TRIM2 | digital input | trim code |
 | TRIM1 | digital input | trim code |
@@ -63,7 +63,7 @@ Every figure of this datasheet was simulated with the supply fed through that im
 
 VREF is meant to drive the input gate of a regulator's error amplifier and nothing else. Every bench loads it with the gate of an `nfet_01v8` of w = 10 um and l = 1 um and 1 pF of wiring, and the characteristics below hold for that load.
 
-The output is the far end of Rf (1.42 MOhm), so VREF has no drive strength. A DC current of 1 nA out of VREF lowers it by about 1.4 mV, so you must not connect a resistive divider, a meter or a leaky ESD structure to it. A larger load capacitance adds to Cf (40.8 pF) and lengthens the filter time constant and the start-up in proportion.
+The output is the far end of Rf (0.99 MOhm), so VREF has no drive strength. A DC current of 1 nA out of VREF lowers it by about 1 mV, so you must not connect a resistive divider, a meter or a leaky ESD structure to it. A larger load capacitance adds to Cf (61.2 pF) and lengthens the filter time constant and the start-up in proportion.
 
 ## Trim procedure
 
