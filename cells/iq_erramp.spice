@@ -1,39 +1,40 @@
 * iq_erramp
 .subckt iq_erramp VDD VSS INP INN OUT BIAS HOLD
 
-* tail, 3 uA from a leg of the main mirror
+* tail, 4.5 uA from a leg of the main mirror, 3.8 of its 5/10 units
 * BIAS is VG, so the main loop biases the amplifier and the start-up serves both.
-* The pair runs at 1.5 uA a side to lower its channel noise, the largest share left.
-xmt TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+* The pair runs at 2.25 uA a side to lower its channel noise, the largest share left.
+xmt TAIL BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=19 l=10 ad=5.51 as=5.51 pd=38.58 ps=38.58 nf=1
 
 * input pair
 xpair TAIL INP INN DP DN iq_pair
 
-* diode loads, 1.5 uA each, degenerated
-* Each load sits on 65 kOhm (about 0.1 V drop), so its own noise and offset current are divided by
-* 1 + gm R (2.5 to 2.8) and its effective gm/I falls under half of the pair's.
-* The resistors' 4kT/R is then about half of each leg's noise.
-* 16/10 lvt for a low VGS, so the pair keeps 0.21 V of drain-source voltage at fast_hot
-xmn1 DP DP SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-xrn1 SN1 VSS VSS sky130_fd_pr__res_high_po w=1 l=200
-xmn2 DN DN SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-xrn2 SN2 VSS VSS sky130_fd_pr__res_high_po w=1 l=200
+* diode loads, 2.25 uA each, degenerated
+* Each load sits on 60 kOhm (about 0.135 V drop at tt), so its own noise and offset current are
+* divided by 1 + gm R and its effective gm/I falls well under the pair's.
+* The resistors' 4kT/R is then the larger part of each leg's load noise.
+* 56/5 lvt for a low VGS, so the pair keeps 0.21 V of drain-source voltage at fast_hot
+* under the larger drop.
+xmn1 DP DP SN1 VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=5 ad=16.24 as=16.24 pd=112.58 ps=112.58 nf=1
+xrn1 SN1 VSS VSS sky130_fd_pr__res_high_po w=1 l=185
+xmn2 DN DN SN2 VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=5 ad=16.24 as=16.24 pd=112.58 ps=112.58 nf=1
+xrn2 SN2 VSS VSS sky130_fd_pr__res_high_po w=1 l=185
 
 * INP side folded up to VDD
-xmn3 FP DP SN3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-xrn3 SN3 VSS VSS sky130_fd_pr__res_high_po w=1 l=200
+xmn3 FP DP SN3 VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=5 ad=16.24 as=16.24 pd=112.58 ps=112.58 nf=1
+xrn3 SN3 VSS VSS sky130_fd_pr__res_high_po w=1 l=185
 
-* fold mirror, lvt 4/8 on 163 kOhm
-* lvt, so xmn3 keeps 0.34 V of drain-source voltage at 1.62 V and -40 C under both drops.
+* fold mirror, lvt 7/8 on 93 kOhm, the same drop as before at 2.25 uA
+* lvt, so xmn3 keeps 0.42 V of drain-source voltage at 1.62 V and -40 C under both drops.
 * The resistor divides the lvt device's offset and flicker by 2.3 to 2.6.
-xmp3 FP FP SP3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xrp3 VDD SP3 VSS sky130_fd_pr__res_high_po w=1 l=500
+xmp3 FP FP SP3 VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1
+xrp3 VDD SP3 VSS sky130_fd_pr__res_high_po w=1 l=286
 
 * first-stage output, pull-up referenced to VDD
-xmp4 X FP SP4 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xrp4 VDD SP4 VSS sky130_fd_pr__res_high_po w=1 l=500
-xmn4 X DN SN4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-xrn4 SN4 VSS VSS sky130_fd_pr__res_high_po w=1 l=200
+xmp4 X FP SP4 VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1
+xrp4 VDD SP4 VSS sky130_fd_pr__res_high_po w=1 l=286
+xmn4 X DN SN4 VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=5 ad=16.24 as=16.24 pd=112.58 ps=112.58 nf=1
+xrn4 SN4 VSS VSS sky130_fd_pr__res_high_po w=1 l=185
 
 * start-up keeper, about 0.1 uA into DP while HOLD is high
 * With VG at VDD the first stage has no current and X no defined level, which would leave a dead
@@ -48,10 +49,11 @@ xmk2 K2 VSS K1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42
 xmk3 K3 VSS K2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xmks DP HOLDB K3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
-* bias leg for the second-stage sink, 1 uA
-* Half the width of each sink unit, so the sink keeps 6 uA and the saved 1 uA pays for the first stage.
-xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* bias leg for the second-stage sink, about 0.6 uA
+* A quarter of the width of each sink unit, so two units give the sink about 5 uA.
+* The current saved here and in the sink pays for the first stage.
+xmb NB BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * sink bias filter, 20 to 60 kHz over the corners
 * The sink current comes from VG, which is OUT, so without the filter a fast path from OUT
@@ -82,29 +84,34 @@ xmq9 Q3 VSS Q8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42
 xmqs NQ HOLDB Q3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 * replica at twice the width of xmnb
 * The chains' current rises with the supply. At twice the width their current, about 0.3 uA, sets by
-* hand estimate the bias of about 0.15 uA in xmnb, under its final 1 uA, so the sink does not run stronger
-* during the approach than at its operating point. Narrower replicas preset the sink above it and the
-* current overshot at fast_hot.
-xmnq NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* hand estimate the bias of about 0.15 uA in xmnb, under its final 0.6 uA, so the sink does not run
+* stronger during the approach than at its operating point. Narrower replicas preset the sink above it
+* and the current overshot at fast_hot. A replica of four times the width left the sink too weak for
+* the larger first stage, and the peak at ss with low resistors rose to 66.5 uA.
+xmnq NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 * small switch onto NBF, off after release so that the filter alone sets NBF
 xmqf NQ HOLD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 
-* PMOS common-source second stage, 6 uA
+* PMOS common-source second stage, about 5 uA and the start-up's standing pull
 * wide, so X rests at least 0.3 V above VSS at slow_cold, and so it always outruns the sink:
 * the sink bias comes from VG, so at high current the sink grows with it and could latch VG low
-xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
-* sink, three units of the bias diode, wide for a low saturation voltage
+* At 144 um X also sits higher against FP, which lowers the drift of the systematic offset at fast_hot.
+xmcs OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=4 ad=41.76 as=41.76 pd=288.58 ps=288.58 nf=1
+* sink, two units of four times the bias diode, wide for a low saturation voltage
 * because VG falls to about 0.3 V at 1.62 V and -40 C
 xmn6a OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-xmn6c OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 
 * Miller capacitor with nulling resistor
 * Rz above 1/gm of the second stage moves its zero into the left half plane
 * Rz is res_high_po, whose model is linear, because its far end has no DC path.
+* Cc is sized with the first stage's gm and current, which set the crossover and how fast VG
+* can slew at the start-up release.
 xrz1 X RZ1 VSS sky130_fd_pr__res_high_po w=1.41 l=102
 xrz2 RZ1 CC VSS sky130_fd_pr__res_high_po w=1.41 l=102
 xcc1 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc2 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc3 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc4 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 .ends iq_erramp

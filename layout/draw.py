@@ -52,9 +52,9 @@ MIRROR_ORDER = ["dummy", "D1", "D2", "D3", "D3", "D2", "D1", "D1", "D2", "D3", "
 
 # pair finger, gate length drawn horizontally
 PAIR_W = 16.0
-PAIR_L = 6.25
+PAIR_L = 4.0
 PAIR_COLUMN = 0.5
-PAIR_FINGERS = ["dummy", "A", "A", "B", "B", "B", "B", "A", "A", "dummy"]
+PAIR_FINGERS = ["dummy"] + ["A", "A", "B", "B", "B", "B", "A", "A"] * 2 + ["dummy"]
 
 # core PNP array, top row first (D dummy, 1 Q1, 2 Q2)
 PNP_CELL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
