@@ -86,7 +86,7 @@ With the second stage of attempt 4, `peak_crossed` read 66.5 uA at ss with low r
 
 ### TC at fast_hot
 
-With the first stage alone changed (attempt 3) the Vref slope rose by 3 to 5 ppm/C at every corner, and the tc figure at fast_hot by 3.7 ppm/C. Note that the tc figure at fast_hot already read 20.94 ppm/C at commit 59acc1b, above the 20 ppm/C of the row `tc_restored`, before any change here. Four probes at fast_hot only (`signoff sim signoff/iq_vref.toml tc --corner fast_hot --samples 0 -j 1`, each in a scratch copy of the tree under `build/scratch_v1` to `build/scratch_v6`) located the drift in the level of X against FP, which sets the systematic offset of the fold.
+With the first stage alone changed (attempt 3) the Vref slope rose by 3 to 5 ppm/C at every corner, and the tc figure at fast_hot by 3.7 ppm/C. Note that the tc figure at fast_hot already read 20.94 ppm/C at commit 59acc1b, above the 20 ppm/C of the row `tc_restored`, before any change here. Six probes at fast_hot only (`signoff sim signoff/iq_vref.toml tc --corner fast_hot --samples 0 -j 1`, each in a scratch copy of the tree under `build/scratch_v1` to `build/scratch_v6`) located the drift in the level of X against FP, which sets the systematic offset of the fold.
 
 | Probe | Change from attempt 3 | tc at fast_hot (ppm/C) | vn at fast_hot (uVrms) |
 |---|---|---|---|
