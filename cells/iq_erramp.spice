@@ -106,9 +106,10 @@ xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58
 * Rz above 1/gm of the second stage moves its zero into the left half plane
 * Rz is res_high_po, whose model is linear, because its far end has no DC path.
 * Cc is sized with the first stage's gm and current, which set the crossover and how fast VG
-* can slew at the start-up release.
-xrz1 X RZ1 VSS sky130_fd_pr__res_high_po w=1.41 l=102
-xrz2 RZ1 CC VSS sky130_fd_pr__res_high_po w=1.41 l=102
+* can slew at the start-up release. Rz puts the zero near the crossover: with the mirror's larger
+* gate load on OUT, two 102 um units left 39 degrees of phase margin at slow_cold.
+xrz1 X RZ1 VSS sky130_fd_pr__res_high_po w=1.41 l=68
+xrz2 RZ1 CC VSS sky130_fd_pr__res_high_po w=1.41 l=68
 xcc1 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc2 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc3 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35

@@ -6,16 +6,19 @@
 * and its drain diode on OUT leaks 3.5 pA at ff and 105 C. A 0.42/0.15 device gave 29 kOhm.
 xmsw IN BYPASS OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
-* Rf, seven 142 kOhm units, 0.99 MOhm
+* Rf, eight 124 kOhm units, 0.99 MOhm
 * 1.4 um wide for matching with the core. Its 4kTR noise of about 120 nV/rtHz at 1 kHz is the
 * largest part of the floor that the core current does not set, so Rf is short and Cf large.
-xrf01 IN RF1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf02 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf03 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf04 RF3 RF4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf05 RF4 RF5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf06 RF5 RF6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
-xrf07 RF6 OUT VSS sky130_fd_pr__res_xhigh_po w=1.41 l=96
+* Seven 96 um units left an operating point at slow_cold that stepped through the body's
+* negative-resistance state on the way, so the string keeps eight shorter units.
+xrf01 IN RF1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
+xrf02 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
+xrf03 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
+xrf04 RF3 RF4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
+xrf05 RF4 RF5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
+xrf06 RF5 RF6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
+xrf07 RF6 RF7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
+xrf08 RF7 OUT VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
 
 * Cf, 33 units of 30 x 30 um, 61.2 pF
 * tau about 61 us at tt and 92 us at slow_cold and -40 C, under the 100 us of the filter row
