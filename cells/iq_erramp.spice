@@ -82,13 +82,12 @@ xmq7 Q7 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.4
 xmq8 Q8 VSS Q7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xmq9 Q3 VSS Q8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xmqs NQ HOLDB Q3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-* replica at twice the width of xmnb
-* The chains' current rises with the supply. At twice the width their current, about 0.3 uA, sets by
-* hand estimate the bias of about 0.15 uA in xmnb, under its final 0.6 uA, so the sink does not run
-* stronger during the approach than at its operating point. Narrower replicas preset the sink above it
-* and the current overshot at fast_hot. A replica of four times the width left the sink too weak for
-* the larger first stage, and the peak at ss with low resistors rose to 66.5 uA.
-xmnq NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* replica of the bias diode at the size of xmnb
+* The chains' current rises with the supply. Their current, about 0.3 uA, sets by hand estimate about
+* half of the final sink bias during the approach. Replicas of twice and four times the width left the
+* sink too weak once the first stage was stronger, and after the release the supply peaked at 67.3 and
+* 66.5 uA at ss with low resistors, 105 C and 1.62 V. A narrower replica raises the peak at fast_hot.
+xmnq NQ NQ VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 * small switch onto NBF, off after release so that the filter alone sets NBF
 xmqf NQ HOLD NBF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 
@@ -105,14 +104,16 @@ xmn6b OUT NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58
 * Miller capacitor with nulling resistor
 * Rz above 1/gm of the second stage moves its zero into the left half plane
 * Rz is res_high_po, whose model is linear, because its far end has no DC path.
-* Cc is sized with the first stage's gm and current, which set the crossover and how fast VG
-* can slew at the start-up release. Rz puts the zero near the crossover: with the mirror's larger
-* gate load on OUT, two 102 um units left 39 degrees of phase margin at slow_cold.
+* Cc is sized with the first stage's gm and current, which set the crossover and how fast X, and
+* through Cc also VG, can fall at the start-up release. Rz puts the zero near the crossover: with
+* the mirror's larger gate load on OUT, two 102 um units left 39 degrees of phase margin at slow_cold.
 xrz1 X RZ1 VSS sky130_fd_pr__res_high_po w=1.41 l=68
 xrz2 RZ1 CC VSS sky130_fd_pr__res_high_po w=1.41 l=68
 xcc1 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc2 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc3 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcc4 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc5 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc6 CC OUT sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 .ends iq_erramp
