@@ -200,8 +200,8 @@ The plan for the work beyond the specification was reviewed by one reviewer who 
    * - N1
      - The stretch row ``spot_noise`` is missed by about 2x at every corner, with no attempt recorded.
      - Stretch row missed
-     - The noise work: the split by block, the floor from the equations, three recorded attempts, integrated noise at most 30 uVrms.
-     - Not built yet: the noise work. ``spot_noise`` is printed as missed at every corner.
+     - The noise work: the split by block, the floor from the equations, five recorded attempts (sense taps at 13/15, a PNP ratio of 16, the amplifier's first stage, 5/20 mirror units, Rf against Cf), integrated noise at most 30 uVrms.
+     - Project row ``noise_low`` (at most 30 uVrms at every corner, met). The stretch row ``spot_noise`` is printed as missed, at 322 to 338 nV/rtHz against 604 to 650 before. The split, the floor and the attempts are in the design notes (Output noise).
    * - I1
      - A box-TC row of 30 ppm/C would be met by centring alone and leave the spread untouched.
      - Budget that does not bind
@@ -216,12 +216,12 @@ The plan for the work beyond the specification was reviewed by one reviewer who 
      - The first noise split left the amplifier's ``res_high_po`` resistors out and did not add up.
      - Misleads the noise work
      - A split that must add up to the total within 1%.
-     - Not built yet: the noise work.
+     - The ``noise`` bench prints the split at 1 kHz by block (``split_*_nv``, the amplifier's resistors as their own block) at every corner, and fails unless the blocks' root sum square is within 1% of ngspice's total at every frequency (``split_closure_pct``). The split cases of ``tests/test_measure.py`` show that a missing generator fails.
    * - I4
      - The noise work could leave its 34 uA supply ceiling to a later pending row.
      - Order of work
      - 34 uA at tt is a ceiling on every noise attempt.
-     - Not built yet: the noise work. The ``iq`` row reads the supply current at tt today.
+     - Project row ``iq_ceiling`` (at most 34 uA at tt), which gates CI and is never pending. Every attempt's supply current at tt is in the design notes (Output noise, Attempts).
    * - I5
      - A timer of twice the core's settling would open the bypass while VREF is still 3% short, and the open filter would then take about 145 us.
      - Blocks the start-up row if built to the rule

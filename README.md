@@ -31,7 +31,7 @@ The matched core is drawn: `iq_core` (the PNP array and R1, R2, R2'), `iq_mirror
                           (HOLD in, BYPASS and READY out) until its timer ends
 ```
 
-The amplifier senses S1 and S2, taps at 0.73 of R2 and R2', and drives VG so that VG rises when V2 rises above V1. The start-up compares SU, a tap of R2 at 8/15, with the same tap of a string carrying a quarter of the mirror current. It injects into V1 and holds the amplifier's second stage off until the current passes a fixed share of its final value, about 78% by hand calculation.
+The amplifier senses S1 and S2, taps at 13/15 of R2 and R2', and drives VG so that VG rises when V2 rises above V1. The start-up compares SU, a tap of R2 at 8/15, with the same tap of a string carrying a quarter of the mirror current. It injects into V1 and holds the amplifier's second stage off until the current passes a fixed share of its final value, about 78% by hand calculation.
 
 ## Results
 

@@ -632,3 +632,127 @@ The first clean-clone CI run after the fast-settle and centring work (commit 6c7
 ## Trim fault patch after the trim change
 
 The same run also reported the planted fault `trim_bottom_unit_length` as an error, because its patch still named the bottom units of the trim string at 38.22 um after they had become 37.95 um. The patch now shortens one unit to 3.795 um, and the clean-clone CI run at commit f2c99ed caught it with `trimmed` on all 60 samples (5.5 to 25.6 mV).
+
+## Output noise
+
+The output noise was brought down in five steps, each recorded below with its figures at every corner: the sense taps moved from 11/15 to 13/15 of R2, the PNP ratio raised from 8 to 16, the amplifier's first stage given more current and larger degeneration, the mirror units lengthened, and Rf shortened against a larger Cf. Together they give 17.65, 13.82 and 22.42 uVrms from 1 kHz to 1 MHz and 337, 322 and 338 nV/rtHz at 1 kHz at tt, slow_cold and fast_hot, against 31.6, 23.8 and 43.4 uVrms and 604, 560 and 650 nV/rtHz before. The project row `noise_low` (at most 30 uVrms at every corner) is met. The stretch row `spot_noise` (at most 300 nV/rtHz) is still missed, by 38.5 nV/rtHz (338.5 nV/rtHz at fast_hot) at its worst corner, and the floor below says why. The supply current at tt is 33.38 uA, under the 34 uA ceiling of the project row `iq_ceiling`, which every attempt kept.
+
+Unless a figure says otherwise, it comes from `signoff sim signoff/iq_vref.toml noise --corner tt,slow_cold,fast_hot --samples 0` on the extracted leaves, with the thermal noise and the TC of every `res_xhigh_po` body put back.
+
+### The split by block
+
+The `noise` bench writes every noise generator of ngspice's `.noise` (`wrdata spectra.data all`), keeps each device's parts (channel, flicker, gate and series-resistance parts of a MOS, the thermal and flicker parts of a resistor, the shot and resistance parts of a PNP) or the device itself where it has none, and sums their power by the instance that holds them: the amplifier's devices (`xamp`, the pair included), the amplifier's `res_high_po` resistors, the mirror, the core's resistors (bodies and heads of R1, R2 and R2'), the PNPs, the filter, and the rest (the trim string, the start-up and the settle timer). It prints the density of each block at 1 kHz as `split_<block>_nv`, writes the spectra of the blocks to `noise_split.data` and a table with each block's flicker part and band noise to `noise_split.md`, and fails unless the blocks' root sum square is within 1% of ngspice's total at every frequency. In every run here it was within 1e-8 %.
+
+The table gives the split at 1 kHz before the noise work (the circuit of commit 1c402ff, run at commit 6de1011, which only adds the split) and after it (the local run of commit 85aa8df below), in nV/rtHz, with the share of the output noise power.
+
+| Block | tt before | tt after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|
+| amplifier devices | 343 (32%) | 154 (21%) | 281 (25%) | 132 (17%) | 411 (40%) | 170 (25%) |
+| amplifier resistors | 218 (13%) | 103 (9%) | 186 (11%) | 92 (8%) | 266 (17%) | 114 (11%) |
+| mirror | 314 (27%) | 192 (32%) | 331 (35%) | 202 (39%) | 285 (19%) | 172 (26%) |
+| core resistors (R1, R2, R2') | 271 (20%) | 154 (21%) | 255 (21%) | 143 (20%) | 273 (18%) | 155 (21%) |
+| PNPs | 76 (2%) | 58 (3%) | 73 (2%) | 55 (3%) | 76 (1%) | 58 (3%) |
+| filter | 142 (6%) | 118 (12%) | 135 (6%) | 110 (12%) | 140 (5%) | 117 (12%) |
+| rest | 42 (0%) | 41 (2%) | 39 (0%) | 39 (1%) | 42 (0%) | 42 (2%) |
+| output | 604 | 337 | 560 | 322 | 650 | 338 |
+
+Flicker noise makes 74 to 77% of the mirror's share before and 43 to 45% after, a third to a half of the amplifier devices' share and about a quarter of the PNPs', and everything else is thermal noise.
+
+### Floor
+
+With the loop held ideal (S1 = S2), a noise source in the core moves the common mirror current by dI, and VREF by dI R3 through the filter. With re = VT/IE for each PNP, Z1 = re1 || R2 and Z2 = (R1 + re2) || R2', the gains to VREF below the filter's pole are:
+
+| Source | Gain to VREF |
+|---|---|
+| amplifier input noise e_a | R3 / (a (Z2 - Z1)), with a the sense tap's share of R2 |
+| current i1 into V1 (R2, Q1) | R3 Z1 / (Z2 - Z1) |
+| current i2 into V2 (R2', Q2) | R3 Z2 / (Z2 - Z1) |
+| voltage e in series with R1 | R3 / ((R1 + re2)(1 - Z1/Z2)) |
+| thermal noise of the sense divider | that of e_a, with 4kT a (1 - a) R2 at each tap |
+| R3's tap share, Rf | 1, with 4kT R3 and 4kT Rf |
+
+`scripts/noise_floor.py` solves the two resistor strings unit by unit with these sources (4kT/R across each unit, 2qIE for each PNP) at the operating points of the noise bench at each corner (schematic, commit 21d3e2f, which has the final core and filter), and adds R3's tap share and Rf through the filter. `python3 scripts/noise_floor.py` gives, at 1 kHz in nV/rtHz:
+
+| Source | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| R2 and R2' (strings and sense divider) | 134.1 | 128.0 | 131.9 |
+| R1 | 75.9 | 72.3 | 74.7 |
+| PNPs, shot noise | 48.0 | 45.9 | 47.0 |
+| R3, tap share | 41.1 | 39.2 | 40.5 |
+| Rf | 119.6 | 113.9 | 117.8 |
+| floor | 205.0 | 195.5 | 201.7 |
+
+The model agrees with the bench's split: R1 with R2 and R2' come to 154.1, 147.0 and 151.6 nV/rtHz against the bench's core resistors at 153.7, 143.0 and 155.1, Rf to 119.6, 113.9 and 117.8 against the filter's 117.7, 110.4 and 116.9, and R3 to 41.1, 39.2 and 40.5 against the rest's 41.4, 38.6 and 41.5. The PNPs' shot noise alone gives 48.0, 45.9 and 47.0 against 57.8, 55.0 and 58.3 with their flicker and base resistance. The floor falls as one over the core current for everything but Rf, and every bias in the macro is a mirror leg of VG, so the supply current scales with the core current (33.38 uA at tt today). The table gives the floor at 1 kHz, tt / slow_cold / fast_hot, against the PNP ratio, the sense tap and the core current.
+
+| PNP ratio | Sense tap | Core current x1 | x1.5 | x2 | x4 |
+|---|---|---|---|---|---|
+| 8 | 11/15 | 305 / 291 / 300 | 259 / 247 / 254 | 232 / 221 / 228 | 185 / 176 / 182 |
+| 8 | 13/15 | 238 / 227 / 234 | 206 / 197 / 203 | 188 / 180 / 185 | 158 / 150 / 155 |
+| 16 | 11/15 | 253 / 241 / 249 | 218 / 208 / 214 | 198 / 189 / 195 | 164 / 156 / 161 |
+| 16 | 13/15 | 205 / 196 / 202 | 181 / 173 / 178 | 168 / 160 / 165 | 146 / 139 / 143 |
+| 16 | 15/15 | 161 / 153 / 158 | 148 / 142 / 146 | 142 / 135 / 140 | 131 / 125 / 129 |
+
+With the ratio of 8 and the taps at 11/15 of the first cut, the floor alone is 291 to 305 nV/rtHz at today's current even with the shorter Rf, at the row itself, so the row could not be met there whatever the amplifier and the mirror did. With the taps at 13/15 and the ratio of 16 it is 195 to 205 nV/rtHz. The amplifier and the mirror scale with the current as the floor does, so the whole output at 1 kHz falls as one over the current except Rf's 4kT Rf. Reaching 300 nV/rtHz at every corner would take about 1.32 times today's current, about 44 uA at tt, over the locked 40 uA row. A sense tap at 15/15 (the amplifier on V1 and V2) would remove the divider's noise and cut the amplifier's gain by 13/15, which by the same scaling gives about 288 to 298 nV/rtHz at the three corners at today's current, but at ss, -40 C and 1.62 V the taps then sit at V1 = 0.845 V and leave the amplifier's tail about 0.12 V of source-drain voltage against its 0.17 V saturation voltage.
+
+### Attempts
+
+Each attempt was first measured alone on the sense taps at 13/15 (attempt 1), by its own run, and then all were combined. The figures are the integrated noise in uVrms and the density at 1 kHz in nV/rtHz, tt / slow_cold / fast_hot, and the supply current at tt.
+
+| Attempt | Run (commit) | uVrms | nV/rtHz at 1 kHz | Supply at tt (uA) |
+|---|---|---|---|---|
+| before | 6de1011 (circuit of 1c402ff) | 31.64 / 23.80 / 43.35 | 604.5 / 559.8 / 650.0 | 31.68 |
+| 1, sense taps at 13/15 | 59acc1b | 27.22 / 20.86 / 35.84 | 532.2 / 502.0 / 550.5 | 31.66 |
+| 2, PNP ratio of 16, R1 centred, on 1 | 78f796e | 22.98 / 17.92 / 29.68 | 455.0 / 436.5 / 461.6 | 31.65 |
+| 3, amplifier, on 1 | cf5649c | 23.61 / 18.80 / 29.69 | 471.6 / 460.9 / 466.3 | 33.36 |
+| 4, mirror units of 5/20, on 1 | b669955 | 26.07 / 19.54 / 34.94 | 477.2 / 437.4 / 506.2 | 31.77 |
+| 5, Rf seven units, Cf 33 units, on 1 | 9224352 | 25.65 / 19.54 / 33.96 | 520.9 / 486.3 / 542.6 | not run |
+| all five, combined and repaired | 85aa8df | 17.65 / 13.82 / 22.42 | 337.2 / 322.1 / 338.5 | 33.38 |
+
+#### Attempt 1: sense taps at 13/15
+
+The amplifier's input noise reaches VREF divided by the tap share a, and the tap divider adds 4kT a (1 - a) R2 of its own, which at 11/15 was most of the core resistors' share. The taps moved two units up the R2 strings, as far as the tail allows: at ss, -40 C and 1.62 V the tail then keeps 0.196 V of source-drain voltage over its 0.171 V saturation voltage, and the input pair's at fast_hot rises from 0.18 to 0.26 V. The amplifier's share fell by the ratio of the taps and the core resistors' by 29%. The move shifted the slope of VREF by about +6 ppm/C at every corner, because the amplifier's offset reaches V1 - V2 divided by the tap share, and `tc_restored` read 20.94 ppm/C at fast_hot (12.25 and 9.00 at tt and slow_cold) until R1 was centred again in attempt 2.
+
+#### Attempt 2: PNP ratio of 16
+
+Q2 went from 16 to 32 units, in a 9 x 7 array with a full ring of 28 dummies and a dummy at the centre. Q1 keeps its two units on the middle row either side of the centre, because one unit's emitter resistance and high-injection knee made the resistor corner move the slope (Centring with the resistors' temperature coefficient). Delta-VEB rises from VT ln 8 to VT ln 16, and R1 grows with it at the same PTAT current, now four 27.19 um units (38.5 kOhm, R2/R1 = 6.13) so that the cell keeps its height. The gain of the amplifier and of the taps to VREF is about R3 / (Z2 - Z1), and since R2 shunts both branches Z2 - Z1 grew from about 23.8 to 30.5 kOhm, a factor of 1.28 rather than the 1.33 of ln 16 / ln 8. Alone on attempt 1, the noise power of the amplifier and the core resistors fell to 0.61 or 0.62 of its value at every corner, the PNPs' by 24% and the mirror's by 7 to 8%.
+
+R1 was centred again on the `tc` bench. Its body scaled by exactly ln 16 / ln 8 (four 27.33 um units) gave slopes 8.4 ppm/C low at every corner (tc 14.30, 19.85 and 11.43 ppm/C), because Q1's excess VEB at its current density stays while Q2's halves. 1% of R1 moves the slope by about 16 ppm/C, so the body was shortened by 0.5% to 27.19 um, which gave 11.66, 14.97 and 14.95 ppm/C (slopes -0.89, -9.15 and 7.95 ppm/C) and balances slow_cold against fast_hot. The spread of slope between those corners fell from 21.7 to 17.1 ppm/C, and the bow grew from about 0.48 to 0.62 mV. The untrimmed sigma of VREF at tt fell from 4.90 to 4.03 mV on the 20 samples of the `trimmed` bench, because the amplifier's offset reaches VREF with the same lower gain.
+
+The same larger Z2 - Z1 raises the loop gain, so the crossover rose by about 1.35 times and the phase margin fell by 5 to 10 degrees, and the start-up current peak rose by about 1.2 uA at fast_hot and 105 C. `peak_crossed` read 57.97 uA (ss, low R, 10 C, 1.98 V) against 56.09 uA before. The core grew to 270.75 x 57.92 um (8% more area). `signoff run signoff/iq_core.toml` ends in SIGNOFF PASS, with `tap_balance` at 0.594 mV at worst, and the planted fault `q2_unit_off_emitter`, remade on the new array as the same slip (31 of 32 Q2 units on the emitter net), is caught by LVS.
+
+#### Attempt 3: amplifier current and degeneration
+
+The first stage of `iq_erramp` now runs at 4.5 uA of tail at tt (2.25 uA a side) in place of 3 uA, paid for by a second-stage sink of two units instead of three and a smaller sink-bias leg. The pair is 128/4 a side (eight 16/4 fingers, ABBA twice, 512 um2 a device) for a higher gm/I, the diode loads are lvt 56/5 on 60 kOhm and the fold mirror lvt 7/8 on 93 kOhm. The wider pair lowers its source-gate voltage, so the tail at ss, -40 C and 1.62 V keeps 0.238 V of source-drain voltage against 0.196 V before. Alone on attempt 1, the amplifier's devices fell from 337 to 221 nV/rtHz at fast_hot and 1 kHz and its resistors from 209 to 148 nV/rtHz, and the supply current at tt rose from 31.66 to 33.36 uA. `signoff run signoff/iq_pair.toml` ends in SIGNOFF PASS with `pair_offset` at 1.69 mV at worst against 2.6 mV.
+
+| Step | Change | Result |
+|---|---|---|
+| 1 | tail 21/10 (5.25 uA), pair 128/4, loads 28/10 on 57 kOhm, fold 7/8 on 93 kOhm, sink bias 2/10 and 4/20, sink of two units | 23.36 / 18.64 / 31.07 uVrms, 34.30 uA at tt, over the ceiling |
+| 2 | tail 19/10, loads 56/5 on 60 kOhm | 23.59 / 18.77 / 29.70 uVrms, 33.41 uA, `startup_peak` 65.7 uA at fast_hot and 105 C |
+| 3 | Miller capacitor from two 35 x 35 to three 37 x 37 um | `startup_peak` 54.7 uA, tc 24.64 ppm/C at fast_hot |
+| 4 | `xmcs` from 36/4 to 144/4 | tc 20.26 ppm/C at fast_hot, `peak_crossed` 66.5 uA (ss, low R, 105 C, 1.62 V) |
+| 5 | preset replica `xmnq` from 16/20 to 8/20 | `peak_crossed` 58.6 uA, `startup_peak` 58.0 uA |
+| 6 | Miller capacitor four 35 x 35 um | the figures above |
+
+With 28/10 loads the pair kept only 0.132 V of drain-source voltage at fast_hot and 105 C, and the fold side's noise read 1.5 times the diode side's. The 56/5 loads, four times the W/L, lower their VGS to 0.40 V and give the pair 0.215 V. The stronger first stage then slewed VG faster at the start-up release while the injection held V1 above V2, and the supply peak rose to 65.7 uA. A copy of the start-up deck with 0.05 us steps showed VG falling 80 mV under its final value. The Miller capacitor was raised with the first-stage current, which brought the peak back. At the crossings the two-unit sink was too weak during the start-up hold with the 16/20 preset replica: X rose to 1.015 V while the injection held V1 - V2 near 40 mV, and at the release its fall reached VG through the Miller capacitor (VG from 0.342 to 0.193 V, about four cycles of 2 us of ringing in the supply). The replica is now 8/20, twice `xmnb` as before, and with four 35 x 35 um capacitors the ss crossings read 44.7 to 51.5 uA. The first-stage change also raised the slope of VREF by 3 to 5 ppm/C, and six probes at fast_hot traced it to the level of X against FP, which sets the fold's systematic offset: `xmcs` at 144/4 brings the tc figure at fast_hot back to 20.26 ppm/C, under the 20.94 of attempt 1.
+
+#### Attempt 4: mirror units of 5/20
+
+Each mirror branch is now eight 5/20 `pfet_01v8` units (800 um2) in place of four 5/10 units. The W/L of a branch is unchanged, so VG sits where it did, and the branch's drain noise at 1 kHz falls by about a third, because at a fixed current and overdrive the flicker part falls with L. Every device biased from VG follows the new unit for the same current: the amplifier's tail and sink-bias leg at the unit's 20 um length, and the start-up's sense leg as two 5/20 units. The row is 24 units in two common-centroid groups with an end dummy at each side (153.6 x 25.9 um), and `signoff run signoff/iq_mirror.toml` ends in SIGNOFF PASS with `mirror_ratio` at 0.694% at worst against 1.6%. Alone on attempt 1 the mirror's share at 1 kHz fell from 315, 331 and 285 to 209, 221 and 187 nV/rtHz, and the phase margin fell from 82.2 to 74.1 degrees at slow_cold with the larger gate load on VG.
+
+A first try with four 12/20 units a branch was as quiet but was rejected. The kit's `pfet_01v8` is binned in width at 3, 5 and 7 um, and every width above 5 um falls into a bin whose output conductance gives an Early voltage of 40 to 100 V against about 500 V at 5 um. The drain-voltage dependence of I3/I1 then moved the slope of VREF by about -30 ppm/C at every corner, and `tc_restored` read 21.6 and 34.3 ppm/C at tt and slow_cold. You must keep the unit at exactly 5 um and add units rather than widen them. The first draw of the 24-unit row also failed DRC (mcon.2, 0.185 um between contacts in the tap ring), because the cut arrays snapped each cut on its own and a centred origin half a grid step off rounded two neighbours together. `layout/draw.py` now snaps the array origin once; the `iq_core` and `iq_pair` drawings did not change (an XOR against the earlier draw is empty).
+
+Source degeneration with `res_high_po` was screened on single branches only (a 40/20 unit on 20 kOhm cut the branch noise by a further quarter at the same VG). It needs four times the gate area and a resistor row in the layout, and was not built.
+
+#### Attempt 5: Rf against Cf
+
+Rf's 4kT Rf is the largest part of the floor that the core current does not set. Rf went from ten 96 um units (1.42 MOhm) to seven (0.99 MOhm) and Cf from 22 to 33 MIM units (61.2 pF), so the tau at slow_cold and -40 C rose from 88.5 to 92.1 us, under the 100 us of the `filter_tau` row, and the filter's noise at 1 kHz fell from 140 to 117 nV/rtHz at fast_hot. The closed bypass switch now charges the larger Cf through the tap's share of R3, and `startup_fast` at slow_cold and -40 C read 64.1 us against 46.4 us, with `bypass_cover` at 2.86 (runs at commit 9224352). Cf takes 11 more 30 x 30 um units, about 0.011 mm2 of the 0.08 mm2 leaf-area budget.
+
+### Combining the attempts
+
+The five changes merged without a conflict in their cells except the amplifier's tail and sink-bias legs, which both the amplifier and the mirror resized. They take the amplifier's ratios at the mirror's 20 um length: the tail is 38.4/20 and the sink-bias leg 4.8/20, which carry 4.31 and 0.60 uA at tt in a single-device run against 4.31 and 0.60 uA for the 19/10 and 2/10 devices at the same VSG. The combination then missed three rows, and each was repaired in the circuit.
+
+- The loop's phase margin at slow_cold fell to 38.7 degrees (`loop` bench), with the crossover at 1.26 MHz. The mirror's gate area on VG, four times the old one, brings the second stage's output pole down to near the crossover, and the higher loop gain of the ratio of 16 moves the crossover up. Rz sets the zero that flattens the first stage's gain, and two 68 um units in place of two 102 um units brought the crossover back to about 680 kHz. A longer Rz (153 um) put the loop into oscillation, and a shorter one (40 um) lost the zero's phase.
+- `peak_crossed` in `signoff/iq_crossings.toml` read 67.3 uA at ss with low resistors, 105 C and 1.62 V. A copy of that deck with 20 ns steps showed the release after HOLD had fallen: V2 rose 0.13 V above V1, X fell from 1.085 to 0.69 V in about 1 us, its fall reached VG through the Miller capacitor while the second stage was still nearly off, and VG fell from 0.34 to 0.19 V. That is a loop through Cc's feedthrough, and the shorter Rz had strengthened it (the old Rz gave 64.5 uA). Six Miller units in place of four, and the sink's preset replica `xmnq` at 4/20 (the size of `xmnb`) in place of 8/20, so that the sink has about half its strength during the approach, bring the worst crossing to 53.1 uA and `startup_peak` to 55.0 uA at fast_hot, 105 C. Variants at the same point: six units with the 8/20 replica 64.3 uA, eight units 61.5 uA, the 6/20 replica 57.0 uA, the 5/20 replica 54.1 uA. The release at that point now gives one overshoot of the supply current (52.0 uA at 30.5 us, final 46.0 uA) and no ringing.
+- With seven 96 um Rf units, the `psrr`, `loop` and `filter` benches at slow_cold stopped on an ngspice error: during dynamic gmin stepping of the operating point a body's equation overflowed (1.4e160 squared, in `xrf06`). The operating point at slow_cold has always needed gmin stepping, and true gmin stepping then completed, but the run prints the error. Ten units of 67.2 um landed the operating point of the `loop` bench at fast_hot at VREF = -1.49 V, a false state of the string, and one unit of 672 um left the `loop` bench at slow_cold in the dead state. Two units of 336 um and eight of 84 um gave every operating point of the `psrr`, `loop`, `filter`, `noise` and `leak` benches at the three corners, and Rf is eight 84 um units.
+
+The combined circuit at commit 85aa8df, run whole with `signoff run signoff/iq_vref.toml` and `signoff run signoff/iq_crossings.toml` in the working tree, ends in SIGNOFF PASS for both (spec 36 of 36 and 5 of 5, faults 2 of 2). Its rows: box TC 11.45, 12.16 and 14.74 ppm/C, phase margin 85.1 degrees at least (slow_cold), PSRR 53.6 dB at least, line 0.148 mV at most, start-up 73.7 us at most (slow_cold, -40 C, against 46.4 us before, because the bypass switch now charges the larger Cf), `startup_peak` 55.05 uA, `filter_tau` 92.1 us, `bypass_cover` 2.55 at least, `trimmed` 3.09 mV at most, `model_agreement` 0.056 mV at most. The bow of VREF grew to 0.56 to 0.60 mV with the ratio of 16. `signoff run` of `iq_core`, `iq_mirror` and `iq_pair` ends in SIGNOFF PASS for each.
