@@ -11,18 +11,18 @@ KELVIN = 273.15
 UNITS = 15
 AT_HZ = 1e3
 ROW_NV = 300.0
-RATIO = 8
+RATIO = 16
 
-# Operating points of the noise bench on the schematic, sense taps at 13/15 and mid code:
-# branch current, V1, the PNP emitter current, R1, the trim tap's share R3, and Rf and Cf
+# Operating points of the noise bench on the schematic at mid code, taps at 13/15 and a PNP ratio
+# of 16: branch current, V1, the PNP emitter current, R1, the trim tap's share R3, and Rf and Cf
 # from the filter bench's tau
 POINTS = {
-    "tt": dict(temp=27.0, branch=5.139e-6, v1=0.7422, emitter=1.978e-6, r1=28.77e3, r3=116.9e3,
-               rf=1.413e6, cf=41.1e-12),
-    "slow_cold": dict(temp=-40.0, branch=3.756e-6, v1=0.8447, emitter=1.120e-6, r1=39.2e3, r3=159.6e3,
-                      rf=1.930e6, cf=45.8e-12),
-    "fast_hot": dict(temp=105.0, branch=7.250e-6, v1=0.6181, emitter=3.546e-6, r1=20.5e3, r3=83.1e3,
-                     rf=1.004e6, cf=36.5e-12),
+    "tt": dict(temp=27.0, branch=5.131e-6, v1=0.7421, emitter=1.970e-6, r1=38.26e3, r3=116.9e3,
+               rf=0.989e6, cf=61.7e-12),
+    "slow_cold": dict(temp=-40.0, branch=3.752e-6, v1=0.8446, emitter=1.116e-6, r1=52.16e3, r3=159.6e3,
+                      rf=1.351e6, cf=68.7e-12),
+    "fast_hot": dict(temp=105.0, branch=7.226e-6, v1=0.6179, emitter=3.523e-6, r1=27.21e3, r3=83.07e3,
+                     rf=0.703e6, cf=54.8e-12),
 }
 
 
