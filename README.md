@@ -171,8 +171,8 @@ The block runs put the kit's body TC back on every `res_xhigh_po` as the benches
 | Cell | Arrangement | Size |
 |---|---|---|
 | `iq_core` | 9 x 7 PNP array, the two Q1 units on the middle row either side of a centre dummy and the thirty-two Q2 units around them with a common centroid, 29 dummies on the outer ring and at the centre; R2 and R2' interleaved with dummy ends and R1's four shorter units beside them in the same orientation | 270.75 x 57.92 um |
-| `iq_mirror` | the M1, M2 and M3 units in a common-centroid row with end dummies | 83.98 x 15.89 um |
-| `iq_pair` | the input pair split into fingers in a common centroid with dummies | 71.58 x 22.83 um |
+| `iq_mirror` | the eight 5/20 units of each of M1, M2 and M3 in one row of two common-centroid groups, with end dummies | 153.58 x 25.89 um |
+| `iq_pair` | the input pair in eight 16/4 fingers a side, ABBA twice, with dummies | 85.08 x 22.83 um |
 
 ![iq_core](doc/img/iq_core.png)
 

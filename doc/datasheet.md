@@ -181,8 +181,8 @@ The three matched leaves are drawn by `layout/draw.py`, and the pictures are mad
 
 ![iq_mirror](img/iq_mirror.png)
 
-`iq_mirror`, 83.98 x 15.89 um: the M1, M2 and M3 units in a common-centroid row with end dummies.
+`iq_mirror`, 153.58 x 25.89 um: the eight 5/20 units of each of M1, M2 and M3 in one row of two common-centroid groups, with end dummies.
 
 ![iq_pair](img/iq_pair.png)
 
-`iq_pair`, 71.58 x 22.83 um: the amplifier's input pair split into fingers in a common centroid with dummies.
+`iq_pair`, 85.08 x 22.83 um: the amplifier's input pair in eight 16/4 fingers a side, ABBA twice, with dummies.
