@@ -1,6 +1,6 @@
 # iridium-quiet
 
-iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:16 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed at the two amplifier inputs, so both mirror drains rest at VEB1. A third mirror branch copies the sum into the trimmed string R3, and an RC filter smooths the tap before it reaches the regulators. A switch across the filter resistor carries the tap straight to VREF while the core starts, so the output settles within 50 us of power-up (46.4 us at worst in the CI run of the Results section).
+iridium-quiet is a low-noise 0.600 V reference macro in SKY130 for the PLL and CDR regulators of an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 105 C. The core is a current-mode sub-1 V bandgap. A PTAT current (the delta-VEB of a 1:16 PNP pair across R1) and a CTAT current (VEB across R2 and R2') are summed at the two amplifier inputs, so both mirror drains rest at VEB1. A third mirror branch copies the sum into the trimmed string R3, and an RC filter smooths the tap before it reaches the regulators. A switch across the filter resistor carries the tap straight to VREF while the core starts, so the output settles within 75 us of power-up (73.7 us at worst in the CI run of the Results section).
 
     Vref = (R3/R2) (VEB + (R2/R1) (kT/q) ln 16)
 
@@ -35,52 +35,54 @@ The amplifier senses S1 and S2, taps at 13/15 of R2 and R2', and drives VG so th
 
 ## Results
 
-The table gives each row of `signoff/iq_vref.toml` at each locked corner, with `iq_core`, `iq_mirror` and `iq_pair` extracted and the kit's resistor TC put back on every body, and with the worst figure where a row has several conditions or samples. The figures come from the `signoff run signoff/iq_vref.toml` of the clean-clone CI run at commit f2c99ed. The margin is the worst figure's distance to the limit, in percent of the limit. Signoff labels every row "on the schematic" in its own log, because four leaves have no layout, but the figures do simulate the three drawn leaves from their extraction.
+The table gives each row of `signoff/iq_vref.toml` at each locked corner, with `iq_core`, `iq_mirror` and `iq_pair` extracted and the kit's resistor TC put back on every body, and with the worst figure where a row has several conditions or samples. The figures come from the `signoff run signoff/iq_vref.toml` of the clean-clone CI run at commit 1e1543e. The margin is the worst figure's distance to the limit, in percent of the limit. Signoff labels every row "on the schematic" in its own log, because four leaves have no layout, but the figures do simulate the three drawn leaves from their extraction.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 0.585 and at most 0.615 V | 0.601 | n/a | n/a | 2.3% | met |
-| vref | at least 0.585 and at most 0.615 V | 0.601 | 0.6001 | 0.6021 | 2.1% | met |
-| tc | at most 60 ppm/C | 9.593 | 13.2 | 14.73 | 75.4% | met |
-| line | at most 1.5 mV | 0.2019 | 0.2633 | 0.2471 | 82.4% | met |
-| psrr | at least 45 dB | 53.94 | 52.83 | 53.04 | 17.4% | met |
-| noise | at most 60 uVrms | 31.64 | 23.79 | 43.35 | 27.7% | met |
-| iq | at most 40 uA | 31.68 | n/a | n/a | 20.8% | met |
-| startup | at most 500 us | 35.18 | 46.43 | 27.51 | 90.7% | met |
-| loop_pm | at least 50 deg | 85.93 | 82.81 | 89.38 | 65.6% | met |
-| filter_tau | at most 100 us | 58.04 | 88.46 | 36.63 | 11.5% | met |
-| trim_down | at least 7 % | 8.691 | 8.631 | 8.699 | 23.3% | met |
+| function_tt | at least 0.585 and at most 0.615 V | 0.5999 | n/a | n/a | 2.4% | met |
+| vref | at least 0.585 and at most 0.615 V | 0.5999 | 0.5994 | 0.6005 | 2.4% | met |
+| tc | at most 60 ppm/C | 11.45 | 12.16 | 14.74 | 75.4% | met |
+| line | at most 1.5 mV | 0.1141 | 0.1484 | 0.1268 | 90.1% | met |
+| psrr | at least 45 dB | 54.77 | 53.57 | 54.55 | 19.0% | met |
+| noise | at most 60 uVrms | 17.65 | 13.82 | 22.42 | 62.6% | met |
+| iq | at most 40 uA | 33.38 | n/a | n/a | 16.5% | met |
+| startup | at most 500 us | 55.39 | 73.68 | 42.36 | 85.3% | met |
+| loop_pm | at least 50 deg | 91.68 | 85.11 | 93.77 | 70.2% | met |
+| filter_tau | at most 100 us | 60.39 | 92.12 | 38.07 | 7.9% | met |
+| trim_down | at least 7 % | 8.688 | 8.608 | 8.699 | 23.0% | met |
 | trim_up | at least 7 % | 7.607 | 7.599 | 7.612 | 8.6% | met |
 | trim_step_max | at most 1.25 % | 1.087 | 1.086 | 1.087 | 13.0% | met |
-| trim_step_min | at least 0.75 % | 1.083 | 1.033 | 1.087 | 37.7% | met |
-| model_agreement | at most 2 mV | 0.05132 | 0.02559 | 0.1027 | 94.9% | met |
-| trimmed | at most 4 mV | 2.874 | 3.061 | 2.96 | 23.5% | met |
-| spot_noise | at most 300 nV/rtHz | 604.5 | 559.8 | 650 | -116.7% | missed, stretch |
-| tc_mismatch | at most 100 ppm/C | 47.97 | n/a | n/a | 52.0% | met, stretch |
-| startup_cold | at most 425 us | n/a | 46.43 | n/a | 89.1% | met |
-| tap_offset | at most 5 uV | 1 | 1 | 0 | 80.0% | met |
-| tc_restored | at most 20 ppm/C | 9.593 | 13.2 | 14.73 | 26.3% | met |
-| startup_mismatch | at most 500 us | n/a | 46.87 | 24.68 | 90.6% | met |
+| trim_step_min | at least 0.75 % | 1.081 | 1.01 | 1.087 | 34.7% | met |
+| model_agreement | at most 2 mV | 0.02399 | 0.03195 | 0.05606 | 97.2% | met |
+| trimmed | at most 4 mV | 3.063 | 3.03 | 3.093 | 22.7% | met |
+| spot_noise | at most 300 nV/rtHz | 337.2 | 322.1 | 338.5 | -12.8% | missed, stretch |
+| tc_mismatch | at most 100 ppm/C | 25.23 | n/a | n/a | 74.8% | met, stretch |
+| startup_cold | at most 425 us | n/a | 73.68 | n/a | 82.7% | met |
+| tap_offset | at most 5 uV | 1 | 0 | 1 | 80.0% | met |
+| noise_low | at most 30 uVrms | 17.65 | 13.82 | 22.42 | 25.3% | met |
+| iq_ceiling | at most 34 uA | 33.38 | n/a | n/a | 1.8% | met |
+| tc_restored | at most 20 ppm/C | 11.45 | 12.16 | 14.74 | 26.3% | met |
+| startup_mismatch | at most 500 us | n/a | 74.01 | 37.61 | 85.2% | met |
 | startup_edges | at least 2 and at most 2 | 2 | 2 | 2 | 0.0% | met |
 | startup_edges_mismatch | at least 2 and at most 2 | n/a | 2 | 2 | 0.0% | met |
-| startup_fast | at most 100 us | 35.18 | 46.43 | 27.51 | 53.6% | met |
-| startup_fast_mismatch | at most 100 us | n/a | 46.87 | 24.68 | 53.1% | met |
-| bypass_cover | at least 2 | 4.489 | 2.482 | 4.514 | 24.1% | met |
-| bypass_step | at most 200 uV | 18.46 | 13.8 | 29.95 | 85.0% | met |
+| startup_fast | at most 100 us | 55.39 | 73.68 | 42.36 | 26.3% | met |
+| startup_fast_mismatch | at most 100 us | n/a | 74.01 | 37.61 | 26.0% | met |
+| bypass_cover | at least 2 | 3.168 | 2.55 | 4.031 | 27.5% | met |
+| bypass_step | at most 200 uV | 12.9 | 9.703 | 17.73 | 91.1% | met |
 | bypass_edges | at least 2 and at most 2 | 2 | 2 | 2 | 0.0% | met |
 | ready_edges | at least 1 and at most 1 | 1 | 1 | 1 | 0.0% | met |
 | bypass_leak | at most 10 pA | n/a | n/a | 3.468 | 65.3% | met |
-| hot_offset | at most 20 uV | 4 | 4.5 | 3.4 | 77.5% | met |
+| hot_offset | at most 20 uV | 2.8 | 3.2 | 2.5 | 84.0% | met |
 | settle_static | at most 300 nA | 0.01441 | n/a | n/a | 100.0% | met |
-| startup_peak | at most 60 uA | 40.87 | 34.98 | 53.23 | 11.3% | met |
-| ladder_trimmed | at most 4 mV | 2.437 | n/a | n/a | 39.1% | met |
-| model_27c | at most 0.5 mV | 0.03853 | 0.0004098 | 0.06896 | 86.2% | met |
+| startup_peak | at most 60 uA | 42.72 | 36.94 | 55.05 | 8.3% | met |
+| ladder_trimmed | at most 4 mV | 2.392 | n/a | n/a | 40.2% | met |
+| model_27c | at most 0.5 mV | 0.0211 | 0.005044 | 0.03857 | 92.3% | met |
 
-Every row is met and `signoff/pending` is empty. `trim_up` keeps 8.6%, under the 10% that the architecture asks, for the reason given in the design notes on the upward trim range. `startup_edges`, `startup_edges_mismatch`, `bypass_edges` and `ready_edges` count edges, so their only passing value is exactly the limit. `startup_cold` is kept at 425 us as a ceiling from the time when ngspice dropped the resistor TC, and the start-up now takes 46.4 us there because the bypass switch takes the output filter out of it. The stretch row `spot_noise` gates nothing and is printed as missed, and the stretch row `tc_mismatch` is met (48.0 ppm/C at tt, sample 13). Both planted trim faults were caught in the same run: `trim_select_swapped` by `trim_step_min` and `trim_bottom_unit_length` by `trimmed`.
+Every row is met and `signoff/pending` is empty. Three rows keep less than the 10% margin that the architecture asks, each for a reason given in the design notes. `trim_up` keeps 8.6%, as explained in the note on the upward trim range. `filter_tau` keeps 7.9% (92.1 us at slow_cold and -40 C), because Rf was shortened against a larger Cf for the noise (Output noise, attempt 5, and Filter string after the noise work). `startup_peak` keeps 8.3% (55.1 uA at fast_hot and 105 C), because the stronger first stage and the ratio of 16 drive the release harder (Output noise, Combining the attempts). `iq_ceiling` is a ceiling that the noise work spent up to 33.38 uA of. `startup_edges`, `startup_edges_mismatch`, `bypass_edges` and `ready_edges` count edges, so their only passing value is exactly the limit. `startup_cold` is kept at 425 us as a ceiling from the time when ngspice dropped the resistor TC, and the start-up now takes 73.7 us there because the bypass switch takes most of the output filter out of it. The stretch row `spot_noise` gates nothing and is printed as missed, at 322 to 338 nV/rtHz against 604 to 650 before the noise work. The design notes (Output noise) give the floor and the five recorded attempts, and the best figure is this run's. The stretch row `tc_mismatch` is met (25.2 ppm/C at tt, sample 19). Both planted trim faults were caught in the same run: `trim_select_swapped` by `trim_step_min` and `trim_bottom_unit_length` by `trimmed`.
 
-The `tc` bench also prints the slope of Vref's least-squares line over its temperatures and the bow about it (the largest distance from that line), which no row judges yet. In the same run the slope is 0.64, -9.09 and 11.87 ppm/C and the bow 0.50, 0.54 and 0.43 mV at tt, slow_cold and fast_hot.
+The `tc` bench also prints the slope of Vref's least-squares line over its temperatures and the bow about it (the largest distance from that line), which no row judges yet. In the same run the slope is 0.52, -5.51 and 8.44 ppm/C and the bow 0.59, 0.60 and 0.56 mV at tt, slow_cold and fast_hot.
 
-The whole `.ci/run` took 17 min 49 s on a clean clone of commit f2c99ed with an empty HOME on 8 cores, of which the five configurations, run side by side, took 1061 s. Only the short plotting and layout-picture jobs for these documents shared the machine during that run. `make tt` then took 1 min 59 s of wall time (7 min 5 s of CPU) in the same clone, against about 12.9 minutes when its benches ran one after another.
+The whole `.ci/run` took 16 min 52 s (1012 s) on a clean clone of commit 1e1543e with an empty HOME on 8 cores, of which the five configurations, run side by side, took 1005 s. Nothing else ran on the machine during that run. `make tt` then took 1 min 58 s of wall time (6 min 55 s of CPU) in the same clone.
 
 ## Commands
 

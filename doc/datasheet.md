@@ -31,7 +31,7 @@ A 4-bit trim code selects one of 16 taps of R3, so you can take out the process 
                           (HOLD in, BYPASS and READY out) until its timer ends
 ```
 
-The start-up injects a small current into V1 and holds the amplifier's second stage until the branch current passes a fixed share of its final value. It then releases once and stays idle, so the macro needs no enable or reset pin. From power-up until a fixed time after the release, `iq_settle` closes a switch across Rf, so VREF follows the tap while the core settles and the output filter takes no part in the start-up. The switch then opens for good, with a step at VREF of at most 30 uV (the `bypass_step` row of the CI run at commit f2c99ed), and the filter is in place for every figure below.
+The start-up injects a small current into V1 and holds the amplifier's second stage until the branch current passes a fixed share of its final value. It then releases once and stays idle, so the macro needs no enable or reset pin. From power-up until a fixed time after the release, `iq_settle` closes a switch across Rf, so VREF follows the tap while the core settles and the output filter takes no part in the start-up. The switch then opens for good, with a step at VREF of at most 18 uV (the `bypass_step` row of the CI run at commit 1e1543e), and the filter is in place for every figure below.
 
 ## Pins
 
@@ -78,7 +78,7 @@ The step is the tap spacing of R3 read by the `ladder` bench, about 1.09% of Vre
 
 After trim, the residual error is at most half a step (about 3.2 mV) plus the mismatch of the R3 taps and the error of your measurement.
 
-In the clean-clone CI run at commit f2c99ed, the best code left at most 3.06 mV on the 20 mismatch samples of each corner, as the model picks it from each sample's block runs (row `trimmed`, source: model), and at most 2.44 mV on the first five mismatch samples at tt, as the `ladder` bench reads the whole circuit through the 16 codes (row `ladder_trimmed`, source: extraction). The model's Vref at 27 C was within 0.07 mV of the transistors at every corner (row `model_27c`).
+In the clean-clone CI run at commit 1e1543e, the best code left at most 3.09 mV on the 20 mismatch samples of each corner, as the model picks it from each sample's block runs (row `trimmed`, source: model), and at most 2.39 mV on the first five mismatch samples at tt, as the `ladder` bench reads the whole circuit through the 16 codes (row `ladder_trimmed`, source: extraction). The model's Vref at 27 C was within 0.04 mV of the transistors at every corner (row `model_27c`).
 
 ## Electrical characteristics
 
@@ -96,31 +96,49 @@ The Limit column gives the specification's bound. The Margin column gives the di
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Margin | Source |
 |---|---|---|---|---|---|---|---|---|
-| Vref before trim, typical corner | 27 C, 1.8 V, tt only | 0.601 | 0.601 | 0.601 | V | at least 0.585 and at most 0.615 V | 2.3% | extraction |
-| Vref before trim | 27 C, 1.8 V | 0.6001 | 0.601 | 0.6021 | V | at least 0.585 and at most 0.615 V | 2.1% | extraction |
-| Temperature coefficient, box method | every corner | 9.593 | 9.593 | 14.73 | ppm/C | at most 60 ppm/C | 75.4% | extraction |
-| Line regulation, 1.62 to 1.98 V | -40 and 105 C | 0.1057 | 0.2019 | 0.2633 | mV | at most 1.5 mV | 82.4% | extraction |
-| PSRR at 10 kHz | every corner | 52.83 | 53.94 | 53.94 | dB | at least 45 dB | 17.4% | extraction |
-| Output noise, 1 kHz to 1 MHz | every corner | 23.79 | 31.64 | 43.35 | uVrms | at most 60 uVrms | 27.7% | extraction |
-| Supply current | tt only | 31.68 | 31.68 | 31.68 | uA | at most 40 uA | 20.8% | extraction |
-| Start-up time to 1% of final Vref | -40 and 105 C | 24.6 | 35.18 | 46.43 | us | at most 500 us | 90.7% | extraction |
-| Loop phase margin | every corner | 82.81 | 85.93 | 89.38 | deg | at least 50 deg | 65.6% | extraction |
-| Output filter time constant | every corner | 36.63 | 58.04 | 88.46 | us | at most 100 us | 11.5% | extraction |
-| Trim range below mid code | every corner | 8.631 | 8.691 | 8.699 | % | at least 7 % | 23.3% | extraction |
+| Vref before trim, typical corner | 27 C, 1.8 V, tt only | 0.5999 | 0.5999 | 0.5999 | V | at least 0.585 and at most 0.615 V | 2.4% | extraction |
+| Vref before trim | 27 C, 1.8 V | 0.5994 | 0.5999 | 0.6005 | V | at least 0.585 and at most 0.615 V | 2.5% | extraction |
+| Temperature coefficient, box method | every corner | 11.45 | 11.45 | 14.74 | ppm/C | at most 60 ppm/C | 75.4% | extraction |
+| Line regulation, 1.62 to 1.98 V | -40 and 105 C | 0.09498 | 0.1141 | 0.1484 | mV | at most 1.5 mV | 90.1% | extraction |
+| PSRR at 10 kHz | every corner | 53.57 | 54.77 | 54.77 | dB | at least 45 dB | 19.0% | extraction |
+| Output noise, 1 kHz to 1 MHz | every corner | 13.82 | 17.65 | 22.42 | uVrms | at most 60 uVrms | 62.6% | extraction |
+| Supply current | tt only | 33.38 | 33.38 | 33.38 | uA | at most 40 uA | 16.5% | extraction |
+| Start-up time to 1% of final Vref | -40 and 105 C | 37.5 | 55.39 | 73.68 | us | at most 500 us | 85.3% | extraction |
+| Loop phase margin | every corner | 85.11 | 91.68 | 93.77 | deg | at least 50 deg | 70.2% | extraction |
+| Output filter time constant | every corner | 38.07 | 60.39 | 92.12 | us | at most 100 us | 7.9% | extraction |
+| Trim range below mid code | every corner | 8.608 | 8.688 | 8.699 | % | at least 7 % | 23.0% | extraction |
 | Trim range above mid code | every corner | 7.599 | 7.607 | 7.612 | % | at least 7 % | 8.6% | extraction |
 | Largest trim step | every corner | 1.086 | 1.087 | 1.087 | % | at most 1.25 % | 13.0% | extraction |
-| Smallest trim step | every corner | 1.033 | 1.083 | 1.087 | % | at least 0.75 % | 37.7% | extraction |
-| Model against transistors, -40 to 105 C | every corner | 0.02559 | 0.05132 | 0.1027 | mV | at most 2 mV | 94.9% | model |
-| Vref error after trim | 27 C, 1.8 V, 20 mismatch samples | 0.07017 | 2.874 | 3.061 | mV | at most 4 mV | 23.5% | model |
-| Noise density at 1 kHz (goal) | every corner | 559.8 | 604.5 | 650 | nV/rtHz | at most 300 nV/rtHz | -116.7% | extraction |
-| Temperature coefficient with mismatch (goal) | 20 mismatch samples, tt only | 8.413 | 47.97 | 47.97 | ppm/C | at most 100 ppm/C | 52.0% | extraction |
+| Smallest trim step | every corner | 1.01 | 1.081 | 1.087 | % | at least 0.75 % | 34.7% | extraction |
+| Model against transistors, -40 to 105 C | every corner | 0.02399 | 0.02399 | 0.05606 | mV | at most 2 mV | 97.2% | model |
+| Vref error after trim | 27 C, 1.8 V, 20 mismatch samples | 0.05373 | 3.063 | 3.093 | mV | at most 4 mV | 22.7% | model |
+| Noise density at 1 kHz (goal) | every corner | 322.1 | 337.2 | 338.5 | nV/rtHz | at most 300 nV/rtHz | -12.8% | extraction |
+| Temperature coefficient with mismatch (goal) | 20 mismatch samples, tt only | 10.88 | 25.23 | 25.23 | ppm/C | at most 100 ppm/C | 74.8% | extraction |
 
-Figures come from the clean-clone CI run at commit f2c99ed (signoff run signoff/iq_vref.toml, with iq_core, iq_mirror and iq_pair extracted).
+Figures come from the clean-clone CI run at commit 1e1543e.
 <!-- end characteristics -->
 
 The table is generated by `scripts/datasheet_table.py` from the `values.csv` of a signoff run (`make datasheet RUN=FOLDER RUN_NAME="..."`), and you should not edit it by hand.
 
 The noise figures come from ngspice `.noise` with the thermal noise of every `res_xhigh_po` body added, because the kit's resistor body is noiseless in ngspice. The sources are written by `scripts/poly_body.py` from the netlist that is simulated, extracted leaves included, and carry the body's temperature coefficient (next section).
+
+## Noise
+
+The output noise at VREF is the sum of the blocks' own noise, carried to VREF by the loop and shaped by the output filter, whose pole lies between 1.7 and 4.2 kHz over the corners. Below the pole the density is nearly flat down to 1 kHz, and below that the flicker noise of the mirror and the amplifier rises. The `noise` bench splits the output noise by block at every corner, and the table gives the density of each block at 1 kHz in the clean-clone CI run at commit 1e1543e, in nV/rtHz. The blocks add in power.
+
+| Block | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Amplifier devices | 153.9 | 132.0 | 170.1 |
+| Amplifier resistors | 102.9 | 91.8 | 114.2 |
+| Mirror | 192.2 | 201.9 | 172.4 |
+| Core resistors (R1, R2, R2') | 153.7 | 143.0 | 155.1 |
+| PNPs | 57.8 | 55.0 | 58.3 |
+| Filter (Rf) | 117.7 | 110.4 | 116.9 |
+| Rest (trim string, start-up, timer) | 41.4 | 38.6 | 41.5 |
+| Output at 1 kHz | 337.2 | 322.1 | 338.5 |
+| Output, 1 kHz to 1 MHz | 17.65 uVrms | 13.82 uVrms | 22.42 uVrms |
+
+The density at 1 kHz misses the specification's goal of 300 nV/rtHz by up to 13%. The core's resistors, the PNPs, R3 and Rf alone give about 200 nV/rtHz at 1 kHz at today's current, and the whole output would need about 1.3 times the supply current to reach the goal. The integrated noise meets the specification's 60 uVrms and the project's 30 uVrms at every corner.
 
 ## Resistor temperature coefficient
 
@@ -130,18 +148,18 @@ The model takes its parameters from block runs at each temperature, so they carr
 
 | Quantity | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Temperature coefficient, box method, -40 to 105 C, mid code | 9.46 ppm/C | 12.87 ppm/C | 13.94 ppm/C | at most 60 ppm/C | model |
-| | 9.59 ppm/C | 13.20 ppm/C | 14.73 ppm/C | | extraction |
-| Model against transistors, -40 to 105 C | 0.051 mV | 0.026 mV | 0.103 mV | at most 2 mV | model |
-| Filter pole that the mirror current sees, (Rf + R3 tap) Cf, at -40 C | 74.0 us | 96.0 us | 55.3 us | | model |
-| Start-up time to 1% of final Vref, at -40 C | 36.0 us | 43.8 us | 29.5 us | at most 500 us | model |
-| | 35.2 us | 46.4 us | 27.5 us | | extraction |
+| Temperature coefficient, box method, -40 to 105 C, mid code | 11.42 ppm/C | 11.77 ppm/C | 14.51 ppm/C | at most 60 ppm/C | model |
+| | 11.45 ppm/C | 12.16 ppm/C | 14.74 ppm/C | | extraction |
+| Model against transistors, -40 to 105 C | 0.024 mV | 0.032 mV | 0.056 mV | at most 2 mV | model |
+| Filter pole that the mirror current sees, (Rf + R3 tap) Cf, at -40 C | 79.5 us | 103.2 us | 59.4 us | | model |
+| Start-up time to 1% of final Vref, at -40 C | 48.7 us | 60.3 us | 38.9 us | at most 500 us | model |
+| | 55.4 us | 73.7 us | 42.4 us | | extraction |
 
-The figures come from the `model` and `startup` benches of the clean-clone CI run at commit f2c99ed, with `iq_core`, `iq_mirror` and `iq_pair` extracted. The model's pole includes the tap's share of R3, so it is longer than the `filter` row, which takes VREF over the trim tap. During start-up the bypass switch shorts Rf, so the model's start-up time uses the tap's share of R3 against Cf instead.
+The figures come from the `model` and `startup` benches of the clean-clone CI run at commit 1e1543e, with `iq_core`, `iq_mirror` and `iq_pair` extracted. The model's pole includes the tap's share of R3, so it is longer than the `filter` row, which takes VREF over the trim tap. During start-up the bypass switch shorts Rf, so the model's start-up time uses the tap's share of R3 against Cf instead.
 
 ## Plots
 
-The plots below come from the clean-clone CI run at commit f2c99ed (`signoff run signoff/iq_vref.toml`, folder `build/signoff/iq_vref`), with `iq_core`, `iq_mirror` and `iq_pair` extracted. They are drawn by `scripts/plots.py` (`make plots RUN=build/signoff/iq_vref RUN_NAME="..."`), and each names its run at the bottom left.
+The plots below come from the clean-clone CI run at commit 1e1543e (`signoff run signoff/iq_vref.toml`, folder `build/signoff/iq_vref`), with `iq_core`, `iq_mirror` and `iq_pair` extracted. They are drawn by `scripts/plots.py` (`make plots RUN=build/signoff/iq_vref RUN_NAME="..."`), and each names its run at the bottom left.
 
 ![Vref at the trim tap against temperature](img/vref_temperature.png)
 
@@ -150,6 +168,10 @@ Vref at mid code against temperature, read at the trim tap, which equals VREF at
 ![Output noise density](img/noise_density.png)
 
 Output noise density at VREF, with the resistor body noise added. The shaded band is the 1 kHz to 1 MHz band of the noise row. Source: extraction.
+
+![Output noise density by block](img/noise_split.png)
+
+Output noise density at VREF at fast_hot, the corner with the most integrated noise, split by block as in the table above. Source: extraction.
 
 ![PSRR against frequency](img/psrr.png)
 
@@ -173,7 +195,7 @@ Vref at mid code and 1.8 V against temperature: the model (lines) and the whole 
 
 ## Layout
 
-The three matched leaves are drawn by `layout/draw.py`, and the pictures are made from the drawn GDS by `layout/snapshot.py` (`make images`); these were drawn from the GDS of commit f2c99ed, the commit of the CI run above. `iq_startup`, `iq_trim`, `iq_filter` and `iq_settle` have no layout yet.
+The three matched leaves are drawn by `layout/draw.py`, and the pictures are made from the drawn GDS by `layout/snapshot.py` (`make images`); these were drawn from the GDS of commit 1e1543e, the commit of the CI run above. `iq_startup`, `iq_trim`, `iq_filter` and `iq_settle` have no layout yet.
 
 ![iq_core](img/iq_core.png)
 

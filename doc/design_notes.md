@@ -751,8 +751,13 @@ Rf's 4kT Rf is the largest part of the floor that the core current does not set.
 
 The five changes merged without a conflict in their cells except the amplifier's tail and sink-bias legs, which both the amplifier and the mirror resized. They take the amplifier's ratios at the mirror's 20 um length: the tail is 38.4/20 and the sink-bias leg 4.8/20, which carry 4.31 and 0.60 uA at tt in a single-device run against 4.31 and 0.60 uA for the 19/10 and 2/10 devices at the same VSG. The combination then missed three rows, and each was repaired in the circuit.
 
-- The loop's phase margin at slow_cold fell to 38.7 degrees (`loop` bench), with the crossover at 1.26 MHz. The mirror's gate area on VG, four times the old one, brings the second stage's output pole down to near the crossover, and the higher loop gain of the ratio of 16 moves the crossover up. Rz sets the zero that flattens the first stage's gain, and two 68 um units in place of two 102 um units brought the crossover back to about 680 kHz. A longer Rz (153 um) put the loop into oscillation, and a shorter one (40 um) lost the zero's phase.
-- `peak_crossed` in `signoff/iq_crossings.toml` read 67.3 uA at ss with low resistors, 105 C and 1.62 V. A copy of that deck with 20 ns steps showed the release after HOLD had fallen: V2 rose 0.13 V above V1, X fell from 1.085 to 0.69 V in about 1 us, its fall reached VG through the Miller capacitor while the second stage was still nearly off, and VG fell from 0.34 to 0.19 V. That is a loop through Cc's feedthrough, and the shorter Rz had strengthened it (the old Rz gave 64.5 uA). Six Miller units in place of four, and the sink's preset replica `xmnq` at 4/20 (the size of `xmnb`) in place of 8/20, so that the sink has about half its strength during the approach, bring the worst crossing to 53.1 uA and `startup_peak` to 55.0 uA at fast_hot, 105 C. Variants at the same point: six units with the 8/20 replica 64.3 uA, eight units 61.5 uA, the 6/20 replica 57.0 uA, the 5/20 replica 54.1 uA. The release at that point now gives one overshoot of the supply current (52.0 uA at 30.5 us, final 46.0 uA) and no ringing.
+- The loop's phase margin at slow_cold fell to 38.7 degrees (`loop` bench), with the crossover at 1.26 MHz. The mirror's gate area on VG, four times the old one, brings the second stage's output pole down to near the crossover, and the higher loop gain of the ratio of 16 moves the crossover up. Rz sets the zero that flattens the first stage's gain, and two 68 um units in place of two 102 um units brought the crossover back to about 680 kHz (380 to 530 kHz over the corners with the six Miller units of the next item). A longer Rz (153 um) put the loop into oscillation, and a shorter one (40 um) lost the zero's phase.
+- `peak_crossed` in `signoff/iq_crossings.toml` read 67.3 uA at ss with low resistors, 105 C and 1.62 V. A copy of that deck with 20 ns steps showed the release after HOLD had fallen: V2 rose 0.13 V above V1, X fell from 1.085 to 0.69 V in about 1 us, its fall reached VG through the Miller capacitor while the second stage was still nearly off, and VG fell from 0.34 to 0.19 V. That is a loop through Cc's feedthrough, and the shorter Rz had strengthened it (the old Rz gave 64.5 uA). Six Miller units in place of four, and the sink's preset replica `xmnq` at 4/20 (the size of `xmnb`) in place of 8/20, so that the sink has about half its strength during the approach, bring the worst crossing to 53.1 uA and `startup_peak` to 55.0 uA at fast_hot, 105 C. That leaves `startup_peak` 8.3% under its 60 uA budget, less than the 10% kept on other rows, because the stronger first stage and the higher loop gain of the ratio of 16 drive the release harder. The figure is a single spike of about 1 us, and the crossings, which reach the same release with lower resistors, keep 11.6%. Variants at the same point: six units with the 8/20 replica 64.3 uA, eight units 61.5 uA, the 6/20 replica 57.0 uA, the 5/20 replica 54.1 uA. The release at that point now gives one overshoot of the supply current (52.0 uA at 30.5 us, final 46.0 uA) and no ringing.
 - With seven 96 um Rf units, the `psrr`, `loop` and `filter` benches at slow_cold stopped on an ngspice error: during dynamic gmin stepping of the operating point a body's equation overflowed (1.4e160 squared, in `xrf06`). The operating point at slow_cold has always needed gmin stepping, and true gmin stepping then completed, but the run prints the error. Ten units of 67.2 um landed the operating point of the `loop` bench at fast_hot at VREF = -1.49 V, a false state of the string, and one unit of 672 um left the `loop` bench at slow_cold in the dead state. Two units of 336 um and eight of 84 um gave every operating point of the `psrr`, `loop`, `filter`, `noise` and `leak` benches at the three corners, and Rf is eight 84 um units.
 
 The combined circuit at commit 85aa8df, run whole with `signoff run signoff/iq_vref.toml` and `signoff run signoff/iq_crossings.toml` in the working tree, ends in SIGNOFF PASS for both (spec 36 of 36 and 5 of 5, faults 2 of 2). Its rows: box TC 11.45, 12.16 and 14.74 ppm/C, phase margin 85.1 degrees at least (slow_cold), PSRR 53.6 dB at least, line 0.148 mV at most, start-up 73.7 us at most (slow_cold, -40 C, against 46.4 us before, because the bypass switch now charges the larger Cf), `startup_peak` 55.05 uA, `filter_tau` 92.1 us, `bypass_cover` 2.55 at least, `trimmed` 3.09 mV at most, `model_agreement` 0.056 mV at most. The bow of VREF grew to 0.56 to 0.60 mV with the ratio of 16. `signoff run` of `iq_core`, `iq_mirror` and `iq_pair` ends in SIGNOFF PASS for each.
+
+### Filter string after the noise work
+
+The filter row `filter_tau` keeps 7.9% (92.1 us at slow_cold and -40 C in the CI run at commit 1e1543e), under the 10% kept on other binding rows, because Cf grew to 33 units against the shorter Rf. Cf at 31 units gave 86.7 us (13% margin) in `signoff sim signoff/iq_vref.toml filter noise startup loop psrr --corner tt,slow_cold,fast_hot --samples 0`, with 23.2 uVrms at fast_hot and `startup_peak` at 56.6 uA. But in `signoff sim signoff/iq_crossings.toml startup --corner ss_low_r,ff_high_r` the start-up at ss with low resistors, 10 C and 1.62 V ended with VREF at 1062 V: the Rf string's inner nodes, which carry no capacitance of their own, stepped into the kit's negative-resistance state during the transient, as the bias and trim strings did before (Fast settle, Attempts and failures). The 33-unit Cf of the CI run passed every operating point and every start-up at the locked corners, the crossings and the 40 mismatch samples, so it stays. A drawn filter will add wiring to Cf and to the string's inner nodes, so its layout must keep the tau under 100 us at slow_cold and -40 C, and the string should be drawn with fewer, longer units.
+
