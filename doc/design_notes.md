@@ -710,7 +710,7 @@ Each attempt was first measured alone on the sense taps at 13/15 (attempt 1), by
 
 #### Attempt 1: sense taps at 13/15
 
-The amplifier's input noise reaches VREF divided by the tap share a, and the tap divider adds 4kT a (1 - a) R2 of its own, which at 11/15 was most of the core resistors' share. The taps moved two units up the R2 strings, as far as the tail allows: at ss, -40 C and 1.62 V the tail then keeps 0.196 V of source-drain voltage over its 0.171 V saturation voltage, and the input pair's at fast_hot rises from 0.18 to 0.26 V. The amplifier's share fell by the ratio of the taps and the core resistors' by 29%. The move shifted the slope of VREF by about +6 ppm/C at every corner, because the amplifier's offset reaches V1 - V2 divided by the tap share, and `tc_restored` read 20.94 ppm/C at fast_hot (12.25 and 9.00 at tt and slow_cold) until R1 was centred again in attempt 2.
+The amplifier's input noise reaches VREF divided by the tap share a, and the tap divider adds 4kT a (1 - a) R2 of its own, which at 11/15 was most of the core resistors' share. The taps moved two units up the R2 strings, as far as the tail allows: at ss, -40 C and 1.62 V the tail then keeps 0.196 V of source-drain voltage over its 0.171 V saturation voltage, and by hand estimate the input pair's drain-source voltage at fast_hot rises from 0.18 to about 0.26 V. The amplifier's share fell by the ratio of the taps and the core resistors' by 29%. The move shifted the slope of VREF by about +6 ppm/C at every corner, because the amplifier's offset reaches V1 - V2 divided by the tap share, and `tc_restored` read 20.94 ppm/C at fast_hot (12.25 and 9.00 at tt and slow_cold) until R1 was centred again in attempt 2.
 
 #### Attempt 2: PNP ratio of 16
 
@@ -749,13 +749,13 @@ Rf's 4kT Rf is the largest part of the floor that the core current does not set.
 
 ### Combining the attempts
 
-The five changes merged without a conflict in their cells except the amplifier's tail and sink-bias legs, which both the amplifier and the mirror resized. They take the amplifier's ratios at the mirror's 20 um length: the tail is 38.4/20 and the sink-bias leg 4.8/20, which carry 4.31 and 0.60 uA at tt in a single-device run against 4.31 and 0.60 uA for the 19/10 and 2/10 devices at the same VSG. The combination then missed three rows, and each was repaired in the circuit.
+The five changes merged without a conflict in their cells except the amplifier's tail and sink-bias legs, which both the amplifier and the mirror resized. They take the amplifier's ratios at the mirror's 20 um length: the tail is 38.4/20 and the sink-bias leg 4.8/20. In a single-device run at tt and the same VSG, 38.6/20 carried 4.33 uA against 4.31 uA for 19/10, so the tail was scaled to 38.4 um, and 4.8/20 carried 0.595 uA against 0.596 uA for 2/10. The combination then missed three rows, and each was repaired in the circuit.
 
-- The loop's phase margin at slow_cold fell to 38.7 degrees (`loop` bench), with the crossover at 1.26 MHz. The mirror's gate area on VG, four times the old one, brings the second stage's output pole down to near the crossover, and the higher loop gain of the ratio of 16 moves the crossover up. Rz sets the zero that flattens the first stage's gain, and two 68 um units in place of two 102 um units brought the crossover back to about 680 kHz (380 to 530 kHz over the corners with the six Miller units of the next item). A longer Rz (153 um) put the loop into oscillation, and a shorter one (40 um) lost the zero's phase.
+- The loop's phase margin at slow_cold fell to 38.7 degrees (`loop` bench), with the crossover at 1.26 MHz. The mirror's gate area on VG, four times the old one, brings the second stage's output pole down to near the crossover, and the higher loop gain of the ratio of 16 moves the crossover up. Rz sets the zero that flattens the first stage's gain, and two 68 um units in place of two 102 um units brought the crossover back to about 680 kHz (380 to 530 kHz over the corners with the six Miller units of the next item). A longer Rz (153 um) left 11 degrees at tt and no settled operating point at slow_cold, and a shorter one (40 um) gave 55 degrees at slow_cold.
 - `peak_crossed` in `signoff/iq_crossings.toml` read 67.3 uA at ss with low resistors, 105 C and 1.62 V. A copy of that deck with 20 ns steps showed the release after HOLD had fallen: V2 rose 0.13 V above V1, X fell from 1.085 to 0.69 V in about 1 us, its fall reached VG through the Miller capacitor while the second stage was still nearly off, and VG fell from 0.34 to 0.19 V. That is a loop through Cc's feedthrough, and the shorter Rz had strengthened it (the old Rz gave 64.5 uA). Six Miller units in place of four, and the sink's preset replica `xmnq` at 4/20 (the size of `xmnb`) in place of 8/20, so that the sink has about half its strength during the approach, bring the worst crossing to 53.1 uA and `startup_peak` to 55.0 uA at fast_hot, 105 C. That leaves `startup_peak` 8.3% under its 60 uA budget, less than the 10% kept on other rows, because the stronger first stage and the higher loop gain of the ratio of 16 drive the release harder. The figure is a single spike of about 1 us, and the crossings, which reach the same release with lower resistors, keep 11.6%. Variants at the same point: six units with the 8/20 replica 64.3 uA, eight units 61.5 uA, the 6/20 replica 57.0 uA, the 5/20 replica 54.1 uA. The release at that point now gives one overshoot of the supply current (52.0 uA at 30.5 us, final 46.0 uA) and no ringing.
-- With seven 96 um Rf units, the `psrr`, `loop` and `filter` benches at slow_cold stopped on an ngspice error: during dynamic gmin stepping of the operating point a body's equation overflowed (1.4e160 squared, in `xrf06`). The operating point at slow_cold has always needed gmin stepping, and true gmin stepping then completed, but the run prints the error. Ten units of 67.2 um landed the operating point of the `loop` bench at fast_hot at VREF = -1.49 V, a false state of the string, and one unit of 672 um left the `loop` bench at slow_cold in the dead state. Two units of 336 um and eight of 84 um gave every operating point of the `psrr`, `loop`, `filter`, `noise` and `leak` benches at the three corners, and Rf is eight 84 um units.
+- With seven 96 um Rf units, the `psrr`, `loop` and `filter` benches at slow_cold stopped on an ngspice error: during dynamic gmin stepping of the operating point a body's equation overflowed (1.4e160 squared, in `xrf06`). The operating point at slow_cold has always needed gmin stepping, and true gmin stepping then completed, but the run prints the error. Ten units of 67.2 um, in a run that also had Rz at 80 um, landed the operating point of the `loop` bench at fast_hot at VREF = -1.49 V, a false state of the string, and one unit of 672 um left the `loop` bench at slow_cold in the dead state. Two units of 336 um and eight of 84 um gave every operating point of the `psrr`, `loop`, `filter`, `noise` and `leak` benches at the three corners, and Rf is eight 84 um units.
 
-The combined circuit at commit 85aa8df, run whole with `signoff run signoff/iq_vref.toml` and `signoff run signoff/iq_crossings.toml` in the working tree, ends in SIGNOFF PASS for both (spec 36 of 36 and 5 of 5, faults 2 of 2). Its rows: box TC 11.45, 12.16 and 14.74 ppm/C, phase margin 85.1 degrees at least (slow_cold), PSRR 53.6 dB at least, line 0.148 mV at most, start-up 73.7 us at most (slow_cold, -40 C, against 46.4 us before, because the bypass switch now charges the larger Cf), `startup_peak` 55.05 uA, `filter_tau` 92.1 us, `bypass_cover` 2.55 at least, `trimmed` 3.09 mV at most, `model_agreement` 0.056 mV at most. The bow of VREF grew to 0.56 to 0.60 mV with the ratio of 16. `signoff run` of `iq_core`, `iq_mirror` and `iq_pair` ends in SIGNOFF PASS for each.
+The combined circuit at commit 85aa8df, with the rows `noise_low` and `iq_ceiling` of the next commit already in the working tree, run whole with `signoff run signoff/iq_vref.toml` and `signoff run signoff/iq_crossings.toml`, ends in SIGNOFF PASS for both (spec 36 of 36 and 5 of 5, faults 2 of 2). Its rows: box TC 11.45, 12.16 and 14.74 ppm/C, phase margin 85.1 degrees at least (slow_cold), PSRR 53.6 dB at least, line 0.148 mV at most, start-up 73.7 us at most (slow_cold, -40 C, against 46.4 us before, because the bypass switch now charges the larger Cf), `startup_peak` 55.05 uA, `filter_tau` 92.1 us, `bypass_cover` 2.55 at least, `trimmed` 3.09 mV at most, `model_agreement` 0.056 mV at most. The bow of VREF grew to 0.56 to 0.60 mV with the ratio of 16. `signoff run` of `iq_core`, `iq_mirror` and `iq_pair` ends in SIGNOFF PASS for each.
 
 ### Filter string after the noise work
 
