@@ -78,7 +78,7 @@ The table gives each row of `signoff/iq_vref.toml` at each locked corner, with `
 | ladder_trimmed | at most 4 mV | 2.392 | n/a | n/a | 40.2% | met |
 | model_27c | at most 0.5 mV | 0.0211 | 0.005044 | 0.03857 | 92.3% | met |
 
-Every row is met and `signoff/pending` is empty. Three rows keep less than the 10% margin that the architecture asks, each for a reason given in the design notes. `trim_up` keeps 8.6%, as explained in the note on the upward trim range. `filter_tau` keeps 7.9% (92.1 us at slow_cold and -40 C), because Rf was shortened against a larger Cf for the noise (Output noise, attempt 5, and Filter string after the noise work). `startup_peak` keeps 8.3% (55.1 uA at fast_hot and 105 C), because the stronger first stage and the ratio of 16 drive the release harder (Output noise, Combining the attempts). `iq_ceiling` is a ceiling that the noise work spent up to 33.38 uA of. `startup_edges`, `startup_edges_mismatch`, `bypass_edges` and `ready_edges` count edges, so their only passing value is exactly the limit. `startup_cold` is kept at 425 us as a ceiling from the time when ngspice dropped the resistor TC, and the start-up now takes 73.7 us there because the bypass switch takes most of the output filter out of it. The stretch row `spot_noise` gates nothing and is printed as missed, at 322 to 338 nV/rtHz against 604 to 650 before the noise work. The design notes (Output noise) give the floor and the five recorded attempts, and the best figure is this run's. The stretch row `tc_mismatch` is met (25.2 ppm/C at tt, sample 19). Both planted trim faults were caught in the same run: `trim_select_swapped` by `trim_step_min` and `trim_bottom_unit_length` by `trimmed`.
+Every row is met and `signoff/pending` is empty. Three rows keep less than the 10% margin that the architecture asks, each for a reason given in the design notes. `trim_up` keeps 8.6%, as explained in the note on the upward trim range. `filter_tau` keeps 7.9% (92.1 us at slow_cold and -40 C), because Rf was shortened against a larger Cf for the noise (Output noise, attempt 5, and Filter string after the noise work). `startup_peak` keeps 8.3% (55.1 uA at fast_hot and 105 C), because the stronger first stage and the PNP ratio of 16 drive the release harder (Output noise, Combining the attempts). `iq_ceiling` is a ceiling that the noise work spent up to 33.38 uA of. `startup_edges`, `startup_edges_mismatch`, `bypass_edges` and `ready_edges` count edges, so their only passing value is exactly the limit. `startup_cold` is kept at 425 us as a ceiling from the time when ngspice dropped the resistor TC, and the start-up now takes 73.7 us there because the bypass switch takes most of the output filter out of it. The stretch row `spot_noise` gates nothing and is printed as missed, at 322 to 338 nV/rtHz against 604 to 650 before the noise work. The design notes (Output noise) give the floor and the five recorded attempts, and the best figure is this run's. The stretch row `tc_mismatch` is met (25.2 ppm/C at tt, sample 19). Both planted trim faults were caught in the same run: `trim_select_swapped` by `trim_step_min` and `trim_bottom_unit_length` by `trimmed`.
 
 The `tc` bench also prints the slope of Vref's least-squares line over its temperatures and the bow about it (the largest distance from that line), which no row judges yet. In the same run the slope is 0.52, -5.51 and 8.44 ppm/C and the bow 0.59, 0.60 and 0.56 mV at tt, slow_cold and fast_hot.
 
