@@ -89,7 +89,8 @@ xr1d R1C E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=27.19
 * R2, fifteen units, tap S1 thirteen units up and start-up tap SU eight units up
 * The amplifier's noise reaches Vref divided by the tap share, and the divider adds its own
 * thermal noise at the tap, so the tap sits as high as the pair tail allows: at 13/15 the tail
-* keeps about 25 mV over its saturation voltage at ss, 1.62 V and -40 C.
+* keeps about 70 mV over its saturation voltage at ss, 1.62 V and -40 C (25 mV with the first,
+* narrower input pair), and at 15/15 it would fall into triode.
 xr2a01 V1 R2A1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a02 R2A1 S1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54
 xr2a03 S1 R2A3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=44.54

@@ -9,8 +9,10 @@ xmsw IN BYPASS OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * Rf, eight 124 kOhm units, 0.99 MOhm
 * 1.4 um wide for matching with the core. Its 4kTR noise of about 120 nV/rtHz at 1 kHz is the
 * largest part of the floor that the core current does not set, so Rf is short and Cf large.
-* Seven 96 um units left an operating point at slow_cold that stepped through the body's
-* negative-resistance state on the way, so the string keeps eight shorter units.
+* With seven 96 um units a body's equation overflowed during gmin stepping of the operating point at
+* slow_cold, and ten 67.2 um units found a false state with VREF at -1.49 V at fast_hot, so the
+* string has eight 84 um units. A smaller Cf stepped this string into the same kind of false state
+* during one start-up crossing (design notes, Filter string after the noise work).
 xrf01 IN RF1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
 xrf02 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84
 xrf03 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=84

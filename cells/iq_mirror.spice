@@ -4,7 +4,7 @@
 * M1 to M3, eight 5/20 units each, 5 uA a branch
 * The flicker current noise at a fixed current falls with L, and the kit's longest pfet bin ends at 20 um.
 * Keep the unit 5 um wide: a wider unit falls into the next width bin, whose Early voltage is
-* under 80 V, against about 500 V here.
+* 40 to 100 V, against about 500 V here.
 * The start-up sense leg is two more units of the same size.
 xm1a D1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 xm1b D1 VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1

@@ -138,7 +138,7 @@ The output noise at VREF is the sum of the blocks' own noise, carried to VREF by
 | Output at 1 kHz | 337.2 | 322.1 | 338.5 |
 | Output, 1 kHz to 1 MHz | 17.65 uVrms | 13.82 uVrms | 22.42 uVrms |
 
-The density at 1 kHz misses the specification's goal of 300 nV/rtHz by up to 13%. The core's resistors, the PNPs, R3 and Rf alone give about 200 nV/rtHz at 1 kHz at today's current, and the whole output would need about 1.3 times the supply current to reach the goal. The integrated noise meets the specification's 60 uVrms and the project's 30 uVrms at every corner.
+The density at 1 kHz misses the specification's goal of 300 nV/rtHz by up to 13%. By the small-signal floor of the design notes (`python3 scripts/noise_floor.py`, at the operating points of commit 21d3e2f), the core's resistors, the PNPs, R3 and Rf alone give 195 to 205 nV/rtHz at 1 kHz at today's current, and the whole output would need about 1.3 times the supply current to reach the goal. The integrated noise meets the specification's 60 uVrms and the project's 30 uVrms at every corner.
 
 ## Resistor temperature coefficient
 

@@ -745,7 +745,7 @@ Source degeneration with `res_high_po` was screened on single branches only (a 4
 
 #### Attempt 5: Rf against Cf
 
-Rf's 4kT Rf is the largest part of the floor that the core current does not set. Rf went from ten 96 um units (1.42 MOhm) to seven (0.99 MOhm) and Cf from 22 to 33 MIM units (61.2 pF), so the tau at slow_cold and -40 C rose from 88.5 to 92.1 us, under the 100 us of the `filter_tau` row, and the filter's noise at 1 kHz fell from 140 to 117 nV/rtHz at fast_hot. The closed bypass switch now charges the larger Cf through the tap's share of R3, and `startup_fast` at slow_cold and -40 C read 64.1 us against 46.4 us, with `bypass_cover` at 2.86 (runs at commit 9224352). Cf takes 11 more 30 x 30 um units, about 0.011 mm2 of the 0.08 mm2 leaf-area budget.
+Rf's 4kT Rf is the largest part of the floor that the core current does not set. Rf went from ten 96 um units (1.42 MOhm) to seven (0.99 MOhm) and Cf from 22 to 33 MIM units (61.2 pF), so the tau at slow_cold and -40 C rose from 88.5 to 92.1 us, under the 100 us of the `filter_tau` row, and the filter's noise at 1 kHz fell from 140 to 117 nV/rtHz at fast_hot. The closed bypass switch now charges the larger Cf through the tap's share of R3, and `startup_fast` at slow_cold and -40 C read 64.1 us against 46.4 us, with `bypass_cover` at 2.86 (runs of the working tree that became commit 9224352). Cf takes 11 more 30 x 30 um units, about 0.011 mm2 of the 0.08 mm2 leaf-area budget.
 
 ### Combining the attempts
 
