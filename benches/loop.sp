@@ -7,11 +7,8 @@ vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 * the reference with its amplifier output (vga) apart from the mirror gate line (vg)
 xdut vdd 0 vref trim3 trim2 trim1 trim0 vga vg iq_loop
 
-* loop break, closed until the AC run
-* The inductor is a short and the capacitor a few fF while the circuit settles.
-lbreak vga vg 1p
-cbreak vg vinj 1f
-vinj vinj 0 dc 0 ac 1
+* loop probe at the cut
+.include loop_probe.spice
 
 * start Newton from the released start-up and the open bypass, the state that the guard run ends in
 .nodeset v(xdut.hold)=0 v(xdut.xstartup.holdn)={vdd} v(xdut.xstartup.holdw)={vdd} v(xdut.xstartup.cmp)=0
@@ -40,14 +37,25 @@ let point = vector(1)
 setscale point
 wrdata op.data vref idd bypass ready supply
 
-* open the loop at VG for AC and take the return ratio
-alter lbreak = 1g
-alter cbreak = 1
-save v(vg) v(vga)
+* return ratio at the cut, from a series voltage and a shunt current injection
+* The probe leaves the loop closed, so OUT keeps the load of VG and the bias legs keep theirs.
+* The measurement combines the two runs by Middlebrook's formula.
+save v(vg) v(vga) i(vprobe) i(vsense)
+alter vprobe acmag=1
 ac dec 20 10 100meg
-let ratio = -v(vga) / v(vg)
-let t_re = real(ratio)
-let t_im = imag(ratio)
-wrdata loop.data t_re t_im
+let vx_re = real(v(vg))
+let vx_im = imag(v(vg))
+let vy_re = real(v(vga))
+let vy_im = imag(v(vga))
+wrdata inject_v.data vx_re vx_im vy_re vy_im
+
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 10 100meg
+let id_re = real(i(vprobe))
+let id_im = imag(i(vprobe))
+let il_re = real(i(vsense))
+let il_im = imag(i(vsense))
+wrdata inject_i.data id_re id_im il_re il_im
 .endc
 .end

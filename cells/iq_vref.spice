@@ -6,7 +6,7 @@ xloop VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0 VG VG iq_loop
 .ends iq_vref
 
 * the reference with the amplifier output (OUT) apart from the mirror gate line (VG)
-* The top joins the two, and the loop bench opens the loop between them.
+* The top joins the two, and the loop bench probes the loop between them.
 .subckt iq_loop VDD VSS VREF TRIM3 TRIM2 TRIM1 TRIM0 OUT VG
 
 xstartup VDD VSS VG SU V1 HOLD iq_startup

@@ -536,6 +536,34 @@ def split_figures(freq, density, flicker, at=SPOT_NOISE_HZ):
     return figures
 
 
+def return_ratio(voltage_run, current_run):
+    # Middlebrook's combination of the two injections at one cut, which keeps both sides loaded
+    # and holds where the cut also carries signal backwards
+    freq = voltage_run["frequency"]
+    if current_run["frequency"] != freq:
+        raise MeasureError("the voltage and current injections were not run on the same frequencies")
+    check_frequency(freq)
+    t_re, t_im = [], []
+    for index, f in enumerate(freq):
+        vx = complex(voltage_run["vx_re"][index], voltage_run["vx_im"][index])
+        vy = complex(voltage_run["vy_re"][index], voltage_run["vy_im"][index])
+        driven = complex(current_run["id_re"][index], current_run["id_im"][index])
+        loaded = complex(current_run["il_re"][index], current_run["il_im"][index])
+        if vx == 0:
+            raise MeasureError(f"the voltage injection at {f:g} Hz left no signal on the load side of the cut")
+        if loaded == 0:
+            raise MeasureError(f"the current injection at {f:g} Hz drove no current into the load side of the cut")
+        voltage_ratio = -vy / vx
+        current_ratio = -driven / loaded
+        denominator = voltage_ratio + current_ratio + 2
+        if denominator == 0:
+            raise MeasureError(f"Tv + Ti + 2 is zero at {f:g} Hz")
+        ratio = (voltage_ratio * current_ratio - 1) / denominator
+        t_re.append(ratio.real)
+        t_im.append(ratio.imag)
+    return t_re, t_im
+
+
 def phase_margin(freq, t_re, t_im):
     check_frequency(freq)
     if not t_re[0] > 0:
@@ -719,8 +747,10 @@ def bench_noise(folder):
 def bench_loop(folder):
     settled(folder)
     operating_point(folder)
-    sweep = read_data(os.path.join(folder, "loop.data"), ["frequency", "t_re", "t_im"])
-    margin, gain_db, crossover = phase_margin(sweep["frequency"], sweep["t_re"], sweep["t_im"])
+    voltage_run = read_data(os.path.join(folder, "inject_v.data"), ["frequency", "vx_re", "vx_im", "vy_re", "vy_im"])
+    current_run = read_data(os.path.join(folder, "inject_i.data"), ["frequency", "id_re", "id_im", "il_re", "il_im"])
+    t_re, t_im = return_ratio(voltage_run, current_run)
+    margin, gain_db, crossover = phase_margin(voltage_run["frequency"], t_re, t_im)
     return [("pm_deg", margin), ("loop_gain_db", gain_db), ("f_cross_hz", crossover)]
 
 

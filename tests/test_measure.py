@@ -631,6 +631,159 @@ def loop_never_crosses_fails():
     fails(iq.phase_margin, freqs, [t.real for t in loop], [t.imag for t in loop], mentions="never")
 
 
+# Loop return ratio at a loaded cut
+
+LOOP_DECK = CASES / "loop_two_stage.sp"
+LOOP_BENCH = ROOT / "benches" / "loop.sp"
+LOOP_PROBE_BEGIN = "* return ratio at the cut"
+# The toy loop's elements, as in loop_two_stage.sp
+TOY = {"gm1": 8e-6, "r1": 50e6, "c1": 50e-15, "gm2": 50e-6, "r2": 2e6, "c2": 0.2e-12, "cc": 2e-12,
+       "cl": 6e-12, "rl": 1e9}
+# The old bench's reading of the same loop, with vga unloaded
+UNLOADED_CONTROL = """\
+save v(vgu) v(vgau)
+ac dec 20 10 100meg
+let tu_re = real(-v(vgau) / v(vgu))
+let tu_im = imag(-v(vgau) / v(vgu))
+wrdata unloaded.data tu_re tu_im
+"""
+
+
+def toy_return_ratio(f, loaded):
+    # nodal equations of n1 and vga with vg driven by 1 V and no current drawn at the first stage's input
+    s = 2j * math.pi * f
+    load = 1 / TOY["rl"] + s * TOY["cl"] if loaded else 0
+    a11 = 1 / TOY["r1"] + s * (TOY["c1"] + TOY["cc"])
+    a12 = -s * TOY["cc"]
+    a21 = TOY["gm2"] - s * TOY["cc"]
+    a22 = 1 / TOY["r2"] + s * (TOY["c2"] + TOY["cc"]) + load
+    output = -a21 * TOY["gm1"] / (a11 * a22 - a12 * a21)
+    return -output
+
+
+def toy_margin(loaded):
+    # bisect |T| = 1 on a log scale, then unwrap the phase along a fine grid up to the crossover
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(toy_return_ratio(middle, loaded)) > 1 else (low, middle)
+    crossover = math.sqrt(low * high)
+    previous = toy_return_ratio(1.0, loaded)
+    phase = math.atan2(previous.imag, previous.real)
+    for step in range(1, 2001):
+        ratio = toy_return_ratio(crossover ** (step / 2000), loaded)
+        phase += math.atan2((ratio / previous).imag, (ratio / previous).real)
+        previous = ratio
+    return 180 + math.degrees(phase), crossover
+
+
+def probe_commands():
+    lines = LOOP_BENCH.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(LOOP_PROBE_BEGIN)]
+    if len(starts) != 1:
+        raise AssertionError(f"{LOOP_BENCH.name} has {len(starts)} lines starting {LOOP_PROBE_BEGIN!r}")
+    end = next(index for index in range(starts[0], len(lines)) if lines[index].lower().startswith(".endc"))
+    return lines[starts[0]:end]
+
+
+def run_toy_loop(folder):
+    # the toy loop with the loop bench's own probe commands, and the old unloaded break beside it
+    deck = []
+    for line in LOOP_DECK.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            line = f".include {(CASES / fields[1]).resolve()}"
+        deck.append(line)
+    deck += [".control", "set wr_singlescale", "set wr_vecnames"] + probe_commands()
+    deck += [UNLOADED_CONTROL, ".endc", ".end"]
+    path = Path(folder) / "toy.sp"
+    path.write_text("\n".join(deck) + "\n")
+    print("running ngspice on the two-stage loop", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        raise AssertionError(f"ngspice failed on the two-stage loop (exit {result.returncode})")
+    voltage_run = iq.read_data(str(Path(folder) / "inject_v.data"), ["frequency", "vx_re", "vx_im", "vy_re", "vy_im"])
+    current_run = iq.read_data(str(Path(folder) / "inject_i.data"), ["frequency", "id_re", "id_im", "il_re", "il_im"])
+    unloaded = iq.read_data(str(Path(folder) / "unloaded.data"), ["frequency", "tu_re", "tu_im"])
+    return voltage_run, current_run, unloaded
+
+
+@case
+def loop_loaded_cut_known_answer():
+    with tempfile.TemporaryDirectory() as folder:
+        voltage_run, current_run, unloaded = run_toy_loop(folder)
+    freqs = voltage_run["frequency"]
+    t_re, t_im = iq.return_ratio(voltage_run, current_run)
+
+    # every point against the closed form
+    for f, real, imaginary in zip(freqs, t_re, t_im):
+        expected = toy_return_ratio(f, loaded=True)
+        assert abs(complex(real, imaginary) - expected) < 1e-6 * abs(expected), \
+            f"T at {f:g} Hz is {complex(real, imaginary)}, expected {expected}"
+
+    # margin and crossover
+    margin, _, crossover = iq.phase_margin(freqs, t_re, t_im)
+    expected_margin, expected_crossover = toy_margin(loaded=True)
+    near(margin, expected_margin, absolute=0.2)
+    near(crossover, expected_crossover, 0.01)
+
+    # the unloaded break reads the same loop with a visibly wrong margin
+    old_margin, _, _ = iq.phase_margin(unloaded["frequency"], unloaded["tu_re"], unloaded["tu_im"])
+    unloaded_margin, _ = toy_margin(loaded=False)
+    near(old_margin, unloaded_margin, absolute=0.2)
+    assert old_margin - margin > 15, f"unloaded {old_margin:.2f} deg against loaded {margin:.2f} deg"
+    print(f"two-stage loop: {margin:.2f} deg loaded (closed form {expected_margin:.2f}), "
+          f"{old_margin:.2f} deg from the unloaded break", flush=True)
+
+
+def injection_runs(voltage_ratio, current_ratio, freqs):
+    # data of the two runs that give these ratios, with unequal magnitudes on each side
+    voltage_run = {"frequency": list(freqs), "vx_re": [], "vx_im": [], "vy_re": [], "vy_im": []}
+    current_run = {"frequency": list(freqs), "id_re": [], "id_im": [], "il_re": [], "il_im": []}
+    for f in freqs:
+        vx = complex(0.3, -0.1)
+        vy = -voltage_ratio(f) * vx
+        loaded = complex(-0.02, 0.7)
+        driven = -current_ratio(f) * loaded
+        for run, name, value in ((voltage_run, "vx", vx), (voltage_run, "vy", vy),
+                                 (current_run, "id", driven), (current_run, "il", loaded)):
+            run[name + "_re"].append(value.real)
+            run[name + "_im"].append(value.imag)
+    return voltage_run, current_run
+
+
+@case
+def loop_return_ratio_thevenin():
+    # a driver of gain A and output impedance Zo into a load Zl: T = A Zl / (Zl + Zo)
+    freqs = [10 ** (step / 4) for step in range(33)]
+    gain = lambda f: 1e4 / (1 + 1j * f / 1e3)
+    output = lambda f: 1e5 / (1 + 1j * f / 1e6)
+    load = lambda f: 1 / (2j * math.pi * f * 1e-12)
+    voltage_ratio = lambda f: gain(f) + output(f) / load(f)
+    current_ratio = lambda f: (gain(f) + 1) * load(f) / output(f)
+    voltage_run, current_run = injection_runs(voltage_ratio, current_ratio, freqs)
+    t_re, t_im = iq.return_ratio(voltage_run, current_run)
+    for f, real, imaginary in zip(freqs, t_re, t_im):
+        expected = gain(f) * load(f) / (load(f) + output(f))
+        assert abs(complex(real, imaginary) - expected) < 1e-9 * abs(expected), f"T at {f:g} Hz"
+
+
+@case
+def loop_injections_on_other_frequencies_fail():
+    freqs = [10 ** (step / 4) for step in range(9)]
+    voltage_run, current_run = injection_runs(lambda f: 100.0, lambda f: 50.0, freqs)
+    current_run["frequency"] = [f * 1.01 for f in freqs]
+    fails(iq.return_ratio, voltage_run, current_run, mentions="same frequencies")
+
+
+@case
+def loop_injection_that_reaches_no_side_fails():
+    freqs = [10 ** (step / 4) for step in range(9)]
+    voltage_run, current_run = injection_runs(lambda f: 100.0, lambda f: 50.0, freqs)
+    current_run["il_re"][4] = current_run["il_im"][4] = 0.0
+    fails(iq.return_ratio, voltage_run, current_run, mentions="no current")
+
+
 # Filter
 
 @case
@@ -954,7 +1107,8 @@ def cli_every_bench_prints_its_figures():
         "line": ({"line_mid.data": "line.data"}, {"dvref_mv": 0.5, "tail_vsd_min_v": 0.22}),
         "psrr": ({"psrr_rising.data": "psrr.data"}, {"psrr_10k_db": 60.0, "vg_track_10k_pct": 2.0}),
         "noise": ({"noise_flicker.data": "noise.data"}, {"vn_uvrms": 51.67, "en_1k_nv": 165.8}),
-        "loop": ({"loop_two_pole.data": "loop.data"}, {"pm_deg": 63.44, "loop_gain_db": 80.97, "f_cross_hz": 1e6}),
+        "loop": ({"loop_loaded_v.data": "inject_v.data", "loop_loaded_i.data": "inject_i.data"},
+                 {"pm_deg": 63.44, "loop_gain_db": 80.97, "f_cross_hz": 1e6}),
         "filter": ({"filter_rc.data": "filter.data"}, {"tau_us": 10.0}),
         "ladder": ({"ladder_shuffled.data": "ladder.data"},
                    {"down_pct": 8.0, "up_pct": 7.0, "step_max_pct": 1.2, "step_min_pct": 0.8,
@@ -1055,6 +1209,15 @@ def cli_timer_ending_in_static_window_fails():
         code, lines = run_folder(folder, "timer", {"timer_late.data": "timer.data"})
     one_error(code, lines)
     assert "static current" in lines[0], f"printed {lines}"
+
+
+@case
+def cli_loop_without_current_injection_fails():
+    files = {**GOOD_SUPPORT, "loop_loaded_v.data": "inject_v.data"}
+    with tempfile.TemporaryDirectory() as folder:
+        code, lines = run_folder(folder, "loop", files)
+    one_error(code, lines)
+    assert "inject_i.data" in lines[0], f"printed {lines}"
 
 
 @case

@@ -121,6 +121,25 @@ freqs = decade_grid(1, 1e8, 5)
 write("loop_two_pole.data", ["frequency", "t_re", "t_im"], [(f, two_pole(f).real, two_pole(f).imag) for f in freqs])
 write("loop_flipped.data", ["frequency", "t_re", "t_im"], [(f, -two_pole(f).real, -two_pole(f).imag) for f in freqs])
 
+
+# the same loop seen through the two injections at a cut, a driver of 100 kOhm into 10 pF
+def injections(f):
+    output = 1e5
+    load = 1 / (2j * math.pi * f * 10e-12)
+    gain = two_pole(f) * (load + output) / load
+    voltage_ratio = gain + output / load
+    current_ratio = (gain + 1) * load / output
+    vx = complex(0.2, -0.05)
+    loaded = complex(0.01, 0.3)
+    return vx, -voltage_ratio * vx, -current_ratio * loaded, loaded
+
+
+rows = [(f, *injections(f)) for f in freqs]
+write("loop_loaded_v.data", ["frequency", "vx_re", "vx_im", "vy_re", "vy_im"],
+      [(f, vx.real, vx.imag, vy.real, vy.imag) for f, vx, vy, _, _ in rows])
+write("loop_loaded_i.data", ["frequency", "id_re", "id_im", "il_re", "il_im"],
+      [(f, driven.real, driven.imag, loaded.real, loaded.imag) for f, _, _, driven, loaded in rows])
+
 # one-pole RC, tau 10 us, gain 0.8, with its corner on the grid
 corner = 1 / (2 * math.pi * 10e-6)
 freqs = sorted(decade_grid(10, 1e7, 10) + [corner])

@@ -103,6 +103,7 @@ The whole `.ci/run` took 16 min 52 s (1012 s) on a clean clone of commit 1e1543e
 | Configuration | Kind | What it judges |
 |---|---|---|
 | `signoff/iq_vref.toml` | models | the specification's rows and the project's rows on the whole circuit and on the model, with the drawn leaves extracted, and two planted trim faults (swapped select lines, a short unit in the trim string) |
+| `signoff/iq_loop.toml` | models | the error loop's phase margin at 1.62 and 1.98 V and at -40 and 105 C, at tt, at ss with high passives and at ff with low passives |
 | `signoff/iq_crossings.toml` | models | the start-up and the bypass at ff with high resistors and ss with low resistors, at both supply and temperature ends |
 | `signoff/iq_core.toml` | analog | DRC and LVS of `iq_core`, the tap balance on mismatch, and the planted layout fault (a Q2 unit left off the emitter net) |
 | `signoff/iq_mirror.toml` | analog | DRC and LVS of `iq_mirror`, and the M3/M1 ratio error on mismatch |
@@ -123,7 +124,7 @@ The whole `.ci/run` took 16 min 52 s (1012 s) on a clean clone of commit 1e1543e
 | `iq_filter` | IN OUT VSS BYPASS |
 | `iq_settle` | VDD VSS HOLD BYPASS READY |
 
-Six ports were added to the architecture's list. SU on `iq_core` is the start-up's tap of R2 at 8/15, which `iq_startup` reads on SENSE. INJ is the start-up's injection into V1, and HOLD (high while the start-up holds) drives the amplifier's keeper. BIAS is the gate line of the amplifier's mirror legs, tied to VG at the top, so that the loop bench can open the loop at VG on every path. BYPASS high closes the switch across Rf. `iq_settle` holds it high from power-up until its timer has run for about 170 to 320 us after HOLD falls (the `timer` bench at the three corners and both temperature ends, design notes, Fast settle), then opens it until the supply is lost, and raises READY once it has opened. BYPASS and READY stay inside `iq_loop`. TRIM pins are 1.8 V CMOS inputs, TRIM3 is the MSB, and mid code is 1000.
+Six ports were added to the architecture's list. SU on `iq_core` is the start-up's tap of R2 at 8/15, which `iq_startup` reads on SENSE. INJ is the start-up's injection into V1, and HOLD (high while the start-up holds) drives the amplifier's keeper. BIAS is the gate line of the amplifier's mirror legs, tied to VG inside `iq_loop`, so that the loop bench's cut between OUT and VG lies on every path of the loop. BYPASS high closes the switch across Rf. `iq_settle` holds it high from power-up until its timer has run for about 170 to 320 us after HOLD falls (the `timer` bench at the three corners and both temperature ends, design notes, Fast settle), then opens it until the supply is lost, and raises READY once it has opened. BYPASS and READY stay inside `iq_loop`. TRIM pins are 1.8 V CMOS inputs, TRIM3 is the MSB, and mid code is 1000.
 
 ## Benches
 
@@ -137,7 +138,7 @@ Every bench is a plain ngspice deck under `benches/`. `signoff` runs each one at
 | `line` | one transient, settled for 1 ms at 1.62 V, then a 2 ms supply ramp to 1.98 V |
 | `psrr` | AC at the supply source from the guarded operating point |
 | `noise` | `benches/noise.py`, which also places the body noise of every `res_xhigh_po` in the simulated netlist, then runs `.noise` without KLU |
-| `loop` | `iq_loop` with the amplifier output apart from VG, the loop opened there for AC, return ratio |
+| `loop` | `iq_loop` with OUT and VG joined through the probe of `benches/loop_probe.spice`, so the loop stays closed and both sides keep their loads. One AC run injects a series voltage at that cut and one a shunt current, and the measurement combines the two by Middlebrook's formula into the return ratio |
 | `filter` | VREF over the trim tap in the supply's AC run of the whole circuit |
 | `ladder` | one transient through all 16 codes, 500 us each |
 | `leak` | `iq_filter` alone with both ends at 0.600 V and the bypass open, for the switch's leakage into VREF |
