@@ -158,7 +158,7 @@ The plan for the work beyond the specification was reviewed by one reviewer who 
      - A sense tree of its own on the R3 string, loaded only by the comparator.
      - Not built yet: the trim search.
    * - P3
-     - A brown-out leaves the start-up released, and the restart rests on the VG pull alone.
+     - A brown-out leaves the start-up released, and the restart rests on the VG pull alone. A slow dip below 1.62 V at -40 C can leave VREF at a false low level, which only a power cycle clears.
      - Latent failure
      - A current-loss detector that re-arms the start-up, as EN low does.
      - Not built yet: enable and re-arm.

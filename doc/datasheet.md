@@ -31,7 +31,7 @@ A 4-bit trim code selects one of 16 taps of R3, so you can take out the process 
                           (HOLD in, BYPASS and READY out) until its timer ends
 ```
 
-The start-up injects a small current into V1 and holds the amplifier's second stage until the branch current passes a fixed share of its final value. It then releases once and stays idle, so the macro needs no enable or reset pin. From power-up until a fixed time after the release, `iq_settle` closes a switch across Rf, so VREF follows the tap while the core settles and the output filter takes no part in the start-up. The switch then opens for good, with a step at VREF of at most 18 uV (the `bypass_step` row of the CI run at commit 1e1543e), and the filter is in place for every figure below.
+The start-up injects a small current into V1 and holds the amplifier's second stage until the branch current passes a fixed share of its final value. It then releases once and stays idle, and it acts again only after the supply has fallen to near 0 V. A slow supply dip below 1.62 V that stays above that level can therefore leave VREF at a false low level at -40 C, which only a power cycle clears. From power-up until a fixed time after the release, `iq_settle` closes a switch across Rf, so VREF follows the tap while the core settles and the output filter takes no part in the start-up. The switch then opens for good, with a step at VREF of at most 18 uV (the `bypass_step` row of the CI run at commit 1e1543e), and the filter is in place for every figure below.
 
 ## Pins
 
