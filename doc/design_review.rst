@@ -227,3 +227,8 @@ The plan for the work beyond the specification was reviewed by one reviewer who 
      - Blocks the start-up row if built to the rule
      - The timer covers at least twice the time VREF takes, through the closed switch, to come within 0.1% of the tap, measured at slow_cold, -40 C and high cap (85 us, timer 193 us).
      - Project rows ``bypass_cover`` (at least 2), ``bypass_step`` (at most 0.2 mV), ``startup_fast`` and ``startup_fast_mismatch`` (at most 100 us); the ``startup`` bench prints VREF minus the tap before the opening.
+   * - L1
+     - The loop bench left OUT unloaded and read 85 to 94 deg, against 57 to 71 deg with its load.
+     - Misleads verification
+     - Series voltage and shunt current injection at the loaded cut.
+     - Rows ``loop_pm`` and ``loop_ends`` (``signoff/iq_loop.toml``); test ``loop_loaded_cut_known_answer``.

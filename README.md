@@ -35,7 +35,7 @@ The amplifier senses S1 and S2, taps at 13/15 of R2 and R2', and drives VG so th
 
 ## Results
 
-The table gives each row of `signoff/iq_vref.toml` at each locked corner, with `iq_core`, `iq_mirror` and `iq_pair` extracted and the kit's resistor TC put back on every body, and with the worst figure where a row has several conditions or samples. The figures come from the `signoff run signoff/iq_vref.toml` of the clean-clone CI run at commit 1e1543e. The margin is the worst figure's distance to the limit, in percent of the limit. Signoff labels every row "on the schematic" in its own log, because four leaves have no layout, but the figures do simulate the three drawn leaves from their extraction.
+The table gives each row of `signoff/iq_vref.toml` at each locked corner, with `iq_core`, `iq_mirror` and `iq_pair` extracted and the kit's resistor TC put back on every body, and with the worst figure where a row has several conditions or samples. The figures come from the `signoff run signoff/iq_vref.toml` of the clean-clone CI run at commit 4dec0f7. The margin is the worst figure's distance to the limit, in percent of the limit. Signoff labels every row "on the schematic" in its own log, because four leaves have no layout, but the figures do simulate the three drawn leaves from their extraction.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The table gives each row of `signoff/iq_vref.toml` at each locked corner, with `
 | noise | at most 60 uVrms | 17.65 | 13.82 | 22.42 | 62.6% | met |
 | iq | at most 40 uA | 33.38 | n/a | n/a | 16.5% | met |
 | startup | at most 500 us | 55.39 | 73.68 | 42.36 | 85.3% | met |
-| loop_pm | at least 50 deg | 91.68 | 85.11 | 93.77 | 70.2% | met |
+| loop_pm | at least 50 deg | 64.73 | 56.9 | 70.75 | 13.8% | met |
 | filter_tau | at most 100 us | 60.39 | 92.12 | 38.07 | 7.9% | met |
 | trim_down | at least 7 % | 8.688 | 8.608 | 8.699 | 23.0% | met |
 | trim_up | at least 7 % | 7.607 | 7.599 | 7.612 | 8.6% | met |
@@ -78,11 +78,13 @@ The table gives each row of `signoff/iq_vref.toml` at each locked corner, with `
 | ladder_trimmed | at most 4 mV | 2.392 | n/a | n/a | 40.2% | met |
 | model_27c | at most 0.5 mV | 0.0211 | 0.005044 | 0.03857 | 92.3% | met |
 
-Every row is met and `signoff/pending` is empty. Three rows keep less than the 10% margin that the architecture asks, each for a reason given in the design notes. `trim_up` keeps 8.6%, as explained in the note on the upward trim range. `filter_tau` keeps 7.9% (92.1 us at slow_cold and -40 C), because Rf was shortened against a larger Cf for the noise (Output noise, attempt 5, and Filter string after the noise work). `startup_peak` keeps 8.3% (55.1 uA at fast_hot and 105 C), because the stronger first stage and the PNP ratio of 16 drive the release harder (Output noise, Combining the attempts). `iq_ceiling` is a ceiling that the noise work spent up to 33.38 uA of. `startup_edges`, `startup_edges_mismatch`, `bypass_edges` and `ready_edges` count edges, so their only passing value is exactly the limit. `startup_cold` is kept at 425 us as a ceiling from the time when ngspice dropped the resistor TC, and the start-up now takes 73.7 us there because the bypass switch takes most of the output filter out of it. The stretch row `spot_noise` gates nothing and is printed as missed, at 322 to 338 nV/rtHz against 604 to 650 before the noise work. The design notes (Output noise) give the floor and the five recorded attempts, and the best figure is this run's. The stretch row `tc_mismatch` is met (25.2 ppm/C at tt, sample 19). Both planted trim faults were caught in the same run: `trim_select_swapped` by `trim_step_min` and `trim_bottom_unit_length` by `trimmed`.
+Every row is met and `signoff/pending` is empty. Three rows of the table and the row `loop_ends` below keep less than the 10% margin that the architecture asks, each for a reason given in the design notes. `trim_up` keeps 8.6%, as explained in the note on the upward trim range. `filter_tau` keeps 7.9% (92.1 us at slow_cold and -40 C), because Rf was shortened against a larger Cf for the noise (Output noise, attempt 5, and Filter string after the noise work). `startup_peak` keeps 8.3% (55.1 uA at fast_hot and 105 C), because the stronger first stage and the PNP ratio of 16 drive the release harder (Output noise, Combining the attempts). `iq_ceiling` is a ceiling that the noise work spent up to 33.38 uA of. `startup_edges`, `startup_edges_mismatch`, `bypass_edges` and `ready_edges` count edges, so their only passing value is exactly the limit. `startup_cold` is kept at 425 us as a ceiling from the time when ngspice dropped the resistor TC, and the start-up now takes 73.7 us there because the bypass switch takes most of the output filter out of it. The stretch row `spot_noise` gates nothing and is printed as missed, at 322 to 338 nV/rtHz against 604 to 650 before the noise work. The design notes (Output noise) give the floor and the five recorded attempts, and the best figure is this run's. The stretch row `tc_mismatch` is met (25.2 ppm/C at tt, sample 19). Both planted trim faults were caught in the same run: `trim_select_swapped` by `trim_step_min` and `trim_bottom_unit_length` by `trimmed`.
+
+The project row `loop_ends` of `signoff/iq_loop.toml` holds the phase margin at 1.62 and 1.98 V and at -40 and 105 C, at tt, at ss with high passives and at ff with low passives, which the locked corners reach only in part, with tt at 1.8 V and 27 C and the other two at one supply and temperature end each. In the same CI run it reads 53.95 to 73.46 deg at tt, 56.90 to 76.82 deg at ss with high passives and 50.85 to 70.75 deg at ff with low passives, so it keeps 1.7% (50.85 deg at ff with low passives, -40 C and 1.62 V, with the crossover at 537 kHz). The crossover rises from 297 to 349 kHz at 105 C to 431 to 612 kHz at -40 C, and the margin falls with it (design notes, Loop bench without the load of VG).
 
 The `tc` bench also prints the slope of Vref's least-squares line over its temperatures and the bow about it (the largest distance from that line), which no row judges yet. In the same run the slope is 0.52, -5.51 and 8.44 ppm/C and the bow 0.59, 0.60 and 0.56 mV at tt, slow_cold and fast_hot.
 
-The whole `.ci/run` took 16 min 52 s (1012 s) on a clean clone of commit 1e1543e with an empty HOME on 8 cores, of which the five configurations, run side by side, took 1005 s. Nothing else ran on the machine during that run. `make tt` then took 1 min 58 s of wall time (6 min 55 s of CPU) in the same clone.
+The whole `.ci/run` took 31 min 12 s (1872 s) on a clean clone of commit 4dec0f7 with an empty HOME on 8 cores, of which the six configurations, run side by side, took 1860 s. That is 72 s over the specification's 30 minute aim. Nothing else ran on the machine during that run. `make tt` then took 3 min 17 s of wall time (11 min 47 s of CPU) in the same clone, against 6 min 55 s of CPU in the clean clone of commit 1e1543e, whose whole `.ci/run` took 1012 s, so the same work took about 1.7 times the CPU time on this run's machine.
 
 ## Commands
 

@@ -761,3 +761,11 @@ The combined circuit at commit 85aa8df, with the rows `noise_low` and `iq_ceilin
 
 The filter row `filter_tau` keeps 7.9% (92.1 us at slow_cold and -40 C in the CI run at commit 1e1543e), under the 10% kept on other binding rows, because Cf grew to 33 units against the shorter Rf. Cf at 31 units gave 86.7 us (13% margin) in `signoff sim signoff/iq_vref.toml filter noise startup loop psrr --corner tt,slow_cold,fast_hot --samples 0`, with 23.2 uVrms at fast_hot and `startup_peak` at 56.6 uA. But in `signoff sim signoff/iq_crossings.toml startup --corner ss_low_r,ff_high_r` the start-up at ss with low resistors, 10 C and 1.62 V ended with VREF at 1062 V: the Rf string's inner nodes, which carry no capacitance of their own, stepped into the kit's negative-resistance state during the transient, as the bias and trim strings did before (Fast settle, Attempts and failures). The 33-unit Cf of the CI run passed every operating point and every start-up at the locked corners, the crossings and the 40 mismatch samples, so it stays. A drawn filter will add wiring to Cf and to the string's inner nodes, so its layout must keep the tau under 100 us at slow_cold and -40 C, and the string should be drawn with fewer, longer units.
 
+
+## Loop bench without the load of VG
+
+The `loop` bench opened the loop with a 1 GH inductor between OUT and VG and drove VG from the source through 1 F. The source then drove every load on VG, and OUT carried only the amplifier's own output node, without the gates of the 24 mirror units, the amplifier's tail and sink-bias legs, the start-up's sense leg and the VG wire. The bench read 91.68, 85.11 and 93.77 deg at tt, slow_cold and fast_hot in the clean-clone CI run at commit 1e1543e, and every phase margin given earlier in these notes was read with that break.
+
+The bench now keeps OUT and VG joined through a probe (`benches/loop_probe.spice`) and runs AC twice, with a series voltage and then a shunt current injected at the cut, and the measurement combines the two runs by Middlebrook's formula. On a two-stage loop of ideal transconductors with a 6 pF load on its cut (`tests/test_measure.py`), the bench's own probe commands read 57.04 deg against 57.06 deg in closed form, and the same loop with its output unloaded reads 79.73 deg.
+
+In the clean-clone CI run at commit 4dec0f7 the loaded loop reads 64.73, 56.90 and 70.75 deg at tt, slow_cold and fast_hot, and the row `loop_ends` of `signoff/iq_loop.toml` reads 50.85 deg at its worst, at ff with low passives, -40 C and 1.62 V. At -40 C the crossover lies at 431 to 612 kHz, against 297 to 349 kHz at 105 C, and near the crossover the phase falls fast, from -111 deg at 316 kHz to -139 deg at 562 kHz and -195 deg at 1 MHz at slow_cold (crossover 431 kHz). The row is met at every end, so the circuit is unchanged, and `loop_ends` keeps 1.7% of margin.
