@@ -636,10 +636,10 @@ def loop_never_crosses_fails():
 LOOP_DECK = CASES / "loop_two_stage.sp"
 LOOP_BENCH = ROOT / "benches" / "loop.sp"
 LOOP_PROBE_BEGIN = "* return ratio at the cut"
-# The toy loop's elements, as in loop_two_stage.sp
-TOY = {"gm1": 8e-6, "r1": 50e6, "c1": 50e-15, "gm2": 50e-6, "r2": 2e6, "c2": 0.2e-12, "cc": 2e-12,
+# Elements of the two-stage loop, as in loop_two_stage.sp
+TWO_STAGE = {"gm1": 8e-6, "r1": 50e6, "c1": 50e-15, "gm2": 50e-6, "r2": 2e6, "c2": 0.2e-12, "cc": 2e-12,
        "cl": 6e-12, "rl": 1e9}
-# The old bench's reading of the same loop, with vga unloaded
+# An unloaded break's reading of the same loop, with vga carrying its own stage alone
 UNLOADED_CONTROL = """\
 save v(vgu) v(vgau)
 ac dec 20 10 100meg
@@ -649,29 +649,29 @@ wrdata unloaded.data tu_re tu_im
 """
 
 
-def toy_return_ratio(f, loaded):
+def two_stage_ratio(f, loaded):
     # nodal equations of n1 and vga with vg driven by 1 V and no current drawn at the first stage's input
     s = 2j * math.pi * f
-    load = 1 / TOY["rl"] + s * TOY["cl"] if loaded else 0
-    a11 = 1 / TOY["r1"] + s * (TOY["c1"] + TOY["cc"])
-    a12 = -s * TOY["cc"]
-    a21 = TOY["gm2"] - s * TOY["cc"]
-    a22 = 1 / TOY["r2"] + s * (TOY["c2"] + TOY["cc"]) + load
-    output = -a21 * TOY["gm1"] / (a11 * a22 - a12 * a21)
+    load = 1 / TWO_STAGE["rl"] + s * TWO_STAGE["cl"] if loaded else 0
+    a11 = 1 / TWO_STAGE["r1"] + s * (TWO_STAGE["c1"] + TWO_STAGE["cc"])
+    a12 = -s * TWO_STAGE["cc"]
+    a21 = TWO_STAGE["gm2"] - s * TWO_STAGE["cc"]
+    a22 = 1 / TWO_STAGE["r2"] + s * (TWO_STAGE["c2"] + TWO_STAGE["cc"]) + load
+    output = -a21 * TWO_STAGE["gm1"] / (a11 * a22 - a12 * a21)
     return -output
 
 
-def toy_margin(loaded):
+def two_stage_margin(loaded):
     # bisect |T| = 1 on a log scale, then unwrap the phase along a fine grid up to the crossover
     low, high = 1e3, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(toy_return_ratio(middle, loaded)) > 1 else (low, middle)
+        low, high = (middle, high) if abs(two_stage_ratio(middle, loaded)) > 1 else (low, middle)
     crossover = math.sqrt(low * high)
-    previous = toy_return_ratio(1.0, loaded)
+    previous = two_stage_ratio(1.0, loaded)
     phase = math.atan2(previous.imag, previous.real)
     for step in range(1, 2001):
-        ratio = toy_return_ratio(crossover ** (step / 2000), loaded)
+        ratio = two_stage_ratio(crossover ** (step / 2000), loaded)
         phase += math.atan2((ratio / previous).imag, (ratio / previous).real)
         previous = ratio
     return 180 + math.degrees(phase), crossover
@@ -686,8 +686,8 @@ def probe_commands():
     return lines[starts[0]:end]
 
 
-def run_toy_loop(folder):
-    # the toy loop with the loop bench's own probe commands, and the old unloaded break beside it
+def run_two_stage_loop(folder):
+    # the two-stage loop with the loop bench's own probe commands, and an unloaded break beside it
     deck = []
     for line in LOOP_DECK.read_text().splitlines():
         fields = line.split()
@@ -696,7 +696,7 @@ def run_toy_loop(folder):
         deck.append(line)
     deck += [".control", "set wr_singlescale", "set wr_vecnames"] + probe_commands()
     deck += [UNLOADED_CONTROL, ".endc", ".end"]
-    path = Path(folder) / "toy.sp"
+    path = Path(folder) / "two_stage.sp"
     path.write_text("\n".join(deck) + "\n")
     print("running ngspice on the two-stage loop", flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=60)
@@ -711,25 +711,25 @@ def run_toy_loop(folder):
 @case
 def loop_loaded_cut_known_answer():
     with tempfile.TemporaryDirectory() as folder:
-        voltage_run, current_run, unloaded = run_toy_loop(folder)
+        voltage_run, current_run, unloaded = run_two_stage_loop(folder)
     freqs = voltage_run["frequency"]
     t_re, t_im = iq.return_ratio(voltage_run, current_run)
 
     # every point against the closed form
     for f, real, imaginary in zip(freqs, t_re, t_im):
-        expected = toy_return_ratio(f, loaded=True)
+        expected = two_stage_ratio(f, loaded=True)
         assert abs(complex(real, imaginary) - expected) < 1e-6 * abs(expected), \
             f"T at {f:g} Hz is {complex(real, imaginary)}, expected {expected}"
 
     # margin and crossover
     margin, _, crossover = iq.phase_margin(freqs, t_re, t_im)
-    expected_margin, expected_crossover = toy_margin(loaded=True)
+    expected_margin, expected_crossover = two_stage_margin(loaded=True)
     near(margin, expected_margin, absolute=0.2)
     near(crossover, expected_crossover, 0.01)
 
     # the unloaded break reads the same loop with a visibly wrong margin
     old_margin, _, _ = iq.phase_margin(unloaded["frequency"], unloaded["tu_re"], unloaded["tu_im"])
-    unloaded_margin, _ = toy_margin(loaded=False)
+    unloaded_margin, _ = two_stage_margin(loaded=False)
     near(old_margin, unloaded_margin, absolute=0.2)
     assert old_margin - margin > 15, f"unloaded {old_margin:.2f} deg against loaded {margin:.2f} deg"
     print(f"two-stage loop: {margin:.2f} deg loaded (closed form {expected_margin:.2f}), "
